@@ -1,14 +1,29 @@
 """Waveform extractors for PELAD's benches.
 
-    read_wrdata     ngspice `wrdata` text -> time and vectors
-    split_runs      cut a record where time starts again (runs appended with `appendwrite`)
-    settle_time     0.1 % settling time of a step response
-    thd_dbc         THD of a sine at f0 over whole periods, coherent FFT
-    ringing_decays  does a small-step response's ringing die out, and how fast
+    read_wrdata      ngspice `wrdata` text (with wr_vecnames) -> scale and named vectors
+    read_ascii_raw   ngspice `write` ascii rawfile -> plots of named vectors
+    find_edges       the edges of a piecewise-linear source (flat holds between ramps)
+    settle_edge      0.1 % settling time and overshoot of one edge of a step response
+    ringing          does a small-step response's ringing die out by the record's end
+    loop_margins     A0, 0 dB crossings, phase and gain margins of a loop gain T(f)
+    thd_dbc          THD of a sine at f0 over whole periods, coherent FFT
+    level_tag        0.65 -> "0p65", for figure and file names
 
 numpy only: the benches' post scripts import it. Every function raises ExtractError when its
 answer can't be trusted; none returns a stand-in value.
+
+The wrdata layouts were read from ngspice 45's own output (tests/cases/post_rlc.sp):
+  set wr_singlescale + set wr_vecnames:
+      time v(src) v(out)                            one scale column, then one column a vector
+      frequency v(out) v(out) v(inn) v(inn)         a complex vector: real, imaginary, one name twice
+  set wr_vecnames alone: every vector has its own scale column in front of it
+      time v(src) time v(out)
+      frequency v(out) v(out) frequency v(inn) v(inn)
+  set appendwrite: each run appends its header and rows again.
+The header is required here: without it a complex vector can't be told from two real ones.
 """
+
+from collections import namedtuple
 
 import numpy as np
 
@@ -17,14 +32,105 @@ class ExtractError(ValueError):
     """The record can't give the figure asked for."""
 
 
-MIN_SAMPLES = 10         # fewest samples a step or a window may hold
+MIN_SAMPLES = 10         # fewest samples a step, a window or a sweep may hold
+
+Wrdata = namedtuple("Wrdata", "scale_name scale vectors")   # vectors: {name: array}, in order
+RawPlot = namedtuple("RawPlot", "title plotname scale_name scale vectors")  # vectors: [(name, array)]
 
 
 # ---------------------------------------------------------------------------------------------
-# ngspice wrdata
+# ngspice files
 # ---------------------------------------------------------------------------------------------
 
-def _is_number(token):
+def _number(token, where):
+    try:
+        return float(token)
+    except ValueError:
+        raise ExtractError(f"{where}: not a number: {token!r}") from None
+
+
+def _columns_to_vectors(header, data, where):
+    """Name the columns of one wrdata run: (scale name, scale, {name: real or complex array})."""
+    scale_name = header[0]
+    paired = scale_name in header[1:]            # wr_singlescale unset: a scale before each vector
+    vectors, k = {}, 1
+    scale = data[0]
+    while k < len(header):
+        name = header[k]
+        if name == scale_name:
+            if not paired or not np.array_equal(data[k], scale):
+                raise ExtractError(f"{where}: column {k + 1}, a scale, differs from the first")
+            k += 1
+            continue
+        if k + 1 < len(header) and header[k + 1] == name:          # real, imaginary
+            col = data[k] + 1j * data[k + 1]
+            k += 2
+        else:
+            col = data[k]
+            k += 1
+        if name in vectors:
+            raise ExtractError(f"{where}: vector {name} written twice")
+        vectors[name] = col
+    if not vectors:
+        raise ExtractError(f"{where}: a scale and no vector")
+    return scale_name, scale, vectors
+
+
+def read_wrdata_runs(path):
+    """Every run of an ngspice `wrdata` file written with `set wr_vecnames`: a list of Wrdata.
+
+    A run starts at each header line (`appendwrite` repeats it). Raises on a missing file, a line
+    that is not all numbers, a row of the wrong width, a value that is not finite, a scale that
+    does not increase, or a file with no header.
+    """
+    try:
+        f = open(path)
+    except OSError as e:
+        raise ExtractError(f"{path}: {e.strerror}") from None
+    runs, header, rows = [], None, []
+
+    def close_run():
+        if header is None:
+            return
+        if len(rows) < 2:
+            raise ExtractError(f"{path}: a run with {len(rows)} rows")
+        data = np.array(rows).T
+        runs.append(_columns_to_vectors(header, data, path))
+
+    with f:
+        for lineno, line in enumerate(f, 1):
+            tokens = line.split()
+            if not tokens:
+                continue
+            where = f"{path}:{lineno}"
+            try:
+                values = [float(x) for x in tokens]
+            except ValueError:
+                values = None
+            if values is None:
+                if any(_is_float(x) for x in tokens) or header is not None and not rows:
+                    raise ExtractError(f"{where}: unparsable line: {line.strip()!r}")
+                close_run()
+                header, rows = tokens, []
+                continue
+            if header is None:
+                raise ExtractError(f"{where}: data before a header; the deck needs "
+                                   "`set wr_vecnames`")
+            if len(values) != len(header):
+                raise ExtractError(f"{where}: {len(values)} columns under a header of "
+                                   f"{len(header)}")
+            if not all(np.isfinite(values)):
+                raise ExtractError(f"{where}: a value is not finite: {line.strip()!r}")
+            if rows and values[0] <= rows[-1][0]:
+                raise ExtractError(f"{where}: the scale does not increase")
+            rows.append(values)
+    close_run()
+    if not runs:
+        raise ExtractError(f"{path}: no data")
+    return [Wrdata(*r) for r in runs]
+
+
+def _is_float(token):
     try:
         float(token)
     except ValueError:
@@ -32,72 +138,114 @@ def _is_number(token):
     return True
 
 
-def read_wrdata(path):
-    """Read ngspice `wrdata` output.
+def read_wrdata(path, names=None):
+    """The one run of an ngspice `wrdata` file (see read_wrdata_runs), as Wrdata.
 
-    Without `wr_singlescale` each vector comes with its own scale column:
-        t v1 t v2 ... (2n columns, the time columns equal);
-    with it one scale column leads:
-        t v1 v2 ... (n+1 columns).
-    `wr_vecnames` adds a header line; `appendwrite` appends runs whose time starts again (and
-    repeats the header). The layout is detected: an even column count whose even columns all
-    equal the first is the paired layout, anything else single-scale.
-
-    Returns (t, v, names): t of shape (N,), v of shape (n, N), names the n vector names from the
-    header, or None without one.
-    """
-    rows, header, header_lines = [], None, []
-    with open(path) as f:
-        for lineno, line in enumerate(f, 1):
-            tokens = line.split()
-            if not tokens:
-                continue
-            if all(_is_number(x) for x in tokens):
-                rows.append((lineno, [float(x) for x in tokens]))
-                continue
-            if any(_is_number(x) for x in tokens):
-                raise ExtractError(f"{path}:{lineno}: unparsable line: {line.strip()!r}")
-            if header is not None and tokens != header:
-                raise ExtractError(f"{path}:{lineno}: header {tokens} differs from {header}")
-            header = tokens
-            header_lines.append((lineno, len(rows)))
-    if not rows:
-        raise ExtractError(f"{path}: no data")
-    width = len(rows[0][1])
-    for lineno, r in rows:
-        if len(r) != width:
-            raise ExtractError(f"{path}:{lineno}: {len(r)} columns where {width} were")
-    data = np.array([r for _, r in rows]).T                  # (columns, N)
-    if not np.all(np.isfinite(data)):
-        bad = rows[int(np.argmax(~np.all(np.isfinite(data), axis=0)))][0]
-        raise ExtractError(f"{path}:{bad}: a value is not finite")
-    if width < 2:
-        raise ExtractError(f"{path}: one column; wrdata writes a scale and a vector")
-    if header is not None and len(header) != width:
-        raise ExtractError(f"{path}: header has {len(header)} names for {width} columns")
-    for lineno, at in header_lines:                          # a header heads the file or a run
-        if 0 < at < data.shape[1] and data[0, at] > data[0, at - 1]:
-            raise ExtractError(f"{path}:{lineno}: header in the middle of a run")
-
-    paired = width % 2 == 0 and all(np.array_equal(data[k], data[0]) for k in range(0, width, 2))
-    if paired:
-        t, v = data[0], data[1::2]
-        names = header[1::2] if header else None
-    else:
-        t, v = data[0], data[1:]
-        names = header[1:] if header else None
-    return t, v, names
+    names: vectors that must be there (raises naming the missing ones)."""
+    runs = read_wrdata_runs(path)
+    if len(runs) != 1:
+        raise ExtractError(f"{path}: {len(runs)} runs where one was expected")
+    rec = runs[0]
+    missing = [n for n in (names or ()) if n not in rec.vectors]
+    if missing:
+        raise ExtractError(f"{path}: no vector {', '.join(missing)} (has "
+                           f"{', '.join(rec.vectors)})")
+    return rec
 
 
-def split_runs(t, v):
-    """Cut a record where its time starts again, one piece for each appended run.
+def read_ascii_raw(path):
+    """The plots of an ngspice ascii rawfile (`set filetype=ascii`, `write FILE all`).
 
-    Returns a list of (t_k, v_k)."""
-    t, v = np.asarray(t, float), np.atleast_2d(np.asarray(v, float))
-    cuts = np.flatnonzero(np.diff(t) <= 0) + 1
-    edges = np.concatenate(([0], cuts, [t.size]))
-    return [(t[a:b], v[:, a:b]) for a, b in zip(edges[:-1], edges[1:])]
+    Vector names are kept whole (an OSDI noise source may hold spaces: 'nr1_body thermal
+    noise') and in order, repeats included. Complex values ('re,im') become complex arrays.
+    Returns a list of RawPlot."""
+    try:
+        with open(path, errors="strict") as f:
+            lines = f.read().splitlines()
+    except UnicodeDecodeError:
+        raise ExtractError(f"{path}: not an ascii rawfile (binary? set filetype=ascii)") from None
+    except OSError as e:
+        raise ExtractError(f"{path}: {e.strerror}") from None
+    plots, i, n = [], 0, len(lines)
+    while i < n:
+        if not lines[i].strip():
+            i += 1
+            continue
+        head = {}
+        while i < n and not lines[i].startswith("Variables:"):
+            key, sep, val = lines[i].partition(":")
+            if not sep:
+                raise ExtractError(f"{path}:{i + 1}: unparsable header line {lines[i]!r}")
+            head[key.strip()] = val.strip()
+            i += 1
+        try:
+            nvar, npts = int(head["No. Variables"]), int(head["No. Points"])
+        except (KeyError, ValueError):
+            raise ExtractError(f"{path}:{i}: header without variable and point counts") from None
+        if i >= n:
+            raise ExtractError(f"{path}: no Variables section")
+        i += 1
+        names = []
+        for k in range(nvar):
+            parts = lines[i + k].strip("\n").split("\t") if i + k < n else []
+            parts = [p for p in parts if p != ""]
+            if len(parts) < 3 or parts[0].strip() != str(k):
+                raise ExtractError(f"{path}:{i + k + 1}: variable {k} expected")
+            names.append(parts[1])
+        i += nvar
+        if i >= n or lines[i].strip() != "Values:":
+            raise ExtractError(f"{path}:{i + 1}: 'Values:' expected")
+        i += 1
+        tokens = []
+        need = npts * (nvar + 1)                     # a point index, then nvar values
+        while len(tokens) < need and i < n:
+            tokens.extend(lines[i].split())
+            i += 1
+        if len(tokens) < need:
+            raise ExtractError(f"{path}: {len(tokens)} value tokens, {need} expected")
+        table = np.array(tokens[:need], dtype=object).reshape(npts, nvar + 1)
+        if any(table[p, 0] != str(p) for p in range(npts)):
+            raise ExtractError(f"{path}: point indices out of order")
+        cols = []
+        for k in range(nvar):
+            col = table[:, k + 1]
+            if any("," in x for x in col):
+                pairs = [x.split(",") for x in col]
+                if any(len(p) != 2 for p in pairs):
+                    raise ExtractError(f"{path}: {names[k]}: unparsable complex value")
+                arr = np.array([_number(a, path) + 1j * _number(b, path) for a, b in pairs])
+            else:
+                arr = np.array([_number(x, path) for x in col])
+            if not np.all(np.isfinite(arr)):
+                raise ExtractError(f"{path}: {names[k]}: a value is not finite")
+            cols.append(arr)
+        scale = cols[0].real
+        plots.append(RawPlot(head.get("Title", ""), head.get("Plotname", ""), names[0], scale,
+                             list(zip(names[1:], cols[1:]))))
+    if not plots:
+        raise ExtractError(f"{path}: no plot")
+    return plots
 
+
+def level_tag(v):
+    """A level for a name: 0.65 -> '0p65', 1.0 -> '1', -0.5 -> 'm0p5' (rounded to 1 mV)."""
+    s = f"{abs(v):.3f}".rstrip("0").rstrip(".")
+    return ("m" if v < 0 and s != "0" else "") + s.replace(".", "p")
+
+
+def tag_level(tag):
+    """The inverse of level_tag, also taking a plain decimal ('0.65')."""
+    t = tag.strip()
+    sign = -1.0 if t.startswith("m") else 1.0
+    try:
+        return sign * float(t.lstrip("m").replace("p", "."))
+    except ValueError:
+        raise ExtractError(f"not a level: {tag!r}") from None
+
+
+# ---------------------------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------------------------
 
 def _check_record(t, v, what):
     t, v = np.asarray(t, float), np.asarray(v, float)
@@ -113,62 +261,241 @@ def _check_record(t, v, what):
     return t, v
 
 
+def _mean_over(t, v, t0, t1):
+    """Time average of the piecewise-linear v over [t0, t1]."""
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (t1 - t0))
+
+
+Edge = namedtuple("Edge", "t_start t_end v_from v_to")
+
+
+def find_edges(t, vsrc, rel_tol=1e-7, min_step=1e-3):
+    """The edges of a piecewise-linear source: ramps between flat holds.
+
+    A sample interval moves when |dv| > rel_tol * (max v - min v); neighbouring moving runs
+    separated by a flat gap shorter than the longest run are one edge (a ramp sampled with a
+    tiny step). An edge starts at its last flat sample and ends at the next flat one. The
+    source must be the ideal source's own node, flat while it holds (ngspice lands on PWL
+    corners). Raises when nothing moves, when an edge changes direction, or when one is
+    smaller than min_step of the span (a wiggle, not a step).
+    """
+    t, vsrc = _check_record(t, vsrc, "find_edges")
+    span = float(np.max(vsrc) - np.min(vsrc))
+    if span == 0:
+        raise ExtractError("find_edges: the source never moves")
+    dv = np.diff(vsrc)
+    moving = np.abs(dv) > rel_tol * span
+    idx = np.flatnonzero(moving)
+    starts = [idx[0]] + [b for a, b in zip(idx[:-1], idx[1:]) if b != a + 1]
+    ends = [a for a, b in zip(idx[:-1], idx[1:]) if b != a + 1] + [idx[-1]]
+    runs = [[a, b] for a, b in zip(starts, ends)]               # interval indices a..b
+    longest = max(t[b + 1] - t[a] for a, b in runs)
+    merged = [runs[0]]
+    for a, b in runs[1:]:
+        if t[a] - t[merged[-1][1] + 1] < longest:
+            merged[-1][1] = b
+        else:
+            merged.append([a, b])
+    edges = []
+    for a, b in merged:
+        seg = dv[a:b + 1]
+        step = vsrc[b + 1] - vsrc[a]
+        if abs(step) < min_step * span:
+            raise ExtractError(f"find_edges: a {step:g} V wiggle at {t[a]:g} s, not a step")
+        if np.any(np.sign(seg[np.abs(seg) > rel_tol * span]) != np.sign(step)):
+            raise ExtractError(f"find_edges: the edge at {t[a]:g} s changes direction")
+        edges.append(Edge(float(t[a]), float(t[b + 1]), float(vsrc[a]), float(vsrc[b + 1])))
+    return edges
+
+
 # ---------------------------------------------------------------------------------------------
 # Settling
 # ---------------------------------------------------------------------------------------------
 
-def _step_record(t, v, t_step, final, step, tail, what):
-    """Error e = v - v_final after the edge, and the band's reference step height."""
-    t, v = _check_record(t, v, what)
-    if not t[0] <= t_step < t[-1]:
-        raise ExtractError(f"{what}: edge at {t_step:g} s lies outside {t[0]:g}..{t[-1]:g} s")
-    after = t >= t_step
-    if np.count_nonzero(after) < MIN_SAMPLES:
-        raise ExtractError(f"{what}: {np.count_nonzero(after)} samples after the edge")
-    if not 0 < tail < 1:
-        raise ExtractError(f"{what}: tail must be a fraction of the record, not {tail}")
-    t_tail = t[-1] - tail * (t[-1] - t_step)        # the last part, where v_final is taken
-    if final is None:
-        in_tail = t >= t_tail
-        if np.count_nonzero(in_tail) < 2:
-            raise ExtractError(f"{what}: too few samples in the last {tail:.0%} for a final value")
-        final = float(np.mean(v[in_tail]))
-    v_initial = float(np.interp(t_step, t, v))
-    if step is None:
-        step = final - v_initial
-    step = abs(float(step))
-    if step == 0:
-        raise ExtractError(f"{what}: step height is zero")
-    return t[after], v[after] - final, step, t_tail
+def settle_edge(t, v, t_edge, t_end, step, tol=1e-3, tail=0.1):
+    """Settling of one edge of a step response, the record cut to [t_edge, t_end].
 
-
-def settle_time(t, v, t_step, final=None, tol=1e-3, step=None, tail=0.1):
-    """Settling time of a step response, from the input edge's 50 % point t_step.
-
+        v_final  = time average of v over the segment's last `tail` (10 %)
         e(t)     = v(t) - v_final
-        band     = tol * |step|                        (0.1 % of the step by default)
-        t_settle = max{ t >= t_step : |e(t)| > band } - t_step
+        band     = tol * |step|                 (step: the input's, from its source)
+        t_settle = max{ t >= t_edge : |e(t)| > band } - t_edge
+        overshoot = max(0, max sign(step) e(t)) / |step|
 
-    The crossing of the band is interpolated linearly between the last sample outside and the
-    first inside. v_final is the mean of the record's last `tail` (a fraction of the time after
-    the edge) unless given; step is v_final - v(t_step) unless given (a bench passes the input's
-    step). Raises when the response never leaves the band, or leaves it again in that last part
-    (the record ends before it settles). Returns seconds.
+    t_edge is the input edge's start; the crossing of the band is interpolated linearly between
+    the last sample outside and the first inside. Raises when |e| exceeds the band anywhere in
+    the last `tail` (the segment is too short to settle), or the response never leaves the band.
+    A drift much slower than the segment can't be told from a settled offset this way: the
+    holds must be several settling times long.
+    Returns (t_settle in s, overshoot as a fraction, v_final).
     """
-    ta, e, step, t_tail = _step_record(t, v, t_step, final, step, tail, "settle_time")
-    band = tol * step
+    t, v = _check_record(t, v, "settle_edge")
+    if not t[0] <= t_edge < t_end <= t[-1]:
+        raise ExtractError(f"settle_edge: segment {t_edge:g}..{t_end:g} s outside the record")
+    step = float(step)
+    if step == 0:
+        raise ExtractError("settle_edge: step height is zero")
+    inside = (t >= t_edge) & (t <= t_end)
+    if np.count_nonzero(inside) < MIN_SAMPLES:
+        raise ExtractError(f"settle_edge: {np.count_nonzero(inside)} samples after the edge "
+                           f"at {t_edge:g} s")
+    t_tail = t_end - tail * (t_end - t_edge)
+    final = _mean_over(t, v, t_tail, t_end)
+    band = tol * abs(step)
+    ta, e = t[inside], v[inside] - final
+    in_tail = ta >= t_tail
+    worst_tail = float(np.max(np.abs(e[in_tail])))
+    if worst_tail > band:
+        raise ExtractError(f"settle_edge: edge at {t_edge * 1e9:g} ns: |e| reaches "
+                           f"{worst_tail:.3g} V > {band:.3g} V within the segment's last "
+                           f"{tail:.0%}: not settled before the next edge or the record's end")
     out = np.flatnonzero(np.abs(e) > band)
     if out.size == 0:
-        raise ExtractError(f"settle_time: the response never leaves the {band:g} V band")
+        raise ExtractError(f"settle_edge: edge at {t_edge:g} s: the response never leaves "
+                           f"the {band:g} V band")
     i = out[-1]
-    if i == ta.size - 1:
-        raise ExtractError("settle_time: the record ends outside the band: not settled")
     target = np.sign(e[i]) * band
     t_x = ta[i] + (target - e[i]) / (e[i + 1] - e[i]) * (ta[i + 1] - ta[i])
-    if t_x >= t_tail:
-        raise ExtractError(f"settle_time: still outside the band at {t_x:g} s, in the last "
-                           f"{tail:.0%} of the record: it ends before it settles")
-    return float(t_x - t_step)
+    overshoot = max(0.0, float(np.max(np.sign(step) * e))) / abs(step)
+    return float(t_x - t_edge), overshoot, final
+
+
+# ---------------------------------------------------------------------------------------------
+# Ringing of a closed-loop small step
+# ---------------------------------------------------------------------------------------------
+
+def _reversals(v, h):
+    """Direction reversals of v, each counted once v has come back h from its last extreme."""
+    n, direction, lo, hi = 0, 0, v[0], v[0]
+    for x in v[1:]:
+        if direction == 0:                         # until v first moves h either way
+            lo, hi = min(lo, x), max(hi, x)
+            if x - lo > h:
+                direction, hi = 1, x
+            elif hi - x > h:
+                direction, lo = -1, x
+        elif direction == 1:
+            if x > hi:
+                hi = x
+            elif hi - x > h:
+                direction, lo, n = -1, x, n + 1
+        else:
+            if x < lo:
+                lo = x
+            elif x - lo > h:
+                direction, hi, n = 1, x, n + 1
+    return n
+
+
+def ringing(t, v, t_edge, step, band=1e-3, windows=3, growth=1.5, floor=0.25):
+    """Whether a closed-loop small-step response still rings at the record's end.
+
+    Over the last third of the record after the edge, cut into `windows` equal windows:
+        p_k  = (max v - min v) / 2 in window k        the envelope, free of any final value
+        n    = direction reversals of v there, counted with a hysteresis of
+               min(band * |step|, p_last)
+        rings = n >= 2  and  ( p_last > band * |step|                  not died out
+                              or p_last > growth * p_first > ... with p_last > floor * band * |step| )
+                                                                        grows
+    A settled tail (p_last <= band |step|, not growing) gives False. A tail that is outside the
+    band without reversing (a slow creep: the record is too short to tell) raises.
+    Returns (rings, envelope p_1..p_windows in V).
+    """
+    t, v = _check_record(t, v, "ringing")
+    if not t[0] <= t_edge < t[-1]:
+        raise ExtractError(f"ringing: edge at {t_edge:g} s outside the record")
+    h = band * abs(float(step))
+    if h == 0:
+        raise ExtractError("ringing: step height is zero")
+    t0 = t[-1] - (t[-1] - t_edge) / 3
+    bounds = np.linspace(t0, t[-1], windows + 1)
+    env = []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        w = (t >= a) & (t <= b)
+        if np.count_nonzero(w) < MIN_SAMPLES:
+            raise ExtractError(f"ringing: {np.count_nonzero(w)} samples in a window of the "
+                               "record's last third")
+        env.append(float(np.ptp(v[w]) / 2))
+    grows = env[-1] > growth * env[0] and env[-1] > floor * h
+    n = _reversals(v[t >= t0], min(h, env[-1]))
+    if env[-1] <= h and not grows:
+        return False, env
+    if n >= 2:
+        return True, env
+    raise ExtractError(f"ringing: the tail moves {env[-1]:.3g} V (> {h:.3g} V) without "
+                       "oscillating: the record ends before the step settles")
+
+
+# ---------------------------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------------------------
+
+def _cross(x, y, level):
+    """Where y crosses level, linear in x between samples: list of (x_c, index of the left)."""
+    s = y - level
+    out = []
+    for i in np.flatnonzero((s[:-1] >= 0) != (s[1:] >= 0)):
+        out.append((x[i] + (0 - s[i]) / (s[i + 1] - s[i]) * (x[i + 1] - x[i]), i))
+    return out
+
+
+def loop_margins(f, T, flat_db=0.1, max_jump_db=20.0):
+    """Margins of a loop gain T(f) (complex, T > 0 at DC for negative feedback).
+
+        a0_db   = 20 log10 |T(f_min)|                      the sweep must start where |T| is flat
+        phase   = unwrap(angle T) from f_min, in (-90, 90] degrees there
+        f_c     = every 0 dB crossing of |T|, in log f
+        ugb     = the lowest f_c
+        pm      = min over f_c of 180 + phase(f_c)         worst crossing
+        gm_db   = min over phase = -180 - k 360 crossings of -20 log10 |T|  (None without one)
+    Magnitude (dB) and phase are interpolated linearly in log f. Raises when the sweep has too
+    few points, does not increase, starts where |T| still falls by more than flat_db to the next
+    point, jumps by more than max_jump_db from one point to the next (ngspice's .ac with a huge
+    loop-breaking C and L and the default pivrel gave such garbage), starts with |T| <= 1 or a
+    phase near 180 degrees (positive feedback at DC), or never crosses 0 dB.
+    Returns a dict: a0_db, ugb_hz, pm_deg, gm_db, crossings_hz, pms_deg, f180_hz.
+    """
+    f, T = np.asarray(f, float), np.asarray(T, complex)
+    if f.ndim != 1 or f.shape != T.shape or f.size < MIN_SAMPLES:
+        raise ExtractError(f"loop_margins: {f.size} points, fewer than {MIN_SAMPLES}")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ExtractError("loop_margins: frequency must be positive and increase")
+    if not np.all(np.isfinite(T)) or np.any(T == 0):
+        raise ExtractError("loop_margins: T is zero or not finite somewhere")
+    mag = 20 * np.log10(np.abs(T))
+    if mag[0] <= 0:
+        raise ExtractError(f"loop_margins: |T| = {mag[0]:.2f} dB at {f[0]:g} Hz, no loop gain")
+    if mag[0] - mag[1] > flat_db:
+        raise ExtractError(f"loop_margins: |T| falls {mag[0] - mag[1]:.2f} dB between the "
+                           f"first two points ({f[0]:g}, {f[1]:g} Hz): the sweep starts above "
+                           "the dominant pole and A0 can't be read")
+    jump = np.abs(np.diff(mag))
+    if jump.max() > max_jump_db:
+        i = int(np.argmax(jump))
+        raise ExtractError(f"loop_margins: |T| jumps {jump[i]:.1f} dB between {f[i]:g} and "
+                           f"{f[i + 1]:g} Hz: too coarse a sweep, or a solver in trouble")
+    ph = np.degrees(np.unwrap(np.angle(T)))
+    ph -= 360 * np.round(ph[0] / 360)
+    if abs(ph[0]) >= 90:
+        raise ExtractError(f"loop_margins: phase {ph[0]:.1f} deg at {f[0]:g} Hz: positive "
+                           "feedback at DC (sign of T?)")
+    lf = np.log10(f)
+    cross = _cross(lf, mag, 0.0)
+    if not cross:
+        raise ExtractError(f"loop_margins: |T| never crosses 0 dB below {f[-1]:g} Hz")
+    fc = [10 ** x for x, _ in cross]
+    pms = [180 + float(np.interp(x, lf, ph)) for x, _ in cross]
+    f180, gms = [], []
+    kmax = int(np.ceil((-ph.min() - 180) / 360)) if ph.min() <= -180 else -1
+    for k in range(kmax + 1):
+        for x, _ in _cross(lf, ph, -180 - 360 * k):
+            f180.append(10 ** x)
+            gms.append(-float(np.interp(x, lf, mag)))
+    return {"a0_db": float(mag[0]), "ugb_hz": float(min(fc)), "pm_deg": float(min(pms)),
+            "gm_db": float(min(gms)) if gms else None, "crossings_hz": fc, "pms_deg": pms,
+            "f180_hz": f180}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -180,7 +507,7 @@ def resample_cubic(t, v, tu):
 
     v(x) = sum_j v_j prod_{m != j} (x - t_m) / (t_j - t_m),  j, m over t_{i-1} .. t_{i+2}
     with t_i <= x < t_{i+1}; error ~ h^4 v''''/24, so a sine resampled from 50 samples a period
-    keeps its spurs near -130 dBc, where linear interpolation would leave them near -80.
+    keeps its spurs far below -100 dBc, where linear interpolation would leave them near -80.
     """
     i = np.clip(np.searchsorted(t, tu, side="right") - 1, 1, t.size - 3)
     idx = i[:, None] + np.arange(-1, 3)                      # (len(tu), 4)
@@ -244,36 +571,42 @@ def thd_dbc(t, v, f0, n_harm=9, skip=1.0, n_periods=None, points_per_period=None
 
 
 # ---------------------------------------------------------------------------------------------
-# Ringing
+# Post scripts
 # ---------------------------------------------------------------------------------------------
 
-def ringing_decays(t, v, t_step, final=None, band=1e-3, step=None, tail=0.1):
-    """Whether a closed-loop small-step response's ringing dies out, and its decay ratio.
+def run_post(name, body):
+    """Run a post script's body; on ExtractError print why (stdout and stderr) and exit 1.
 
-        e   = v - v_final
-        p_k = max |e| over the k-th half-cycle of e after t_step (between its sign changes),
-              p_0 the step itself; only peaks above band * |step| count
-        r   = (p_n / p_1)^(1 / (n - 1))      the mean ratio of successive peaks from the
-                                             first overshoot on; p_1 / p_0 with one overshoot;
-                                             0 when nothing overshoots the band
-        decays = r < 1  and  |e| <= band * |step| over the record's last `tail`
+    body() returns the figures as [(name, value)] (a plain string is a note, printed after '# ');
+    they are printed as 'name = value' only when all were made, so a failing script prints no
+    figure at all."""
+    import sys
+    try:
+        figures = body()
+    except ExtractError as e:
+        msg = f"{name}: error: {e}"
+        print(msg)
+        print(msg, file=sys.stderr)
+        sys.exit(1)
+    bad = [item[0] for item in figures if not isinstance(item, str) and not np.isfinite(item[1])]
+    if bad:
+        msg = f"{name}: error: {', '.join(bad)} not finite"
+        print(msg)
+        print(msg, file=sys.stderr)
+        sys.exit(1)
+    for item in figures:
+        if isinstance(item, str):
+            print(f"# {item}")                                  # a note, not a figure
+        else:
+            print(f"{item[0]} = {item[1]:.6g}")
 
-    A second-order response has r = exp(-pi zeta / sqrt(1 - zeta^2)); a buffer that rings on
-    has r near 1 and fails the tail. Returns (decays, r).
-    """
-    ta, e, step, t_tail = _step_record(t, v, t_step, final, step, tail, "ringing_decays")
-    floor = band * step
-    s = np.sign(e)
-    last = np.maximum.accumulate(np.where(s != 0, np.arange(s.size), 0))
-    s = s[last]                                              # a zero keeps the sign before it
-    starts = np.concatenate(([0], np.flatnonzero(np.diff(s) != 0) + 1))
-    peaks = np.maximum.reduceat(np.abs(e), starts)
-    p = peaks[peaks > floor]
-    if p.size < 2:
-        r = 0.0
-    elif p.size == 2:
-        r = float(p[1] / p[0])
-    else:
-        r = float((p[-1] / p[1]) ** (1.0 / (p.size - 2)))
-    quiet = bool(np.all(np.abs(e[ta >= t_tail]) <= floor))
-    return bool(r < 1 and quiet), r
+
+def run_dir(arg):
+    """The run's folder: the command-line argument, else $SIGNOFF_DIR."""
+    import os
+    d = arg or os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise ExtractError("no run folder: give it as an argument or set SIGNOFF_DIR")
+    if not os.path.isdir(d):
+        raise ExtractError(f"run folder {d} does not exist")
+    return d
