@@ -19,7 +19,7 @@ XCD2 D2 VSS cap_cmim w=18u l=18u m=1 ; 0.5 pF: shunt-loop crossover below the fo
 * --- FVF1: PMOS follower M11 at 300 uA, shunt M12, CD1 as CD2
 XM11 D1 XGP GP GP sg13_hv_pmos w=80u l=0.5u ng=4 m=1 ; follower, 300 uA, gm about 1.6 mS, own well at its source
 XM12 GP D1 VDD VDD sg13_hv_pmos w=30u l=1u ng=2 m=1 ; shunt: |Vgs| 1.48 V at 300 uA keeps M11 saturated below GP
-XMB1 D1 NB VSS VSS sg13_hv_nmos w=60u l=1u ng=30 m=1 ; 300 uA, 30 bias units
+XMB1 D1 NB VSS VSS sg13_hv_nmos w=60u l=1u ng=3 m=1 ; 300 uA, 30 bias units
 XCD1 D1 VDD cap_cmim w=18u l=18u m=1 ; 0.5 pF, as CD2
 * --- park switches: GN to VSS, GP to VDD when disabled or held
 XMKN1 GN ENB_H VSS VSS sg13_hv_nmos w=8u l=0.5u ng=1 m=1 ; park when disabled; takes FVF2's 300 uA
