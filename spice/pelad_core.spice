@@ -27,13 +27,13 @@ xgma2c VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 xgma2d VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 * --- compensation network (cap_cmim: about 1.5 fF/um2 plus fringe; rsil: about 7 Ohm/sq)
 XCc GN CCS cap_cmim w=51.6u l=51.6u m=1 ; Cc 4 pF: current buffer into CCS, damps XGP (part 1)
-XCXN XGN VSS cap_cmim w=73u l=73u m=1 ; CXN 8 pF: damping capacitance of XGN, where gma2's current enters
-XCXP XGP VSS cap_cmim w=51.6u l=51.6u m=1 ; CXP 4 pF: with Cc, about 8 pF at XGP
+XCXN XGN VSS cap_cmim w=81.6u l=81.6u m=1 ; CXN 10 pF: damping capacitance of XGN, where gma2's current enters
+XCXP XGP VSS cap_cmim w=63.2u l=63.2u m=1 ; CXP 6 pF: with Cc, about 10 pF at XGP
 XRm XGP RMC VSS rsil w=1u l=70u m=1 b=0 ; Rm 500 Ohm (part 2)
 XCm RMC GP cap_cmim w=18.2u l=18.2u m=1 ; Cm 0.5 pF: damps FVF1's output resonance
 XCa1 OUT FB1 cap_cmim w=18.2u l=18.2u m=1 ; Ca1 0.5 pF (part 3)
 XCB1 FB1 VSS cap_cmim w=11.5u l=11.5u m=1 ; CB1 0.2 pF, the designed capacitor at FB1
-XCa2 OUT FB2 cap_cmim w=36.5u l=36.5u m=1 ; Ca2 2 pF (part 4)
+XCa2 OUT FB2 cap_cmim w=40.8u l=40.8u m=1 ; Ca2 2.5 pF (part 4)
 * --- estimated wire loads until the core is drawn (ideal capacitors, marked as such)
 CWXGN XGN VSS 50f ; estimated wire load
 CWXGP XGP VSS 50f ; estimated wire load
