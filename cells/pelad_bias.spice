@@ -22,13 +22,13 @@ XMPCS PC NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit, 10 uA
 * --- ABN replica stack: ABN = VDD - |Vgs(out P)| - |Vgs(FVF1 follower)| + Vgs(floating N)
 XMR1 Z1 Z1 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=1 m=1 ; replica of the output PMOS at 1/100 width
 XMR2 Z2 Z2 Z1 Z1 sg13_hv_pmos w=2.67u l=0.5u ng=1 m=1 ; replica of FVF1's follower at 1/30 width
-XMR3 ABN ABN Z2 VSS sg13_hv_nmos w=1.11u l=1u ng=1 m=1 ; replica of the floating NMOS at 1/9 width
+XMR3 ABN ABN Z2 VSS sg13_hv_nmos w=4.44u l=0.5u ng=1 m=1 ; replica of the floating NMOS at 1/9 width
 XMR3S ABN PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; PB unit feeds the floating-N replica
 XMZ2 Z2 NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units: 10 uA from each branch
 * --- ABP replica stack: ABP = Vgs(out N) + Vgs(FVF2 follower) - |Vgs(floating P)|
 XMR4 Y1 Y1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; replica of the output NMOS at 1/100 width
 XMR5 Y2 Y2 Y1 VSS sg13_hv_nmos w=0.8u l=0.5u ng=1 m=1 ; replica of FVF2's follower at 1/30 width
-XMR6 ABP ABP Y2 Y2 sg13_hv_pmos w=4.44u l=1u ng=1 m=1 ; replica of the floating PMOS at 1/9 width
+XMR6 ABP ABP Y2 Y2 sg13_hv_pmos w=13.3u l=0.5u ng=1 m=1 ; replica of the floating PMOS at 1/9 width
 XMR6S ABP NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit sinks the floating-P replica
 XMY2 Y2 PB VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 ; two PB units
 * --- power-down: every bias line at its rail when EN_H is low

@@ -7,9 +7,10 @@
 * Park: GN to VSS and GP to VDD when disabled (EN_H low) or held (HOLD_H high). EN_H and HOLDB_H
 * are ports beside the architecture's ENB_H and HOLD_H because the PMOS park switches need them.
 .subckt pelad_fvf VDD VSS XGN XGP GN GP NB NC PB PC ABN ABP EN_H ENB_H HOLD_H HOLDB_H
-* --- floating class-AB pair, about 90 uA each at mid-rail
-XMFN XGN ABN XGP VSS sg13_hv_nmos w=10u l=1u ng=1 m=1 ; replica R3 in pelad_bias is this at 1/9 width
-XMFP XGP ABP XGN XGN sg13_hv_pmos w=40u l=1u ng=4 m=1 ; own well at its source; replica R6 at 1/9 width
+* --- floating class-AB pair, about 130 uA each at mid-rail; wide and short (gm/Id about 12) so that
+*     its conductance, about 2 mS, settles the difference mode of XGN and XGP quickly
+XMFN XGN ABN XGP VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; replica R3 in pelad_bias is this at 1/9 width
+XMFP XGP ABP XGN XGN sg13_hv_pmos w=120u l=0.5u ng=12 m=1 ; own well at its source; replica R6 at 1/9 width
 * --- FVF2: NMOS follower M21 at 300 uA (its gm against the output gate sets the follower's speed),
 *     shunt M22, and CD2 making the shunt loop's internal node dominant
 XM21 D2 XGN GN VSS sg13_hv_nmos w=24u l=0.5u ng=4 m=1 ; follower, 300 uA, gm about 2.3 mS

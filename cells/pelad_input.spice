@@ -5,16 +5,17 @@
 * Output side: the nMOS pair folds into the top branch (XGN), the pMOS pair into the bottom
 * branch (XGP); the mirror side's bottom folding node is CCS, whose current reaches XGP inverted.
 .subckt pelad_input VDD VSS INP INN NB NC PB PC XGN XGP CCS
-* --- nMOS pair: 30 uA a side at mid-rail, gm about 0.3 mS a device, in strong inversion so that the
-*     1:3 steering below gives the same gm from one pair at four times the current (R1); gm1 is kept
-*     near 0.6 mS so that the main loop crosses well below the local active loops (R4)
+* --- nMOS pair: 60 uA a side at mid-rail, gm about 0.3 mS a device (gm/Id about 5: slew over UGB is
+*     2 Id/gm, so the pairs run at high overdrive for 80 to 100 V/us at a 40 MHz UGB), so that the
+*     1:3 steering below gives about the same gm from one pair at four times the current (R1); gm1
+*     is kept near 0.7 mS so that the main loop crosses below the local active loops (R4)
 XMN1 FT2 INP TN VSS sg13_hv_nmos w=16u l=2u ng=2 m=1 ; INP side folds into the output branch
 XMN2 FT1 INN TN VSS sg13_hv_nmos w=16u l=2u ng=2 m=1 ; INN side folds into the mirror branch
-XMNT TN NB VSS VSS sg13_hv_nmos w=12u l=1u ng=6 m=1 ; tail 60 uA, 6 bias units
-* --- pMOS pair: 30 uA a side, about 4x the nMOS width for equal gm at equal current
+XMNT TN NB VSS VSS sg13_hv_nmos w=24u l=1u ng=12 m=1 ; tail 120 uA, 12 bias units: slew about 2 x 120 uA / C_M
+* --- pMOS pair: 60 uA a side, about 4x the nMOS width for equal gm at equal current
 XMP1 FB2 INP TP VDD sg13_hv_pmos w=60u l=2u ng=6 m=1 ; INP side folds into the output branch
 XMP2 CCS INN TP VDD sg13_hv_pmos w=60u l=2u ng=6 m=1 ; INN side folds into the mirror branch (CCS)
-XMPT TP PB VDD VDD sg13_hv_pmos w=48u l=1u ng=6 m=1 ; tail 60 uA, 6 bias units
+XMPT TP PB VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 ; tail 120 uA, 12 bias units
 * --- tail steering (R1): the tail of the pair that leaves its range feeds the other pair
 * high end: TP rises with the input; MSP takes the pMOS tail once TP > VRH + |Vth| (input about 2.1 V)
 XMSP SDH VRH TP VDD sg13_hv_pmos w=40u l=1u ng=4 m=1 ; steering switch, wide for a sharp handover
@@ -29,14 +30,15 @@ XMRH1 VRH VRH VDD VDD sg13_hv_pmos w=3u l=2u ng=1 m=1 ; VRH diode, high overdriv
 XMRH2 VRH NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; 10 uA sink, one bias unit
 XMRL1 VRL VRL VSS VSS sg13_hv_nmos w=0.8u l=2u ng=1 m=1 ; VRL diode
 XMRL2 VRL PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; 10 uA source, one bias unit
-* --- folded-cascode summing, top (PMOS) branches: 240 uA each so the cascodes never starve at mid-rail
-XMP3 FT1 PB VDD VDD sg13_hv_pmos w=192u l=1u ng=24 m=1 ; 24 bias units
-XMP4 FT2 PB VDD VDD sg13_hv_pmos w=192u l=1u ng=24 m=1 ; 24 bias units
+* --- folded-cascode summing, top (PMOS) branches: 320 uA each, so that the cascodes keep 80 uA
+*     when the steered nMOS pair carries 480 uA at the top of the range
+XMP3 FT1 PB VDD VDD sg13_hv_pmos w=256u l=1u ng=32 m=1 ; 32 bias units
+XMP4 FT2 PB VDD VDD sg13_hv_pmos w=256u l=1u ng=32 m=1 ; 32 bias units
 XMP5 MIR PC FT1 VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; cascode, mirror side
 XMP6 XGN PC FT2 VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; cascode, output side: R1 at XGN
 * --- bottom (NMOS) branches: low-voltage cascode mirror, its gate taken at the mirror-side drain
-XMN3 CCS MIR VSS VSS sg13_hv_nmos w=48u l=1u ng=6 m=1 ; mirror input, about 240 uA
-XMN4 FB2 MIR VSS VSS sg13_hv_nmos w=48u l=1u ng=6 m=1 ; mirror output
+XMN3 CCS MIR VSS VSS sg13_hv_nmos w=64u l=1u ng=8 m=1 ; mirror input, about 320 uA
+XMN4 FB2 MIR VSS VSS sg13_hv_nmos w=64u l=1u ng=8 m=1 ; mirror output
 XMN5 MIR NC CCS VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; cascode, mirror side; its source is CCS (Cc enters here)
 XMN6 XGP NC FB2 VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; cascode, output side: R1 at XGP
 .ends pelad_input

@@ -20,20 +20,25 @@ xfvf VDD VSS XGN XGP GN GP NB NC PB PC ABN ABP EN_H ENB_H HOLD_H HOLDB_H pelad_f
 xout VDD VSS GP GN OUT pelad_out
 * gma1 (PMB): one unit, OUT -> Ca1 -> FB1, current into XGP
 xgma1 VDD VSS FB1 XGP NB NC PB PC HOLD_H HOLDB_H pelad_gma
-* gma2 (PMP): four units in parallel, each its own instance (own mismatch), current into XGN
+* gma2 (PMP): eight units in parallel (about 4.4 mS; g_fb2 about 4 mS damps the local pair), each its
+* own instance (own mismatch), current into XGN
 xgma2a VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 xgma2b VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 xgma2c VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 xgma2d VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
+xgma2e VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
+xgma2f VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
+xgma2g VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
+xgma2h VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 * --- compensation network (cap_cmim: about 1.5 fF/um2 plus fringe; rsil: about 7 Ohm/sq)
-XCc GN CCS cap_cmim w=51.6u l=51.6u m=1 ; Cc 4 pF: current buffer into CCS, damps XGP (part 1)
-XCXN XGN VSS cap_cmim w=81.6u l=81.6u m=1 ; CXN 10 pF: damping capacitance of XGN, where gma2's current enters
-XCXP XGP VSS cap_cmim w=63.2u l=63.2u m=1 ; CXP 6 pF: with Cc, about 10 pF at XGP
+XCc GN CCS cap_cmim w=36.5u l=36.5u m=1 ; Cc 2 pF: current buffer into CCS, damps XGP (part 1)
+XCXN XGN VSS cap_cmim w=44.7u l=44.7u m=1 ; CXN 3 pF: damping capacitance of XGN, where gma2's current enters
+XCXP XGP VSS cap_cmim w=51.6u l=51.6u m=1 ; CXP 4 pF: with Cc, about 6 pF at XGP
 XRm XGP RMC VSS rsil w=1u l=70u m=1 b=0 ; Rm 500 Ohm (part 2)
 XCm RMC GP cap_cmim w=18.2u l=18.2u m=1 ; Cm 0.5 pF: damps FVF1's output resonance
 XCa1 OUT FB1 cap_cmim w=18.2u l=18.2u m=1 ; Ca1 0.5 pF (part 3)
 XCB1 FB1 VSS cap_cmim w=11.5u l=11.5u m=1 ; CB1 0.2 pF, the designed capacitor at FB1
-XCa2 OUT FB2 cap_cmim w=40.8u l=40.8u m=1 ; Ca2 2.5 pF (part 4)
+XCa2 OUT FB2 cap_cmim w=45u l=45u m=1 ; Ca2 3 pF (part 4)
 * --- estimated wire loads until the core is drawn (ideal capacitors, marked as such)
 CWXGN XGN VSS 50f ; estimated wire load
 CWXGP XGP VSS 50f ; estimated wire load
