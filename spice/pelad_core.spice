@@ -20,7 +20,7 @@ xfvf VDD VSS XGN XGP GN GP NB NC PB PC ABN ABP EN_H ENB_H HOLD_H HOLDB_H pelad_f
 xout VDD VSS GP GN OUT pelad_out
 * gma1 (PMB): one unit, OUT -> Ca1 -> FB1, current into XGP
 xgma1 VDD VSS FB1 XGP NB NC PB PC HOLD_H HOLDB_H pelad_gma
-* gma2 (PMP): eight units in parallel (about 4.4 mS; g_fb2 about 4 mS damps the local pair), each its
+* gma2 (PMP): six units in parallel (about 3.3 mS; g_fb2 about 3 mS damps the local pair), each its
 * own instance (own mismatch), current into XGN
 xgma2a VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 xgma2b VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
@@ -28,8 +28,6 @@ xgma2c VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 xgma2d VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 xgma2e VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 xgma2f VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
-xgma2g VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
-xgma2h VDD VSS FB2 XGN NB NC PB PC HOLD_H HOLDB_H pelad_gma
 * --- compensation network (cap_cmim: about 1.5 fF/um2 plus fringe; rsil: about 7 Ohm/sq)
 XCc GN CCS cap_cmim w=36.5u l=36.5u m=1 ; Cc 2 pF: current buffer into CCS, damps XGP (part 1)
 XCXN XGN VSS cap_cmim w=44.7u l=44.7u m=1 ; CXN 3 pF: damping capacitance of XGN, where gma2's current enters
