@@ -1,0 +1,101 @@
+* ac_comp_removed: the open loop at 10 pF and 1.65 V with each compensation element removed in
+* turn (review R3: what each part of the compensation does). A recorded run, not a sign-off row:
+*     signoff sim signoff/pelad.toml ac_comp_removed --corner typ
+* The loop is broken as in the ac bench. "Removed" is the element's capacitor altered to 1 aF
+* (its flattened name inside pelad_core); Rm goes with Cm, since Rm-Cm is one branch. Cases:
+*     none (the circuit as it is), cc, cm (Rm-Cm), ca1 (PMB), cb1, ca2 (PMP), cxn, cxp
+* For each: ugb_mhz_<case> (lowest 0 dB crossing), pm_deg_<case> (worst 180 + phase over every
+* crossing, the phase continuous from DC, where T = -v(out)/v(inn) has phase 0), and the number
+* of crossings ncross_<case>. An .ac can't show a right-half-plane pole: a case whose PM reads
+* fine may still be unstable (the architecture, rule (d)); these figures show each element's part.
+
+.param cload=10p
+.param vddl=1.2
+* the load: cap_cmim, four squares of cload/4 each (C = 1.5 fF/um2 area + 40 aF/um perimeter)
+.param cq_ff={cload*1e15/4}
+.param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
+.include spice/pelad_core.spice
+.include spice/pelad_amp.spice
+
+VDD vdd 0 {vdd}
+VL vddl 0 {vddl}
+* bench IBIAS source (review R6): 1:1 PMOS mirror from VDD; its reference sits on VREF
+VREF vref 0 {vdd}
+XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; reference diode, long for a flat mirror
+IREF gb 0 10u
+XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; output: cuts off as IBIAS opens
+VEN en 0 {vddl}
+VENN en_n 0 0
+VH hold 0 0
+VHN hold_n 0 {vddl}
+VSRC src 0 1.65
+xamp vdd 0 vddl src inn out ibias en en_n hold hold_n pelad_amp
+LB out inn 1G
+CB inn vt 1
+VT vt 0 dc 0 ac 1
+XCL out 0 cap_cmim w={wload} l={wload} m=4
+.option pivrel=0.1
+
+.control
+set num_threads=1
+* case k: 0 none, then one element each (ngspice compares no strings, hence the numbers)
+foreach k 0 1 2 3 4 5 6 7
+  reset
+  set e = none
+  if $k = 1
+    set e = cc
+  end
+  if $k = 2
+    set e = cm
+  end
+  if $k = 3
+    set e = ca1
+  end
+  if $k = 4
+    set e = cb1
+  end
+  if $k = 5
+    set e = ca2
+  end
+  if $k = 6
+    set e = cxn
+  end
+  if $k = 7
+    set e = cxp
+  end
+  if $k > 0
+    alter c.xamp.xcore.x{$e}.c1 capacitance = 1e-18
+  end
+  ac dec 100 0.01 10G
+  let t = -v(out)/v(inn)
+  let mag = db(t)
+  let ph = cph(t)*180/pi
+  let ph = ph - 360*floor((ph[0] + 180)/360)
+  let pmin = 1000
+  let ugb = 0
+  let ncr = 0
+  let n = length(mag)
+  let i = 1
+  while i < n
+    if ((mag[i-1] >= 0) and (mag[i] < 0)) or ((mag[i-1] < 0) and (mag[i] >= 0))
+      let fr = (0 - mag[i-1])/(mag[i] - mag[i-1])
+      let p = 180 + ph[i-1] + fr*(ph[i] - ph[i-1])
+      let fc = frequency[i-1] + fr*(frequency[i] - frequency[i-1])
+      if ncr = 0
+        let ugb = fc/1e6
+      end
+      if p < pmin
+        let pmin = p
+      end
+      let ncr = ncr + 1
+    end
+    let i = i + 1
+  end
+  let ugb_mhz_$e = real(ugb)
+  let pm_deg_$e = real(pmin)
+  let ncross_$e = ncr
+  let a0_db_$e = mag[0]
+  print ugb_mhz_$e pm_deg_$e ncross_$e a0_db_$e
+end
+.endc
+.end

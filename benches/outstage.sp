@@ -1,0 +1,92 @@
+* outstage: the class-AB output stage over the supply range and in a 1 V step (review R2)
+* The whole buffer at 1.65 V. Part one sweeps VDD from 3.0 to 3.6 V (dc): the output pair's
+* quiescent current, the floating pair's Vds and saturation margin, and the cascode margins at the
+* summing nodes, the top branch (VDD - XGN, cascode MP6 of pelad_input) and the bottom one (XGP,
+* cascode MN6). Part two, at the corner's own supply, steps the input 1.15 -> 2.15 -> 1.15 V from
+* 50 Ohm with 1 ns edges: the peak load current each way and the least current of either output
+* device during the steps (the off side of the crossed pairing may cut off).
+* The bias source is a 1:1 PMOS mirror from VDD (review R6), its reference diode on VDD too, so it
+* follows the sweep. Margins are |Vds| - |Vdsat| of the device (PSP's vds and vdss).
+*   iq_out_ma (at the corner's vdd), iq_out_min_ma, iq_out_max_ma   output NMOS drain current
+*   vds_float_min_v = min over the sweep of XGN - XGP;  float_sat_min_v = min margin of MFN, MFP
+*   hdr_top_min_v = min of VDD - XGN;  hdr_bot_min_v = min of XGP
+*   casc_top_min_v, casc_bot_min_v = min margin of MP6 and MN6
+*   ipeak_src_ma, ipeak_snk_ma = largest current into and out of the load;  ioff_min_ua
+
+.param cload=10p
+.param vddl=1.2
+* the load: cap_cmim, four squares of cload/4 each (C = 1.5 fF/um2 area + 40 aF/um perimeter)
+.param cq_ff={cload*1e15/4}
+.param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
+.include spice/pelad_core.spice
+.include spice/pelad_amp.spice
+
+VDD vdd 0 {vdd}
+VL vddl 0 {vddl}
+XMBR gb gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; reference diode
+IREF gb 0 10u
+XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; bias source into IBIAS
+VEN en 0 {vddl}
+VENN en_n 0 0
+VH hold 0 0
+VHN hold_n 0 {vddl}
+VSRC src 0 pwl(0 1.65 20n 1.65 21n 1.15 100n 1.15 101n 2.15 200n 2.15 201n 1.15 300n 1.15)
+RS src inp 50
+xamp vdd 0 vddl inp out out ibias en en_n hold hold_n pelad_amp
+VLD out ld 0
+XCL ld 0 cap_cmim w={wload} l={wload} m=4
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+let vnom = @VDD[dc]
+* --- part one: the supply sweep at 1.65 V (VSRC's DC value)
+alter VSRC pwl = [ 0 1.65 1u 1.65 ]
+save v(vdd) v(out) v(xamp.xgn) v(xamp.xgp)
++ @n.xamp.xcore.xout.xmno.nsg13_hv_nmos[ids] @n.xamp.xcore.xout.xmpo.nsg13_hv_pmos[ids]
++ @n.xamp.xcore.xfvf.xmfn.nsg13_hv_nmos[vds] @n.xamp.xcore.xfvf.xmfn.nsg13_hv_nmos[vdss]
++ @n.xamp.xcore.xfvf.xmfp.nsg13_hv_pmos[vds] @n.xamp.xcore.xfvf.xmfp.nsg13_hv_pmos[vdss]
++ @n.xamp.xin.xmp6.nsg13_hv_pmos[vds] @n.xamp.xin.xmp6.nsg13_hv_pmos[vdss]
++ @n.xamp.xin.xmn6.nsg13_hv_nmos[vds] @n.xamp.xin.xmn6.nsg13_hv_nmos[vdss]
+dc VDD 3.0 3.6 0.05
+let iq = abs(@n.xamp.xcore.xout.xmno.nsg13_hv_nmos[ids])*1e3
+let iq_out_min_ma = vecmin(iq)
+let iq_out_max_ma = vecmax(iq)
+let vf = v(xamp.xgn) - v(xamp.xgp)
+let vds_float_min_v = vecmin(vf)
+let mfn = abs(@n.xamp.xcore.xfvf.xmfn.nsg13_hv_nmos[vds]) - abs(@n.xamp.xcore.xfvf.xmfn.nsg13_hv_nmos[vdss])
+let mfp = abs(@n.xamp.xcore.xfvf.xmfp.nsg13_hv_pmos[vds]) - abs(@n.xamp.xcore.xfvf.xmfp.nsg13_hv_pmos[vdss])
+let float_sat_min_v = vecmin(mfn)
+if vecmin(mfp) < float_sat_min_v
+  let float_sat_min_v = vecmin(mfp)
+end
+let htop = v(vdd) - v(xamp.xgn)
+let hdr_top_min_v = vecmin(htop)
+let hbot = v(xamp.xgp)
+let hdr_bot_min_v = vecmin(hbot)
+let ctop = abs(@n.xamp.xin.xmp6.nsg13_hv_pmos[vds]) - abs(@n.xamp.xin.xmp6.nsg13_hv_pmos[vdss])
+let cbot = abs(@n.xamp.xin.xmn6.nsg13_hv_nmos[vds]) - abs(@n.xamp.xin.xmn6.nsg13_hv_nmos[vdss])
+let casc_top_min_v = vecmin(ctop)
+let casc_bot_min_v = vecmin(cbot)
+print iq_out_min_ma iq_out_max_ma vds_float_min_v float_sat_min_v hdr_top_min_v hdr_bot_min_v casc_top_min_v casc_bot_min_v
+* --- part two: the steps at the corner's own supply
+alter VSRC pwl = [ 0 1.65 20n 1.65 21n 1.15 100n 1.15 101n 2.15 200n 2.15 201n 1.15 300n 1.15 ]
+save i(VLD) @n.xamp.xcore.xout.xmno.nsg13_hv_nmos[ids] @n.xamp.xcore.xout.xmpo.nsg13_hv_pmos[ids]
+tran 0.1n 300n 0 0.2n
+meas tran iq_out_a avg @n.xamp.xcore.xout.xmno.nsg13_hv_nmos[ids] from=10n to=20n
+let iq_out_ma = abs(iq_out_a)*1e3
+let il = i(VLD)*1e3
+meas tran ipeak_src_ma max il from=100n to=300n
+let ilm = -il
+meas tran ipeak_snk_ma max ilm from=100n to=300n
+let idn = abs(@n.xamp.xcore.xout.xmno.nsg13_hv_nmos[ids])*1e6
+let idp = abs(@n.xamp.xcore.xout.xmpo.nsg13_hv_pmos[ids])*1e6
+meas tran ioff_n_ua min idn from=100n to=300n
+meas tran ioff_p_ua min idp from=100n to=300n
+let ioff_min_ua = ioff_n_ua
+if ioff_p_ua < ioff_min_ua
+  let ioff_min_ua = ioff_p_ua
+end
+print iq_out_ma ioff_min_ua
+.endc
+.end

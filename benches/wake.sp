@@ -1,0 +1,63 @@
+* wake: from PD release until the buffer's output stays within 1 mV of its final value, the
+* sequencer included (the specification, wake; the architecture, Modes and the wake sequence)
+* The worst case of the architecture: OUT at VSS after power-down, the input at 2.65 V, the bias
+* starting from zero (review R6). The sequencer rtl/pelad_seq.sv runs in Icarus through d_cosim
+* (benches/pelad_seq_cosim.spice; build it first: make -f rtl/seq.mk seq) and drives EN, EN_N,
+* HOLD and HOLD_N of pelad_amp. IBIAS's 10 uA comes from VDD through a 1:1 PMOS mirror, as in pd.
+* CLK: 50 MHz, rising edges at 10 ns + k 20 ns. PD falls at t_rel = 205 ns, between two edges.
+* SOUT holds OUT at VSS while PD is high and lets go as PD falls.
+*   t_wake_ns  = last time |v(out) - final| > 1 mV, minus t_rel; final = mean over the last 100 ns
+*   t_en_ns    = EN's rise at vddl/2, minus t_rel;   t_ready_ns = READY's rise, minus t_rel
+* A record whose last 100 ns is not itself within 1 mV gives t_wake_ns the record's whole length.
+
+.param cload=10p
+.param vddl=1.2
+.param t_rel=205n
+* the load: cap_cmim, four squares of cload/4 each (C = 1.5 fF/um2 area + 40 aF/um perimeter)
+.param cq_ff={cload*1e15/4}
+.param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
+.include spice/pelad_core.spice
+.include spice/pelad_amp.spice
+.include benches/pelad_seq_cosim.spice
+
+VDD vdd 0 {vdd}
+VL vddl 0 {vddl}
+VREF vref 0 {vdd}
+XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; reference diode, long for a flat mirror
+IREF gb 0 10u
+XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; output: cuts off as IBIAS opens
+VPD pd 0 pwl(0 {vddl} {t_rel} {vddl} {t_rel+0.2n} 0)
+VCLK clk 0 pulse(0 {vddl} 10n 0.2n 0.2n 9.8n 20n)
+xseq vddl 0 pd clk en en_n hold hold_n ready pelad_seq_cosim
+VSRC src 0 2.65
+RS src inp 50
+xamp vdd 0 vddl inp out out ibias en en_n hold hold_n pelad_amp
+XCL out 0 cap_cmim w={wload} l={wload} m=4
+SOUT out 0 pd 0 pdsw
+.model pdsw sw(vt={vddl/2} vh=0.05 ron=10 roff=1e12)
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(out) v(en) v(ready) v(pd) v(vddl)
+tran 0.2n 1800n 0 0.5n
+let trel = 205e-9
+let tend = 1800e-9
+let vth = v(vddl)[0]/2
+meas tran t_en_abs when v(en)=$&vth rise=1
+meas tran t_ready_abs when v(ready)=$&vth rise=1
+meas tran v_final avg v(out) from=1700n to=1800n
+let err = abs(v(out) - v_final)
+meas tran err_end max err from=1700n to=1800n
+meas tran t_last when err=1e-3 cross=last
+let t_en_ns = (t_en_abs - trel)*1e9
+let t_ready_ns = (t_ready_abs - trel)*1e9
+if err_end > 1e-3
+  let t_wake_ns = (tend - trel)*1e9
+  echo "note: the output is not within 1 mV of its final value over the last 100 ns"
+else
+  let t_wake_ns = (t_last - trel)*1e9
+end
+print t_wake_ns t_en_ns t_ready_ns
+.endc
+.end

@@ -1,0 +1,110 @@
+# PELAD
+
+PELAD is a single-ended, rail-to-rail-input ADC driver amplifier, a hard macro on IHP SG13G2 for
+the sampling capacitors (2 to 20 pF) of a 10-bit SAR converter: a three-stage amplifier (gain,
+unity buffer, gain) used as a unity-gain buffer, meant to settle a 1 V step into 10 pF to 0.1%
+within 60 ns from a 3.3 V supply. It is compensated by dual-loop active feedback (DLAFC), with no
+Miller capacitor from the output back to the first stage, after the DLAFC driver-amplifier paper
+(section 2.3). It sleeps between conversion bursts and wakes through a SystemVerilog sequencer on
+the 1.2 V logic supply. Every analog device is an sg13_hv MOS transistor at 3.3 V, an rsil
+resistor or a cap_cmim capacitor; the sequencer is sg13g2 standard cells. The requirements are in the specification; the plan is in the architecture.
+
+## Block diagram
+
+```
+                 .------------------ gma2 <-- FB2 <-- Ca2 ------------------------.
+                 |      (PMP)                                                      |
+                 v                                                                 |
+  INP --->+-------------+  XGN   +-----------+  GN    +-----------+                |
+          | B1 input    |------->| B2 FVF2   |------->| B3 class- |                |
+  INN --->| pairs,      |        |   (NMOS)  |        | AB output |---+---> OUT ---+
+          | steered     |   floating class-AB pair    |  pair     |   |            |
+          | tails,      |  XGP   +-----------+  GP    |           |   |            |
+          | folded-     |------->| B2 FVF1   |------->|           |   |            |
+          | cascode sum |        |   (PMOS)  |        +-----------+   |            |
+          +-------------+        +-----------+                        |            |
+             ^       ^  \___ Rm-Cm from XGP to GP ___/                |            |
+             |       |                                                |            |
+             |       '------------ gma1 <-- FB1 <-- Ca1 --------------+------------'
+             |             (PMB: gma1 into XGP, gma2 into XGN)
+             '-- CCS <-- Cc <-- GN   (current-buffer inner loop)
+
+  IBIAS 10 uA --> [B5 bias: cascoded mirrors, VMID, power-down, level shifters]
+                        ^ EN, HOLD (both polarities, 3.3 V)
+  PD, CLK (1.2 V) --> [sequencer] --> READY
+```
+
+B1 `pelad_input`, B2 `pelad_fvf`, B3 `pelad_out`, B4 `pelad_gma` (two of them, gma1 and gma2),
+B5 `pelad_bias`. `spice/pelad_core.spice` joins B2, B3, both B4 and the compensation network;
+`spice/pelad_amp.spice` adds B1 and B5.
+
+## Results at the typical corner
+
+tt, 3.3 V, 27 C, 10 pF unless the row says otherwise. The run column names the command that made
+each figure; `make` runs the first three benches.
+
+| row | figure | limit | typical | run |
+|---|---|---|---|---|
+| settling | settle.t_settle_ns | at most 60 ns | TBD | `make` (signoff sim signoff/pelad.toml settle --corner typ) |
+| settling_mismatch | settle.t_settle_ns, worst of 10 samples | at most 60 ns | TBD | `make` (signoff sim signoff/pelad.toml settle --corner typ) |
+| ugb | ac.ugb_mhz | at least 40 MHz | TBD | `make` (signoff sim signoff/pelad.toml ac --corner typ) |
+| phase_margin | ac.pm_deg, 2 to 20 pF | at least 55 deg | TBD | `make` (signoff sim signoff/pelad.toml ac --corner typ) |
+| dc_gain (stretch) | ac.a0_db | at least 110 dB | TBD | `make` (signoff sim signoff/pelad.toml ac --corner typ) |
+| supply_current | iq.i_vdd_ma, worst of 20 samples | at most 6 mA | TBD | `make` (signoff sim signoff/pelad.toml iq --corner typ) |
+| thd | thd.thd_dbc | at most -70 dBc | TBD | signoff sim signoff/pelad.toml thd --corner typ |
+| wake | wake.t_wake_ns | at most 1000 ns | TBD | signoff sim signoff/pelad.toml wake --corner typ |
+| pd_current (fast, 105 C) | pd.i_pd_ua | at most 2 uA | TBD | signoff sim signoff/pelad.toml pd |
+| input_noise (stretch) | noise.vn_1mhz_nv | at most 12 nV/rtHz | TBD | signoff sim signoff/pelad.toml noise --corner typ |
+| input_offset (reported) | offset.vos_mv, 3 sigma of 30 samples | none | TBD | signoff sim signoff/pelad.toml offset --corner typ |
+| model_settling | model.settle_error_pct | at most 15% | TBD | signoff sim signoff/pelad.toml model --corner typ |
+
+`make check` judges every row at every corner of the specification; the sign-off's own tables are
+left in `build/signoff/NAME/spec/table.md` and `values.csv`.
+
+## Commands
+
+    make          # the netlists, then the main job: settle, ac and iq at the typical corner
+    make check    # the tests: pytest, the build from source, then signoff run on every configuration
+
+`make` prints a table of every figure that the three benches printed, then each row's verdict at
+typical, and exits non-zero while a row is unmet; `make SIM_FLAGS='--corner typ --samples 0'`
+leaves the mismatch samples out. Other targets: `make netlists` (the xschem views and netlists of
+the leaf cells), `make views` (only the views), `make seq` (the sequencer for d_cosim), `make test`
+(pytest alone), `make clean`. CI runs `bash .ci/run`, which installs what it uses and calls
+`make check`.
+
+## Tools
+
+- ngspice 45, with the IHP models (OSDI) loaded through the kit's `.spiceinit`; `PDK=ihp-sg13g2`
+  (the Makefile exports it)
+- xschem, with the kit's xschemrc; it needs a `$HOME/.xschem` folder, which the Makefile makes
+- Icarus Verilog (iverilog, vvp) and ngspice's d_cosim library for it, for the sequencer
+- python3 with a venv: `/usr/bin/python3 -m venv .venv` and `.venv/bin/pip install -r
+  requirements.txt` (numpy, scipy, control, pytest, matplotlib); `.ci/run` does both
+- the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
+- `signoff`, the sign-off command (`signoff help`). Only SIGNOFF PASS is signed off: SIGNOFF OPEN
+  means that everything that fails is on the pending list.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `cells/` | the five leaf cells: `NAME.spice`, hand-written, each device's reason beside it; `NAME.sch` and `NAME.sym`, generated from it by `tools/spice2sch.py` (edit the .spice, then `make views`) |
+| `spice/` | the hand-written levels above the leaves: `pelad_core.spice`, `pelad_amp.spice` |
+| `benches/` | plain ngspice decks and their post scripts; the sequencer's d_cosim wrapper |
+| `model/` | the nodal model (small-signal and in time) and the waveform extractors |
+| `rtl/` | the sequencer in SystemVerilog, and `seq.mk` that builds it for d_cosim |
+| `tb/`, `flow/` | the sequencer's bench and its OpenROAD script |
+| `layout/` | the core's Magic Tcl script |
+| `signoff/` | `pelad.toml` (kind models), `pelad.limits.toml` (the locked copy of the specification's rows), `pending` |
+| `tests/` | pytest; `tests/cases/` test inputs the project writes, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults |
+| `tools/` | `spice2sch.py` |
+| `docs/` | the datasheet, the review table `docs/review.md`, PNG plots |
+| `notes/` | one short note for each design failure, with its cause and fix |
+| `build/` | everything made: netlists, the sequencer image, sign-off runs; never committed |
+
+## Pending
+
+What is not met yet stands in `signoff/pending`, one row each (`pelad:spec:ROW` and its reason),
+and is still run and printed; `make check` prints the list first. The review findings and their
+status are in `docs/review.md`.
