@@ -4,6 +4,9 @@
 * operating point stops a dc sweep with an error, so it can't pass unseen). At 0.65 V only the pMOS
 * pair conducts and at 2.65 V only the nMOS pair (the tails are steered, pelad_input), so their
 * offsets are vos_lo_mv and vos_hi_mv, and dvos_np_mv is the step the output takes at the handover.
+* dvos_swing_mv is the largest change of the offset over the three levels: with the gma cells'
+* offset currents divided by gm1(vcm) (second review, case 1) and the pair handover (R5), it is
+* the error that turns into distortion over a 2 Vpp swing.
 
 .param cload=10p
 .param vddl=1.2
@@ -36,6 +39,7 @@ let vos_lo_mv = vos[0]
 let vos_mv = vos[1]
 let vos_hi_mv = vos[2]
 let dvos_np_mv = vos_hi_mv - vos_lo_mv
-print vos_mv vos_lo_mv vos_hi_mv dvos_np_mv
+let dvos_swing_mv = vecmax(vos) - vecmin(vos)
+print vos_mv vos_lo_mv vos_hi_mv dvos_np_mv dvos_swing_mv
 .endc
 .end

@@ -45,10 +45,25 @@ def waves(tmp_path_factory):
                            text=True, timeout=300)
     assert build.returncode == 0, f"make seq failed:\n{build.stdout}\n{build.stderr}"
     assert (ROOT / "build/rtl/pelad_seq.vvp").is_file()
-    run = tmp_path_factory.mktemp("seq_cosim")
+    # ngspice lowers the case of the vvp's path in the d_cosim card, so a card holding the
+    # project's absolute path fails in a clone whose path has capitals. The deck and the wrapper
+    # are copied verbatim into a scratch tree of the same shape; only the card is written here,
+    # naming the vvp by a relative path, through a link in the folder ngspice runs in.
+    tree = tmp_path_factory.mktemp("seq_tree")
+    for rel in ("tests/cases/seq_cosim.sp", "benches/pelad_seq_cosim.spice"):
+        (tree / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ROOT / rel, tree / rel)
+    card = (ROOT / "build/rtl/pelad_seq_model.spice").read_text()
+    assert card.count("sim_args=") == 1, "build/rtl/pelad_seq_model.spice holds no single sim_args"
+    (tree / "build/rtl").mkdir(parents=True)
+    (tree / "build/rtl/pelad_seq_model.spice").write_text(
+        re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["pelad_seq.vvp"]', card))
+    run = tree / "run"
+    run.mkdir()
+    (run / "pelad_seq.vvp").symlink_to(ROOT / "build/rtl/pelad_seq.vvp")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(run))
-    done = subprocess.run([tool("ngspice"), "-b", str(DECK)], cwd=run, capture_output=True, text=True,
-                          timeout=600, env=env)
+    done = subprocess.run([tool("ngspice"), "-b", str(tree / "tests/cases/seq_cosim.sp")], cwd=run,
+                          capture_output=True, text=True, timeout=600, env=env)
     log = done.stdout + done.stderr
     (run / "ngspice.log").write_text(log)
     assert done.returncode == 0, f"ngspice exited {done.returncode}:\n{log[-3000:]}"
