@@ -43,7 +43,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 include rtl/seq.mk
 
-.PHONY: all main netlists views test check clean $(MAIN_BENCHES:%=sim-%)
+.PHONY: all main netlists views test check clean comp-removed $(MAIN_BENCHES:%=sim-%)
 
 all: main
 
@@ -102,12 +102,24 @@ export MAIN_TABLE
 main: $(MAIN_BENCHES:%=sim-%)
 	@awk "$$MAIN_TABLE" $(MAIN_BENCHES:%=build/main/%.log)
 	@failed=0; for bench in $(MAIN_BENCHES); do \
-	  status=$$(cat build/main/$$bench.rc); \
-	  if [ "$$status" != 0 ]; then failed=1; \
-	    echo "$$bench: signoff sim exited $$status: a run failed or a row is unmet (build/main/$$bench.log)"; fi; \
+	  log=build/main/$$bench.log; status=$$(cat build/main/$$bench.rc); \
+	  if grep -Eqi 'not measured|gave no value|traceback|error' $$log || ! grep -q '^row ' $$log; then \
+	    failed=1; echo "$$bench: a run failed or printed no row (exit $$status, $$log)"; \
+	  elif [ "$$status" != 0 ]; then \
+	    echo "$$bench: a row is unmet at typical (exit $$status); it stands in signoff/pending"; fi; \
 	done; \
 	echo "Not a sign-off: the typical corner only ($(SIM_FLAGS)); make check runs the sign-off."; \
 	exit $$failed
+
+# --- recorded runs --------------------------------------------------------------------------------
+
+# Review R3: the open loop with each compensation element removed in turn, at typical; the figures
+# are written to docs/ac_comp_removed.md, which says that this target made it.
+comp-removed: netlists
+	@mkdir -p build/main
+	$(SIGNOFF) sim $(CONFIG) ac_comp_removed --corner typ > build/main/ac_comp_removed.log 2>&1 || true
+	@grep -q '^ac_comp_removed typ' build/main/ac_comp_removed.log || { cat build/main/ac_comp_removed.log; exit 1; }
+	$(PYTHON) tools/comp_removed_table.py build/signoff/pelad.sim.ac_comp_removed/spec/ac_comp_removed/typ/run.log > docs/ac_comp_removed.md
 
 # --- tests and the sign-off ---------------------------------------------------------------------
 

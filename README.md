@@ -29,13 +29,15 @@ resistor or a cap_cmim capacitor; the sequencer is sg13g2 standard cells. The re
              |             (PMB: gma1 into XGP, gma2 into XGN)
              '-- CCS <-- Cc <-- GN   (current-buffer inner loop)
 
-  IBIAS 10 uA --> [B5 bias: cascoded mirrors, VMID, power-down, level shifters]
+  IBIAS 10 uA --> [B5 bias: mirrors, class-AB replicas, power-down, level shifters]
                         ^ EN, HOLD (both polarities, 3.3 V)
   PD, CLK (1.2 V) --> [sequencer] --> READY
 ```
 
-B1 `pelad_input`, B2 `pelad_fvf`, B3 `pelad_out`, B4 `pelad_gma` (two of them, gma1 and gma2),
-B5 `pelad_bias`. `spice/pelad_core.spice` joins B2, B3, both B4 and the compensation network;
+B1 `pelad_input`, B2 `pelad_fvf`, B3 `pelad_out`, B4 `pelad_gma` (one unit is gma1, six units in
+parallel are gma2), B5 `pelad_bias`. The summing nodes XGN and XGP carry designed damping
+capacitors (CXN, CXP) beside Cc; the architecture's VMID is not used (each gma cell makes its own
+reference level; `cells/pelad_gma.spice`). `spice/pelad_core.spice` joins B2, B3, both B4 and the compensation network;
 `spice/pelad_amp.spice` adds B1 and B5.
 
 ## Results at the typical corner
@@ -92,13 +94,12 @@ the leaf cells), `make views` (only the views), `make seq` (the sequencer for d_
 | `cells/` | the five leaf cells: `NAME.spice`, hand-written, each device's reason beside it; `NAME.sch` and `NAME.sym`, generated from it by `tools/spice2sch.py` (edit the .spice, then `make views`) |
 | `spice/` | the hand-written levels above the leaves: `pelad_core.spice`, `pelad_amp.spice` |
 | `benches/` | plain ngspice decks and their post scripts; the sequencer's d_cosim wrapper |
-| `model/` | the nodal model (small-signal and in time) and the waveform extractors |
+| `model/` | the linear nodal model (`smallsignal.py`) and the waveform extractors (`extract.py`); the model in time is not built yet |
 | `rtl/` | the sequencer in SystemVerilog, and `seq.mk` that builds it for d_cosim |
-| `tb/`, `flow/` | the sequencer's bench and its OpenROAD script |
-| `layout/` | the core's Magic Tcl script |
+| `tb/`, `flow/`, `layout/` | not built yet: the sequencer's bench and OpenROAD script, the core's Magic Tcl layout |
 | `signoff/` | `pelad.toml` (kind models), `pelad.limits.toml` (the locked copy of the specification's rows), `pending` |
 | `tests/` | pytest; `tests/cases/` test inputs the project writes, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults |
-| `tools/` | `spice2sch.py` |
+| `tools/` | `spice2sch.py` (the xschem views from the cells' SPICE), `comp_removed_table.py` (`make comp-removed`) |
 | `docs/` | the datasheet, the review table `docs/review.md`, PNG plots |
 | `notes/` | one short note for each design failure, with its cause and fix |
 | `build/` | everything made: netlists, the sequencer image, sign-off runs; never committed |
