@@ -42,23 +42,34 @@ reference level; `cells/pelad_gma.spice`). `spice/pelad_core.spice` joins B2, B3
 
 ## Results at the typical corner
 
-tt, 3.3 V, 27 C, 10 pF unless the row says otherwise. The run column names the command that made
-each figure; `make` runs the first three benches.
+Every figure below is from one whole run of the sign-off, `signoff run signoff/pelad.toml` (what
+`make check` runs), on the schematic netlists of the leaf cells with the core's estimated wire loads
+(no layout is drawn yet): tt, 3.3 V, 27 C, 10 pF unless the row says otherwise. The same run's
+worst corner is beside it; the run's per-corner values are in `build/signoff/pelad/spec/values.csv`.
+`make` reruns the first three benches (settle, ac, iq) at typical alone.
+The run's verdict is SIGNOFF OPEN: what fails stands in `signoff/pending`.
 
-| row | figure | limit | typical | run |
-|---|---|---|---|---|
-| settling | settle.t_settle_ns | at most 60 ns | TBD | `make` (signoff sim signoff/pelad.toml settle --corner typ) |
-| settling_mismatch | settle.t_settle_ns, worst of 10 samples | at most 60 ns | TBD | `make` (signoff sim signoff/pelad.toml settle --corner typ) |
-| ugb | ac.ugb_mhz | at least 40 MHz | TBD | `make` (signoff sim signoff/pelad.toml ac --corner typ) |
-| phase_margin | ac.pm_deg, 2 to 20 pF | at least 55 deg | TBD | `make` (signoff sim signoff/pelad.toml ac --corner typ) |
-| dc_gain (stretch) | ac.a0_db | at least 110 dB | TBD | `make` (signoff sim signoff/pelad.toml ac --corner typ) |
-| supply_current | iq.i_vdd_ma, worst of 20 samples | at most 6 mA | TBD | `make` (signoff sim signoff/pelad.toml iq --corner typ) |
-| thd | thd.thd_dbc | at most -70 dBc | TBD | signoff sim signoff/pelad.toml thd --corner typ |
-| wake | wake.t_wake_ns | at most 1000 ns | TBD | signoff sim signoff/pelad.toml wake --corner typ |
-| pd_current (fast, 105 C) | pd.i_pd_ua | at most 2 uA | TBD | signoff sim signoff/pelad.toml pd |
-| input_noise (stretch) | noise.vn_1mhz_nv | at most 12 nV/rtHz | TBD | signoff sim signoff/pelad.toml noise --corner typ |
-| input_offset (reported) | offset.vos_mv, 3 sigma of 30 samples | none | TBD | signoff sim signoff/pelad.toml offset --corner typ |
-| model_settling | model.settle_error_pct | at most 15% | TBD | signoff sim signoff/pelad.toml model --corner typ |
+| row | figure | limit | typical | worst corner in the run | met |
+|---|---|---|---|---|---|
+| settling | settle.t_settle_ns (six 1 V edges, 0.65 to 2.65 V) | at most 60 ns | 53.9 ns | 70.9 ns, slow | typ only |
+| settling_mismatch | settle.t_settle_ns, 10 samples | at most 60 ns | 43.3 to 56.6 ns | (typ only) | yes |
+| ugb | ac.ugb_mhz, worst of 0.65, 1.65, 2.65 V | at least 40 MHz | 34.2 MHz (43.8 at 1.65 V) | 24.5 MHz, slow | no |
+| phase_margin | ac.pm_deg, 2, 5, 10, 20 pF | at least 55 deg | 50.7 deg (20 pF) | 0 deg, fast 2 and 5 pF (ringing) | no |
+| thd | thd.thd_dbc | at most -70 dBc | -74.3 dBc | -69.1 dBc, slow_cold | typ only |
+| wake | wake.t_wake_ns | at most 1000 ns | 913.5 ns | 933.9 ns, fast | yes |
+| pd_current | pd.i_pd_ua (fast, 105 C) | at most 2 uA | (fast only) | 0.031 uA | yes |
+| supply_current | iq.i_vdd_ma, 20 samples | at most 6 mA | 4.94 to 5.65 mA | (typ only) | yes |
+| dc_gain (stretch) | ac.a0_db | at least 110 dB | 76.0 dB | 70.3 dB, slow | no |
+| input_noise (stretch) | noise.vn_1mhz_nv | at most 12 nV/rtHz | 60.0 nV/rtHz | typ is the worst (37.2 to 60.0) | no |
+| input_offset (reported) | offset.vos_mv, mean +- 3 sigma of 30 samples | none | -34.5 to 38.9 mV | (typ only) | |
+| model_settling | model.settle_error_pct | at most 15 % | not built | | no |
+| sequencer rows | seq_sim, seq_flow | | not built | | no |
+
+The project's own rows in the same run: gm1_flatness (gmcm, at most 15 %) 16.8 % at typ, 40.8 %
+at slow_cold; output-pair Iq 0.55 to 1.85 mA over corners and 3.0 to 3.6 V (0.5 to 2 mA: met);
+peak output current in a 1 V step 1.69 mA in and 1.35 mA out (at least 2.5 mA: not met);
+local_loop_pm 52.5 deg at typ, 2 pF, 28.8 deg at fast (at least 45); offset_swing 13.1 mV
+(at most 0.4 mV, 3 sigma); thd_mismatch -59.0 dBc worst of 5 samples (at most -70 dBc).
 
 `make check` judges every row at every corner of the specification; the sign-off's own tables are
 left in `build/signoff/NAME/spec/table.md` and `values.csv`.

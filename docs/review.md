@@ -1,29 +1,30 @@
 # PELAD review table
 
-One row for each finding of the design review of the plan (R1 to R8), and one for each case of
-the second review (S1 to S4). "Covered by" names the test or run that must show the finding
-handled: a bench of the architecture's Benches table (run by `signoff sim signoff/pelad.toml
-BENCH` or judged by `make check`), a block bench, a recorded run, the model or a pytest file.
-The status is the lead's to fill from those runs; "open" means not yet shown.
+One row for each finding of the design review of the plan (R1 to R8), and one for each case of the
+second review of the plan (S1 to S4; the issue asked for these in a file doc/design_review.rst,
+and they stand here instead, beside the findings they extend). "Covered by" names the test or run
+that shows the finding handled; "status" says what that run showed. Figures are from the whole
+run `signoff run signoff/pelad.toml` (`make check`) unless another run is named; the benches are
+in `benches/`, the rows in `signoff/pelad.toml`, and what fails stands in `signoff/pending`.
 
 ## The design review
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| R1 | Plain complementary input pairs change gm1 two to one at each handover, inside every cycle of a large signal: HD3 near -70 dBc against -80 dBc; B1 steers the tail of the pair leaving its range into the other, gm1 within +-15% over 0.65 to 2.65 V | gmcm block bench (max and min gm1 over the input range at slow_cold and fast); ac at inputs 0.65, 1.65 and 2.65 V; thd | open |
-| R2 | The class-AB levels: at fast the floating pair sees about 0 V and leaves saturation, at slow_cold XGP is too low for the NMOS cascodes; the crossed pairing caps the on side and cuts off the other in a large step | outstage block bench sweeping VDD 3.0 to 3.6 V at every corner: floating-pair Vds, cascode margins, Iq, peak current each way and off-side current in a 1 V step; iq | open |
-| R3 | Current injected at GN or GP, which the FVFs hold at a few hundred ohms, does almost nothing: gma1 must feed XGP and gma2 XGN, and Rm-Cm only damps FVF1's output resonance | the model's pole-zero table against ngspice ac; the ac_comp_removed run (ac with each compensation element removed in turn, recorded) | open |
-| R4 | The local loops X -> OUT -> Ca -> gma -> X stay closed in the open-loop bench and were unstable with the first sizing (right-half-plane poles at 2 and 10 pF), while a PM read at the first crossing looked fine | localloop block bench (broken at the gma outputs, PM at 2, 10 and 20 pF); the model's open-loop poles at 2, 10 and 20 pF; ac pm_deg as the worst of every crossing; settle overshoot | open |
-| R5 | An offset between the NMOS and PMOS pairs puts a three-level error locked to the signal at the handovers, -66 to -70 dBc, which a thd run without mismatch cannot see | offset (each pair's offset under mismatch, 30 fixed-seed samples); the make target running thd on the fixed-seed mismatch samples, results recorded | open |
-| R6 | A power-down bench with the bias source off the 3.3 V rail reads nA where the product draws 10 uA through IBIAS; IBIAS gets a series switch, the bench's 10 uA comes from VDD through a compliance-limited PMOS | pd (fast, 105 C, clock stopped); wake with the bias starting from zero at every corner | open |
-| R7 | The noise budget left out the feedback transconductors: gma2's noise referred by gma2/gm1 and the folding sources take the amplifier over the 12 nV/rtHz stretch row | noise (.noise at 1 MHz, printing the contributions of B1, each gma and the FVFs) | open |
-| R8 | A linear nodal model cannot slew: it settles 40 to 50% short of the transistors and shows no harmonics | the model (settle_error_pct for rising and falling steps, with tail-limited currents, gm1(vcm), Vos(vcm) and the class-AB law; THD+N from the model in time); extractor tests on synthetic waveforms (tests/test_extract.py, tests/test_post.py) | open |
+| R1 | Plain complementary pairs step gm1 2:1 at each handover: HD3 near -70 dBc; B1 steers the tail of the pair leaving its range into the other, gm1 within +-15 % over 0.65 to 2.65 V | gmcm block bench and its row gm1_flatness (every corner); ac at 0.65, 1.65 and 2.65 V; thd | open: gm1 0.57 to 0.73 mS at typ (16.8 %), 40.8 % at slow_cold; thd -74.3 dBc at typ, -69.1 dBc at slow_cold |
+| R2 | Class-AB levels at 3.0 and 3.6 V and the crossed pairing's peak and off-side current | outstage block bench (VDD 3.0 to 3.6 V, every corner): floating-pair Vds, cascode margins, Iq, peak and off-side current in a 1 V step | open: Iq 0.55 to 1.85 mA over corners and supply (met); floating-pair Vds at least 0.22 V with 0.026 V of saturation margin at typ; peak 1.69 mA in and 1.35 mA out (row 2.5 mA: the step is slew-limited before the output stage); the minimum selector is not built |
+| R3 | Current injected at GN or GP does almost nothing: gma1 feeds XGP, gma2 XGN; Rm-Cm only damps FVF1 | the recorded run `make comp-removed` (docs/ac_comp_removed.md); the model's pole-zero table against ngspice ac | partly shown: at typ, 10 pF, 1.65 V, removing Ca2 drops the margin from 71 to 10 deg and removing Ca1 from 71 to 60 deg (both paths enter the summing nodes); removing Cc costs 4.5 deg; removing CXP gives five crossings and a negative margin (see S4); Rm-Cm and CB1 move the margin by less than 0.3 deg at this load and are candidates to drop. The model against ngspice ac is not run yet (listed: behavioural_model) |
+| R4 | The local loops X -> OUT -> Ca -> gma -> X, unstable with the first sizing, while a PM read at one crossing looked fine | localloop block bench and its row local_loop_pm (2, 10, 20 pF, every corner); ac's closed-loop step per level and load; settle overshoot; notes/local-loop-oscillation.md | open: 52.5 deg at typ, 2 pF, 28.8 deg at fast, 2 pF (row 45); the buffer rings at fast with 2 and 5 pF, where ac reports pm_deg 0. The first transistor sizing oscillated near 150 MHz; damping capacitors on both summing nodes fixed it at typ |
+| R5 | The offset between the pairs gives a three-level error at the handovers, which a thd run without mismatch cannot see | offset (30 samples: vos at 0.65, 1.65, 2.65 V, dvos_np_mv, dvos_swing_mv); the row thd_mismatch (5 samples at typ) | open: dvos_np_mv -1.8 mV without mismatch; offset 3 sigma about 35 mV, dominated by the gma cells (S1), so the pairs' own share is not yet separated; thd_mismatch -59.0 dBc worst |
+| R6 | Power-down current measured with the bias source off the 3.3 V rail | pd (fast, 105 C, clock stopped, IBIAS's 10 uA from VDD through a PMOS mirror that cuts off); wake with the bias from zero at every corner | met: 0.031 uA at fast, 105 C (it was 72.5 uA until ABP's pull-down was moved to VSS: notes/pd-abp-replica-leak.md); wake 913.5 to 933.9 ns over corners |
+| R7 | The noise budget without the feedback transconductors | noise (.noise at 1 MHz, contributions of B1, each gma unit, the FVFs, the output pair and the bias) | open: 60.0 nV/rtHz at typ (stretch row 12): input stage 22.6, gma1 21.0 and each of the six gma2 units 21.0 nV/rtHz referred to the input; the gma cells dominate |
+| R8 | A linear model cannot slew: it settles 40 to 50 % short | the model in time; extractor tests (tests/test_extract.py, tests/test_post.py) | open: the extractor tests pass (pytest); the model in time is not built (listed: behavioural_model, model_settling) |
 
 ## The second review
 
 | id | case | covered by | status |
 |---|---|---|---|
-| S1 | The offset of a gma cell: a DC current into XGN or XGP that stage 1 must cancel, moving its balance and the class-AB point, so that distortion appears only under mismatch | offset with each gma cell's offset under mismatch; the thd make target on the fixed-seed mismatch samples | open |
-| S2 | A phase-margin row that passes on an amplifier that oscillates: a margin read on an open loop with a right-half-plane pole, or at one crossing of several | ac (pm_deg the worst over every 0 dB crossing, and its ringing figures); the model's open-loop poles; settle overshoot | open |
-| S3 | A settle bench that steps only between 1.15 and 2.15 V, never to the ends of the 0.65 to 2.65 V range, where the pair handover and the output headroom are worst | settle with steps reaching 0.65 and 2.65 V | open |
-| S4 | The model merges XGN and XGP into one node X, while the circuit has two summing nodes joined by the floating class-AB pair, each fed by its own gma | the model's pole-zero table against ngspice ac; model (settle_error_pct); tests/test_smallsignal.py | open |
+| S1 | A gma cell's offset current, cancelled by stage 1, divides by gm1(vcm) and so changes over the swing; with gma2 about 5 gm1 and gm1 moving +-15 % it gives HD2 near -62 dBc | offset_swing row (change of the offset over 0.65, 1.65, 2.65 V, 3 sigma of 30 samples, at most 0.4 mV); thd_mismatch row (at most -70 dBc, every sample) | held, still open: offset_swing 13.1 mV; thd_mismatch -59.0 dBc in the worst of 5 samples (-74.3 dBc without mismatch). The gma cell's output is the difference of two 100 uA cascode currents, so its mismatch is microamps; the cell needs rework |
+| S2 | The PM row can pass on an amplifier that oscillates: an .ac around an unstable point gives smooth curves | ac: for every row load and each of the three levels a closed-loop 10 mV step, and pm_deg forced to 0 when its ringing does not die out (benches/post_ac.py, model/extract.py, their tests) | held, fixed in the bench: at fast, 2 and 5 pF the open loop read a margin but the step rang on, and the row reports 0 deg; the first sizings read 30 to 70 deg on oscillating circuits (notes/local-loop-oscillation.md) |
+| S3 | The settle bench never steps from or to the range ends | settle: 0.65/1.65, 1.15/2.15 and 1.65/2.65 V both ways, t_settle_ns the worst of the six edges | held, fixed in the bench: the worst edge at typ is the fall from 2.65 V (53.9 ns); 1.15/2.15 alone gives 51.8 ns |
+| S4 | The model merges XGN and XGP, which the floating pair joins with only about 1 mS | model/smallsignal.py with separate XGN and XGP nodes joined by the floating pair's conductance, separate gmn and gmp, each current entering its own node; tests/test_smallsignal.py | held: the model has the separate nodes, and its merged variant (g_f 1 S) is worse at every load; in transistors, Cc loads only XGP and gma2's loop through XGN oscillated until XGN got its own damping capacitor (CXN). The sizing itself was done on transistors: the model, with the architecture's planning parasitics, found no sizing meeting the planning targets, and it is not yet fitted to the block benches |
