@@ -1,9 +1,9 @@
 # The buffer oscillated at 100 to 150 MHz (local active loops, R4)
 
 Seen: typical, 10 pF, closed-loop 10 mV step: the output grew into an oscillation of about
-150 MHz and 0.2 to 0.9 Vpp. The open-loop ac looked fine at some sizings (PM read as 30 to 70
-degrees), which is the failure of the second review's case 2: an .ac around an unstable
-operating point gives smooth curves.
+150 MHz and 0.2 to 0.9 Vpp. At several sizings the open-loop ac's phase at the 0 dB crossing
+stayed above -180 degrees, so a margin read from it looked healthy, which is the failure of the
+second review's case 2: an .ac around an unstable operating point gives smooth curves.
 Located: (1) a slow main loop (1 MOhm, 100 pF in the feedback) still oscillated, so the main loop
 was not the cause; (2) with the Ca2 path removed it decayed; (3) with ideal followers in place of
 the FVFs it still oscillated, so the FVFs were not the cause.
