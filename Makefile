@@ -43,7 +43,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 include rtl/seq.mk
 
-.PHONY: all main netlists views test check clean comp-removed $(MAIN_BENCHES:%=sim-%)
+.PHONY: all main netlists views test check clean comp-removed gma-mismatch $(MAIN_BENCHES:%=sim-%)
 
 all: main
 
@@ -112,6 +112,11 @@ main: $(MAIN_BENCHES:%=sim-%)
 	exit $$failed
 
 # --- recorded runs --------------------------------------------------------------------------------
+
+# Second review, case 1: which devices of one gma unit make its output current under mismatch;
+# written to docs/gma_mismatch.txt, whose first line names tools/gma_mismatch.py.
+gma-mismatch:
+	$(PYTHON) tools/gma_mismatch.py 20 > docs/gma_mismatch.txt
 
 # Review R3: the open loop with each compensation element removed in turn, at typical; the figures
 # are written to docs/ac_comp_removed.md, which says that this target made it.

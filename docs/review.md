@@ -24,7 +24,7 @@ in `benches/`, the rows in `signoff/pelad.toml`, and what fails stands in `signo
 
 | id | case | covered by | status |
 |---|---|---|---|
-| S1 | A gma cell's offset current, cancelled by stage 1, divides by gm1(vcm) and so changes over the swing; with gma2 about 5 gm1 and gm1 moving +-15 % it gives HD2 near -62 dBc | offset_swing row (change of the offset over 0.65, 1.65, 2.65 V, 3 sigma of 30 samples, at most 0.4 mV); thd_mismatch row (at most -70 dBc, every sample) | held, still open: offset_swing 13.1 mV; thd_mismatch -59.0 dBc in the worst of 5 samples (-74.3 dBc without mismatch). The gma cell's output is the difference of two 100 uA cascode currents, so its mismatch is microamps; the cell needs rework |
+| S1 | A gma cell's offset current, cancelled by stage 1, divides by gm1(vcm) and so changes over the swing; with gma2 about 5 gm1 and gm1 moving +-15 % it gives HD2 near -62 dBc | offset_swing row (change of the offset over 0.65, 1.65, 2.65 V, 3 sigma of 30 samples, at most 0.4 mV); thd_mismatch row (at most -70 dBc, every sample) | held, still open: offset_swing 13.1 mV; thd_mismatch -59.0 dBc in the worst of 5 samples (-74.3 dBc without mismatch). `make gma-mismatch` (docs/gma_mismatch.txt) shows one unit putting 3.3 uA (1 sigma) into its node at balance: FB's diode and its small replica 2.8 uA, the folding sinks 1.7 uA, the mirror 1.1 uA, the pair 0.8 uA; seven units over gm1 give the 12 mV sigma of the offset. The cell needs rework (a full-size reference, or a DC path that makes the reference follow FB, and less folding current) |
 | S2 | The PM row can pass on an amplifier that oscillates: an .ac around an unstable point gives smooth curves | ac: for every row load and each of the three levels a closed-loop 10 mV step, and pm_deg forced to 0 when its ringing does not die out (benches/post_ac.py, model/extract.py, their tests) | held, fixed in the bench: in the whole run the step rings on at fast with 2 pF (all three levels) and 5 pF (2.65 V), where the ac margins were also low or negative, and the row reports 0 deg; during the first sizings an ac of the open loop read healthy-looking margins (its phase at the crossing above -180 deg) on circuits whose closed-loop step oscillated (notes/local-loop-oscillation.md) |
 | S3 | The settle bench never steps from or to the range ends | settle: 0.65/1.65, 1.15/2.15 and 1.65/2.65 V both ways, t_settle_ns the worst of the six edges | held, fixed in the bench: the worst edge at typ is the fall from 2.65 V (53.9 ns); 1.15/2.15 alone gives 51.8 ns |
 | S4 | The model merges XGN and XGP, which the floating pair joins with only about 1 mS | model/smallsignal.py with separate XGN and XGP nodes joined by the floating pair's conductance, separate gmn and gmp, each current entering its own node; tests/test_smallsignal.py | held: the model has the separate nodes, and its merged variant (g_f 1 S) is worse at every load; in transistors, Cc loads only XGP and gma2's loop through XGN oscillated until XGN got its own damping capacitor (CXN). The sizing itself was done on transistors: the model, with the architecture's planning parasitics, found no sizing meeting the planning targets, and it is not yet fitted to the block benches |
