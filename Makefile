@@ -43,7 +43,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 include rtl/seq.mk
 
-.PHONY: all main netlists views test check clean comp-removed gma-mismatch $(MAIN_BENCHES:%=sim-%)
+.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots $(MAIN_BENCHES:%=sim-%)
 
 all: main
 
@@ -112,6 +112,12 @@ main: $(MAIN_BENCHES:%=sim-%)
 	exit $$failed
 
 # --- recorded runs --------------------------------------------------------------------------------
+
+# The datasheet's plots at typical: docs/settle_typ.png and docs/wake_typ.png (tools/plot_waves.py).
+plots: netlists seq
+	$(SIGNOFF) sim $(CONFIG) settle --corner typ --samples 0 > /dev/null 2>&1 || true
+	$(SIGNOFF) sim $(CONFIG) wake --corner typ > /dev/null 2>&1 || true
+	$(PYTHON) tools/plot_waves.py
 
 # Second review, case 1: which devices of one gma unit make its output current under mismatch;
 # written to docs/gma_mismatch.txt, whose first line names tools/gma_mismatch.py.

@@ -39,8 +39,12 @@ SOUT out 0 pd 0 pdsw
 
 .control
 set num_threads=1
-save v(out) v(en) v(ready) v(pd) v(vddl)
+save v(out) v(en) v(hold) v(ready) v(pd) v(vddl)
 tran 0.2n 1800n 0 0.5n
+* the waveforms for the datasheet's plot (make plots); the run folder is never committed
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(pd) v(en) v(hold) v(ready) v(out)
 let trel = 205e-9
 let tend = 1800e-9
 let vth = v(vddl)[0]/2

@@ -74,6 +74,18 @@ local_loop_pm 52.5 deg at typ, 2 pF, 28.8 deg at fast (at least 45); offset_swin
 `make check` judges every row at every corner of the specification; the sign-off's own tables are
 left in `build/signoff/NAME/spec/table.md` and `values.csv`.
 
+## Curves at typical
+
+`make plots` reruns the settle and wake benches at typical and draws them (tools/plot_waves.py):
+
+![settling of the six 1 V edges into 10 pF, and the error against each final value](docs/settle_typ.png)
+
+![wake-up: PD, EN, HOLD, READY and the output from VSS to 2.65 V](docs/wake_typ.png)
+
+At release of the hold the output runs to VDD for about 50 ns before it comes back to 2.65 V: the
+loop was open while the output stage was parked, and stage 1 sat at its limit (the wake row is met,
+913.5 ns at typical; the overshoot is not yet limited).
+
 ## Commands
 
     make          # the netlists, then the main job: settle, ac and iq at the typical corner
