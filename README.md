@@ -92,10 +92,12 @@ loop was open while the output stage was parked, and stage 1 sat at its limit (t
     make check    # the tests: pytest, the build from source, then signoff run on every configuration
 
 `make` prints a table of every figure that the three benches printed, then each row's verdict at
-typical, and exits non-zero while a row is unmet; `make SIM_FLAGS='--corner typ --samples 0'`
-leaves the mismatch samples out. Other targets: `make netlists` (the xschem views and netlists of
-the leaf cells), `make views` (only the views), `make seq` (the sequencer for d_cosim), `make test`
-(pytest alone), `make clean`. CI runs `bash .ci/run`, which installs what it uses and calls
+typical, naming the unmet ones (they stand in `signoff/pending`); it exits non-zero only when a
+run failed or printed no row. `make SIM_FLAGS='--corner typ --samples 0'` leaves the mismatch
+samples out. Other targets: `make netlists` (the xschem views and netlists of the leaf cells),
+`make views` (only the views), `make seq` (the sequencer for d_cosim), `make test` (pytest alone),
+`make clean`, and the recorded runs `make comp-removed` (docs/ac_comp_removed.md, review R3),
+`make gma-mismatch` (docs/gma_mismatch.txt, second review case 1) and `make plots` (docs/*.png). CI runs `bash .ci/run`, which installs what it uses and calls
 `make check`.
 
 ## Tools
