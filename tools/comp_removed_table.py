@@ -23,7 +23,7 @@ CASES = [  # case, element removed, what the element is for (the architecture, t
 def main(path):
     figures = {}
     for line in open(path):
-        found = re.match(r"^(\w+_(?:none|cc|cm|ca1|cb1|ca2|cxn|cxp)) = (\S+)\s*$", line)
+        found = re.match(rf"^(\w+_(?:{'|'.join(case for case, _, _ in CASES)})) = (\S+)\s*$", line)
         if found:
             if found.group(1) in figures:
                 sys.exit(f"{path}: {found.group(1)} printed twice")
@@ -40,7 +40,7 @@ def main(path):
         try:
             row = [figures[f"{name}_{case}"] for name in ("ugb_mhz", "pm_deg", "ncross", "a0_db")]
         except KeyError as missing:
-            sys.exit(f"{path}: no figure {missing} in the run's line")
+            sys.exit(f"{path}: no figure {missing} in the run's log")
         print(f"| {element} | {role} | " + " | ".join(f"{float(v):.4g}" for v in row) + " |")
 
 
