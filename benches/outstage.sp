@@ -1,17 +1,4 @@
-* outstage: the class-AB output stage over the supply range and in a 1 V step (review R2)
-* The whole buffer at 1.65 V. Part one sweeps VDD from 3.0 to 3.6 V (dc): the output pair's
-* quiescent current, the floating pair's Vds and saturation margin, and the cascode margins at the
-* summing nodes, the top branch (VDD - XGN, cascode MP6 of pelad_input) and the bottom one (XGP,
-* cascode MN6). Part two, at the corner's own supply, steps the input 1.15 -> 2.15 -> 1.15 V from
-* 50 Ohm with 1 ns edges: the peak load current each way and the least current of either output
-* device during the steps (the off side of the crossed pairing may cut off).
-* The bias source is a 1:1 PMOS mirror from VDD (review R6), its reference diode on VDD too, so it
-* follows the sweep. Margins are |Vds| - |Vdsat| of the device (PSP's vds and vdss).
-*   iq_out_ma (at the corner's vdd), iq_out_min_ma, iq_out_max_ma   output NMOS drain current
-*   vds_float_min_v = min over the sweep of XGN - XGP;  float_sat_min_v = min margin of MFN, MFP
-*   hdr_top_min_v = min of VDD - XGN;  hdr_bot_min_v = min of XGP
-*   casc_top_min_v, casc_bot_min_v = min margin of MP6 and MN6
-*   ipeak_src_ma, ipeak_snk_ma = largest current into and out of the load;  ioff_min_ua
+* outstage: class-AB output stage, levels and drive
 
 .param cload=10p
 .param vddl=1.2
@@ -35,6 +22,13 @@ RS src inp 50
 xamp vdd 0 vddl inp out out ibias en en_n hold hold_n pelad_amp
 VLD out ld 0
 XCL ld 0 cap_cmim w={wload} l={wload} m=4
+
+* open loop, OUT held 0.3 V from a rail: stage 1 drives the summing nodes to their limit
+VDRP dinp 0 1.65
+VDRN dinn 0 1.65
+VDRO dout 0 0.3
+xdrv vdd 0 vddl dinp dinn dout ibias2 en en_n hold hold_n pelad_amp
+XMBO2 ibias2 gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; second bias source, same reference
 .option method=gear reltol=1e-4
 
 .control
@@ -76,9 +70,9 @@ tran 0.1n 300n 0 0.2n
 meas tran iq_out_a avg @n.xamp.xcore.xout.xmno.nsg13_hv_nmos[ids] from=10n to=20n
 let iq_out_ma = abs(iq_out_a)*1e3
 let il = i(VLD)*1e3
-meas tran ipeak_src_ma max il from=100n to=300n
+meas tran istep_src_ma max il from=100n to=300n
 let ilm = -il
-meas tran ipeak_snk_ma max ilm from=100n to=300n
+meas tran istep_snk_ma max ilm from=100n to=300n
 let idn = abs(@n.xamp.xcore.xout.xmno.nsg13_hv_nmos[ids])*1e6
 let idp = abs(@n.xamp.xcore.xout.xmpo.nsg13_hv_pmos[ids])*1e6
 meas tran ioff_n_ua min idn from=100n to=300n
@@ -87,6 +81,23 @@ let ioff_min_ua = ioff_n_ua
 if ioff_p_ua < ioff_min_ua
   let ioff_min_ua = ioff_p_ua
 end
-print iq_out_ma ioff_min_ua
+print iq_out_ma ioff_min_ua istep_src_ma istep_snk_ma
+* --- part three: full drive each way, OUT 0.3 V from the rail it is driven away from
+save i(VDRO) v(xdrv.xcore.gp) v(xdrv.xcore.gn)
+let vtop = vnom - 0.3
+alter VDRP dc = 1.85
+alter VDRN dc = 1.45
+alter VDRO dc = $&vtop
+op
+let ipeak_src_ma = i(VDRO)*1e3
+let vgp_src_v = v(xdrv.xcore.gp)
+print ipeak_src_ma vgp_src_v
+alter VDRP dc = 1.45
+alter VDRN dc = 1.85
+alter VDRO dc = 0.3
+op
+let ipeak_snk_ma = -i(VDRO)*1e3
+let vgn_snk_v = v(xdrv.xcore.gn)
+print ipeak_snk_ma vgn_snk_v
 .endc
 .end

@@ -1,14 +1,4 @@
-* wake: from PD release until the buffer's output stays within 1 mV of its final value, the
-* sequencer included (the specification, wake; the architecture, Modes and the wake sequence)
-* The worst case of the architecture: OUT at VSS after power-down, the input at 2.65 V, the bias
-* starting from zero (review R6). The sequencer rtl/pelad_seq.sv runs in Icarus through d_cosim
-* (benches/pelad_seq_cosim.spice; build it first: make -f rtl/seq.mk seq) and drives EN, EN_N,
-* HOLD and HOLD_N of pelad_amp. IBIAS's 10 uA comes from VDD through a 1:1 PMOS mirror, as in pd.
-* CLK: 50 MHz, rising edges at 10 ns + k 20 ns. PD falls at t_rel = 205 ns, between two edges.
-* SOUT holds OUT at VSS while PD is high and lets go as PD falls.
-*   t_wake_ns  = last time |v(out) - final| > 1 mV, minus t_rel; final = mean over the last 100 ns
-*   t_en_ns    = EN's rise at vddl/2, minus t_rel;   t_ready_ns = READY's rise, minus t_rel
-* A record whose last 100 ns is not itself within 1 mV gives t_wake_ns the record's whole length.
+* wake: PD release to a settled output
 
 .param cload=10p
 .param vddl=1.2
@@ -62,6 +52,7 @@ if err_end > 1e-3
 else
   let t_wake_ns = (t_last - trel)*1e9
 end
-print t_wake_ns t_en_ns t_ready_ns
+let ready_margin_ns = t_ready_ns - t_wake_ns
+print t_wake_ns t_en_ns t_ready_ns ready_margin_ns
 .endc
 .end
