@@ -1,4 +1,4 @@
-"""Known-answer tests of the linear nodal model (model/smallsignal.py)."""
+"""Nodal model known answers"""
 
 import math
 import pathlib
@@ -12,37 +12,36 @@ import scipy.linalg as sla
 from model import smallsignal as ss
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-PLAN = ROOT / "model" / "params_plan.toml"
+CASE = ROOT / "tests" / "cases" / "nodal_two_pole.toml"
 TWO_PI = 2 * math.pi
 
 
 @pytest.fixture(scope="module")
 def two_pole():
-    return ss.load_params(CASES / "smallsignal_two_pole.toml")
+    return ss.load_params(CASE)["level"][0]
 
 
-def _hand_two_pole(p, CL):
-    """Stage 1 + one output pole, by hand: A0, p1, p2, the UGB and PM of
-    L = A0 / ((1 + s/p1)(1 + s/p2))."""
-    s1, o = p["stage1"], p["output"]
-    gm3 = o["gmn_S"] + o["gmp_S"]
-    A0 = s1["gm1_S"] * s1["R1_ohm"] * gm3 * o["Ro_ohm"]
-    p1 = 1.0 / (s1["R1_ohm"] * (s1["C_XGN_F"] + s1["C_XGP_F"]))
-    p2 = 1.0 / (o["Ro_ohm"] * CL)
-    # |L|^2 = 1:  (1 + x/p1^2)(1 + x/p2^2) = A0^2, x = w^2
-    a, b, c = 1.0 / (p1 * p2) ** 2, 1.0 / p1 ** 2 + 1.0 / p2 ** 2, 1.0 - A0 ** 2
-    x = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
-    wu = math.sqrt(x)
-    pm = 180.0 - math.degrees(math.atan(wu / p1)) - math.degrees(math.atan(wu / p2))
-    return A0, p1, p2, wu, pm
+def hand_two_pole(lev, CL):
+    """A0, p1, p2, UGB and PM of L = A0/((1 + s/p1)(1 + s/p2)), as the case file derives them."""
+    fo, s1, o = lev["folding"], lev["stage1"], lev["output"]
+    g_bot = fo["g_cbo_S"] + fo["gds_cbo_S"] + fo["gds_mio_S"]
+    r_x = g_bot / (fo["gds_cbo_S"] * fo["gds_mio_S"])
+    f_b = (fo["g_cbo_S"] + fo["gds_cbo_S"]) / g_bot
+    gm_x = s1["gmN_S"] * (1 + f_b) / 2 + s1["gmP_S"] * f_b
+    a0 = gm_x * r_x * (o["gmn_S"] + o["gmp_S"]) / o["gds_S"]
+    p1 = 1 / (r_x * (s1["C_XGN_F"] + s1["C_XGP_F"]))
+    p2 = o["gds_S"] / CL
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a0 ** 2
+    wu = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    pm = 180 - math.degrees(math.atan(wu / p1)) - math.degrees(math.atan(wu / p2))
+    return a0, p1, p2, wu, pm
 
 
-@pytest.mark.parametrize("CL", [0.05e-12, 0.5e-12])
-def test_reduced_network_ugb_pm_against_hand(two_pole, CL):
-    A0, p1, p2, wu, pm = _hand_two_pole(two_pole, CL)
+@pytest.mark.parametrize("CL", [0.5e-12, 5e-12])
+def test_two_pole_against_hand(two_pole, CL):
+    a0, p1, p2, wu, pm = hand_two_pole(two_pole, CL)
     ol = ss.analyse_open_loop(two_pole, CL)
-    assert ol["A0"] == pytest.approx(A0, rel=1e-6)
+    assert ol["A0"] == pytest.approx(a0, rel=1e-6)
     assert len(ol["crossings"]) == 1
     assert ol["ugb"] == pytest.approx(wu / TWO_PI, rel=1e-4)
     assert ol["pm"] == pytest.approx(pm, abs=0.05)
@@ -52,138 +51,120 @@ def test_reduced_network_ugb_pm_against_hand(two_pole, CL):
     assert -low[1].real == pytest.approx(p2, rel=1e-4)
 
 
-def test_reduced_closed_loop_damping_and_step(two_pole):
-    """Closed loop of the two-pole case: w_n^2 = (1 + A0) p1 p2, 2 zeta w_n = p1 + p2;
-    the step overshoots by exp(-pi zeta / sqrt(1 - zeta^2)) and settles at A0/(1 + A0)."""
+def test_closed_loop_damping_and_step(two_pole):
+    """w_n^2 = (1 + A0) p1 p2 and 2 zeta w_n = p1 + p2; the step overshoots by
+    exp(-pi zeta/sqrt(1 - zeta^2)) and settles at A0/(1 + A0)."""
     CL = 0.5e-12
-    A0, p1, p2, _, _ = _hand_two_pole(two_pole, CL)
-    wn = math.sqrt((1 + A0) * p1 * p2)
+    a0, p1, p2, _, _ = hand_two_pole(two_pole, CL)
+    wn = math.sqrt((1 + a0) * p1 * p2)
     zeta = (p1 + p2) / (2 * wn)
-    cl = ss.analyse_closed_loop(two_pole, CL)
+    cl = ss.analyse_closed_loop(two_pole, CL, fmax=1e12)
     assert len(cl["pairs"]) == 1
     fn, z = cl["pairs"][0]
     assert fn == pytest.approx(wn / TWO_PI, rel=1e-4)
     assert z == pytest.approx(zeta, rel=1e-4)
-    t, y = ss.step_response(two_pole, CL, t_end=40 * (1 / (zeta * wn)), n=20001)
-    assert y[-1] == pytest.approx(A0 / (1 + A0), rel=1e-5)
-    over = y.max() / y[-1] - 1
-    assert over == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=2e-3)
+    t, y = ss.step_response(two_pole, CL, t_end=40 / (zeta * wn), n=20001)
+    assert y[-1] == pytest.approx(a0 / (1 + a0), rel=1e-5)
+    assert y.max() / y[-1] - 1 == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)),
+                                                rel=2e-3)
 
 
-def test_ca_gma_zeros_against_formula(two_pole):
-    """With the rest idealised, the Ca-gma paths give open-loop zeros at -gma1/(Ca1+CB1)
-    (PMB) and -gma2/Ca2 (PMP): the poles of the feedback factor become zeros of L."""
-    q = ss.with_values(two_pole, pmb__Ca1_F=1e-12, pmb__CB1_F=1.5e-12, pmb__gma1_S=1.2e-3,
-                       pmp__Ca2_F=0.7e-12, pmp__gma2_S=7e-3)
-    ol = ss.analyse_open_loop(q, 5e-12)
-    z3 = -1.2e-3 / (1e-12 + 1.5e-12)
-    z1 = -7e-3 / 0.7e-12
-    for z in (z3, z1):
+def test_fb_poles_are_loop_zeros(two_pole):
+    """Each active path's FB pole 1/(RB (Ca + CB + C_fb)) is a zero of the open loop."""
+    lev = ss.with_values(two_pole, network__Ca1_F=1e-12, network__CB1_F=1.5e-12,
+                         network__Ca2_F=0.7e-12, network__CB2_F=0.2e-12)
+    ol = ss.analyse_open_loop(lev, 5e-12)
+    cf = ss.compensation_figures(lev)
+    for z in (cf["z1"], cf["z3"]):
         near = ss._nearest(ol["zeros"], z)
         assert abs(near - z) / abs(z) < 1e-4, (near, z)
-    ac = ss.analytic_checks(q, ol)
-    assert abs(ac["z3_net"] - ac["z3_eq"]) / abs(ac["z3_eq"]) < 1e-4
-    assert abs(ac["z1_net"] - ac["z1_eq"]) / abs(ac["z1_eq"]) < 1e-4
+    # and the formulas themselves: 166.7 Ohm (0.9 pF) and 1 kOhm (2.5 pF), plus 1 aF each
+    assert abs(cf["z1"]) == pytest.approx(1 / (166.7 * (0.9e-12 + 1e-18)), rel=1e-9)
+    assert abs(cf["z3"]) == pytest.approx(1 / (1e3 * (2.5e-12 + 1e-18)), rel=1e-9)
 
 
 def test_gbw_formula_in_mid_band(two_pole):
-    """Local loops much stronger than the X node: mid-band f|L| = gm1/(2 pi (Ca1+Ca2)).
-    The X node's own CX adds CX/A3 (A3 = output-stage gain, gm3 Ro = 10 in the two-pole case:
-    5 % of Ca1+Ca2), so Ro is raised here to make A3 = 1e4."""
-    q = ss.with_values(two_pole, pmb__Ca1_F=1e-12, pmb__CB1_F=0.0, pmb__gma1_S=50e-3,
-                       pmp__Ca2_F=1e-12, pmp__gma2_S=50e-3, output__Ro_ohm=1e6)
-    ol = ss.analyse_open_loop(q, 5e-12)
-    ac = ss.analytic_checks(q, ol)
-    assert ac["gbw_net"] == pytest.approx(ac["gbw_eq"], rel=2e-3)
-    # and with A3 = 10 the network shows the CX/A3 term the formula leaves out
-    ac10 = ss.analytic_checks(ss.with_values(q, output__Ro_ohm=1e3),
-                              ss.analyse_open_loop(ss.with_values(q, output__Ro_ohm=1e3), 5e-12))
-    assert ac10["gbw_net"] == pytest.approx(ac10["gbw_eq"] * 2.0 / 2.1, rel=5e-3)
+    """Strong local loops: mid-band f|L| = gm1/(2 pi (gma1 RB1 Ca1 + gma2 RB2 Ca2)), the
+    summing-node capacitance adding C_X/A3 (A3 = gm3/gds = 10 here)."""
+    lev = ss.with_values(two_pole, network__Ca1_F=1e-12, network__Ca2_F=1e-12,
+                         network__RB1_ohm=1e3, network__RB2_ohm=1e3, gma__gma1_S=20e-3,
+                         gma__gma2_S=20e-3)
+    cf = ss.compensation_figures(lev)
+    assert cf["c_eff"] == pytest.approx(40e-12, rel=1e-12)
+    net = ss.Network(lev, 5e-12, "open")
+    f = np.logspace(3, 5, 5)
+    fl = f * np.abs(net.freq(f))
+    c_x = lev["stage1"]["C_XGN_F"] + lev["stage1"]["C_XGP_F"]
+    gm_x = hand_gm_x(lev)
+    expect = gm_x / (TWO_PI * (cf["c_eff"] + c_x / 10.0))
+    assert np.allclose(fl, expect, rtol=5e-3)
 
 
-def test_local_loop_break_against_hand(two_pole):
-    """PMP loop alone, broken at gma2's output: T = gma2 Z_X gm3 Z_OUT sCa2/(g_fb2 + s(Ca2+Cfb2))
-    with Z_X = 1/(1/R1 + s CX), Z_OUT = 1/(1/Ro + s (CL + Ca2 || chain)) computed by hand."""
-    Ca2, gma2, CL = 1e-12, 5e-3, 5e-12
-    q = ss.with_values(two_pole, pmp__Ca2_F=Ca2, pmp__gma2_S=gma2)
-    net = ss.Network(q, CL, None, "local2a")
-    f = np.array([1e3, 1e6, 30e6, 300e6])
-    s = 1j * TWO_PI * f
-    s1, o, pp = q["stage1"], q["output"], q["pmp"]
-    zx = 1 / (1 / s1["R1_ohm"] + s * (s1["C_XGN_F"] + s1["C_XGP_F"]))
-    yfb = pp["g_fb2_over_gma2"] * gma2 + s * pp["C_fb2_F"]
-    y_ca = s * Ca2 * yfb / (s * Ca2 + yfb)                    # Ca2 in series with FB2's admittance
-    zout = 1 / (1 / o["Ro_ohm"] + s * CL + y_ca)
-    vout = -(o["gmn_S"] + o["gmp_S"]) * zout * (gma2 * zx)      # per unit test drive
-    vfb = vout * s * Ca2 / (s * Ca2 + yfb)
-    T_hand = -vfb
-    assert np.allclose(net.freq(f), T_hand, rtol=1e-4)
-    ll = ss.analyse_local_loop(q, CL, 2, alone=True)
-    assert np.isfinite(ll["pm"]) and ll["peak_gain"] > 1
+def hand_gm_x(lev):
+    fo, s1 = lev["folding"], lev["stage1"]
+    f_b = (fo["g_cbo_S"] + fo["gds_cbo_S"]) / (fo["g_cbo_S"] + fo["gds_cbo_S"] + fo["gds_mio_S"])
+    return s1["gmN_S"] * (1 + f_b) / 2 + s1["gmP_S"] * f_b
 
 
-def test_rhp_detection_on_unstable_case():
-    """The first compensation guess is unstable at 2 pF: the open loop has RHP poles, PM is
-    reported 0 (rule d), and the open-loop network's free response indeed grows."""
-    p = ss.load_params(CASES / "smallsignal_unstable.toml")
-    ol = ss.analyse_open_loop(p, 2e-12, 0.5)
-    assert ol["rhp_poles"] >= 1
-    assert ol["pm"] == 0.0
-    A = ol["net"].ss().A
-    rhp = [r for r in ol["poles"] if ss.is_rhp(r)]
-    t = 50.0 / max(r.real for r in rhp)                       # 50 growth time constants
-    growth = np.linalg.norm(sla.expm(A * t), 2)
-    assert growth > 1e10
-    # and a stable case is not flagged
-    assert ss.analyse_open_loop(p, 10e-12, 0.5)["rhp_poles"] == 0
-
-
-def test_sign_convention_buffer_gain_is_one():
-    """INN tied to OUT is negative feedback: A0 > 0 and the closed-loop DC gain is
-    A0/(1+A0), 1 within 1e-6 for the planning A0 (about 3e6)."""
-    p = ss.load_params(PLAN)
-    for a_n in p["sweep"]["a_n_levels"]:
-        ol = ss.analyse_open_loop(p, 10e-12, a_n)
-        cl = ss.analyse_closed_loop(p, 10e-12, a_n)
-        assert ol["A0"] > 1e6
-        assert abs(cl["dc_gain"] - 1.0) < 1e-6
-        assert cl["dc_gain"] == pytest.approx(ol["A0"] / (1 + ol["A0"]), rel=1e-9)
-    # a rise of INP pulls both X nodes down together (stage 1 inverts from INP to X)
-    net = ss.Network(p, 10e-12, 0.5, "closed")
+def test_sign_convention(two_pole):
+    """INN = OUT is negative feedback, and a rise of INP pulls both summing nodes down."""
+    ol = ss.analyse_open_loop(two_pole, 5e-12)
+    cl = ss.analyse_closed_loop(two_pole, 5e-12)
+    assert ol["A0"] > 0
+    assert cl["dc_gain"] == pytest.approx(ol["A0"] / (1 + ol["A0"]), rel=1e-9)
+    net = ss.Network(two_pole, 5e-12, "closed")
     x = np.linalg.solve(net.G, net.b)
-    i_xgn, i_xgp = net.nodes.index("XGN"), net.nodes.index("XGP")
-    assert x[i_xgn] < 0 and x[i_xgp] < 0
+    assert x[net.nodes.index("XGN")] < 0 and x[net.nodes.index("XGP")] < 0
 
 
-def test_closed_loop_equals_l_over_one_plus_l():
-    """The open loop broken at INN and the closed buffer agree: H = L/(1+L) at every frequency."""
-    p = ss.load_params(PLAN)
+def test_each_gma_path_adds_to_the_summing_nodes(two_pole):
+    """A rise of FB1 or FB2 puts current into the summing nodes: each local loop, driven at its
+    gma's input, raises both X nodes at DC, as a Miller capacitor from OUT would."""
+    for which in (1, 2):
+        net = ss.Network(two_pole, 5e-12, f"local{which}a")
+        x = np.linalg.solve(net.G, net.b)
+        assert x[net.nodes.index("XGN")] > 0 and x[net.nodes.index("XGP")] > 0
+
+
+def test_closed_loop_equals_l_over_one_plus_l(two_pole):
+    lev = ss.with_values(two_pole, network__Ca1_F=0.5e-12, network__Ca2_F=2e-12,
+                         network__Cc_F=1e-12, network__Cm_F=0.5e-12, network__Rm_ohm=500.0)
     f = np.logspace(2, 9.5, 40)
-    L = ss.Network(p, 5e-12, 0.0, "open").freq(f)
-    H = ss.Network(p, 5e-12, 0.0, "closed").freq(f)
+    L = ss.Network(lev, 5e-12, "open").freq(f)
+    H = ss.Network(lev, 5e-12, "closed").freq(f)
     assert np.allclose(H, L / (1 + L), rtol=1e-8)
 
 
-def test_state_space_matches_descriptor():
-    p = ss.load_params(PLAN)
-    net = ss.Network(p, 10e-12, 1.0, "open")
-    sys_ol = ss.open_loop(p, 10e-12, 1.0)
+def test_state_space_matches_descriptor(two_pole):
+    net = ss.Network(two_pole, 10e-12, "open")
     f = np.array([1e4, 1e7, 1e8, 5e8])
-    resp = sys_ol(1j * TWO_PI * f)
+    resp = ss.open_loop(two_pole, 10e-12)(1j * TWO_PI * f)
     assert np.allclose(np.ravel(resp), net.freq(f), rtol=1e-6)
 
 
+def test_rhp_detection_on_positive_local_feedback(two_pole):
+    """gma2 of the wrong sign makes its local loop positive feedback: the open loop has an RHP
+    pole, PM counts 0, and the free response grows."""
+    lev = ss.with_values(two_pole, gma__gma2_S=-6e-3, network__Ca2_F=3e-12)
+    ol = ss.analyse_open_loop(lev, 10e-12)
+    assert ol["rhp_poles"] >= 1
+    assert ol["pm"] == 0.0
+    rhp = [r for r in ol["poles"] if ss.is_rhp(r)]
+    t = 50.0 / max(r.real for r in rhp)
+    assert np.linalg.norm(sla.expm(ol["net"].ss().A * t), 2) > 1e10
+    assert ss.analyse_open_loop(ss.with_values(lev, gma__gma2_S=6e-3), 10e-12)["rhp_poles"] == 0
+
+
 def test_missing_key_is_refused(tmp_path):
-    text = (CASES / "smallsignal_two_pole.toml").read_text().replace("gm1_S = 1e-3\n", "")
     bad = tmp_path / "bad.toml"
-    bad.write_text(text)
-    with pytest.raises(ss.ParamError, match="stage1.gm1_S"):
+    bad.write_text(CASE.read_text().replace("gmP_S = 0.5e-3\n", ""))
+    with pytest.raises(ss.ParamError, match="stage1.gmP_S"):
         ss.load_params(bad)
 
 
 def test_cli_prints_tables():
-    r = subprocess.run([sys.executable, "-m", "model.smallsignal", str(PLAN)], cwd=ROOT,
+    r = subprocess.run([sys.executable, "-m", "model.smallsignal", str(CASE)], cwd=ROOT,
                        capture_output=True, text=True, timeout=300)
     assert r.returncode == 0, r.stderr
-    for text in ("Pole-zero tables", "zeta min", "Local loops", "PM equation", "merged X"):
+    for text in ("Pole-zero tables", "PM equation", "Local loops", "GBW formula"):
         assert text in r.stdout

@@ -1,0 +1,403 @@
+"""PELAD model fit"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LEVELS = (0.65, 1.65, 2.65)
+SUPPLIES = {"0", "vdd", "vddl"}
+
+# Devices of the buffer (instance xamp of pelad_amp) that the network's transconductances come
+# from, by role. MOS roles read gm, gmb, gds; the rest read what their line says.
+MOS = {
+    "in_n": "xamp.xin.xmn1",        # nMOS input pair, INP side
+    "in_p": "xamp.xin.xmp1",        # pMOS input pair, INP side
+    "src_tm": "xamp.xin.xmp3",      # top folding sources
+    "src_to": "xamp.xin.xmp4",
+    "cas_tm": "xamp.xin.xmp5",      # top cascodes
+    "cas_to": "xamp.xin.xmp6",
+    "mir_m": "xamp.xin.xmn3",       # bottom mirror
+    "mir_o": "xamp.xin.xmn4",
+    "cas_bm": "xamp.xin.xmn5",      # bottom cascodes
+    "cas_bo": "xamp.xin.xmn6",
+    "float_n": "xamp.xcore.xfvf.xmfn",
+    "float_p": "xamp.xcore.xfvf.xmfp",
+    "fvf2_f": "xamp.xcore.xfvf.xm21",
+    "fvf2_s": "xamp.xcore.xfvf.xm22",
+    "fvf2_b": "xamp.xcore.xfvf.xmb2",
+    "fvf1_f": "xamp.xcore.xfvf.xm11",
+    "fvf1_s": "xamp.xcore.xfvf.xm12",
+    "fvf1_b": "xamp.xcore.xfvf.xmb1",
+    "out_n": "xamp.xcore.xout.xmno",
+    "out_p": "xamp.xcore.xout.xmpo",
+    "gma1": "xamp.xcore.xgma.xm1a",
+    "gma2": "xamp.xcore.xgma.xm2a",
+}
+MOS_PARAMS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd", "cjs", "cdb",
+              "csb")
+
+# The model's nodes as nets of the flattened buffer
+NETS = {
+    "XGN": "xamp.xgn", "XGP": "xamp.xgp", "FTM": "xamp.ftm", "FTO": "xamp.fto",
+    "MIR": "xamp.xin.mir", "CCS": "xamp.ccs", "FBO": "xamp.fbo", "D2": "xamp.xcore.xfvf.d2",
+    "GN": "xamp.xcore.gn", "D1": "xamp.xcore.xfvf.d1", "GP": "xamp.xcore.gp",
+    "RM": "xamp.xcore.rmc", "OUT": "out", "FB1": "xamp.xcore.fb1", "FB2": "xamp.xcore.fb2",
+}
+# Capacitors and resistors of the compensation network, by instance in pelad_core
+NETWORK_C = {"Cc_F": "xcc", "CXN_F": "xcxn", "CXP_F": "xcxp", "Cm_F": "xcm", "Ca1_F": "xca1",
+             "CB1_F": "xcb1", "Ca2_F": "xca2", "CB2_F": "xcb2"}
+NETWORK_R = {"Rm_ohm": "xrm", "RB1_ohm": "xrb1", "RB2_ohm": "xrb2"}
+# Couplings between model nodes that the network carries as elements of their own
+COUPLED = {frozenset(("XGN", "GN")), frozenset(("XGP", "GP")), frozenset(("GN", "OUT")),
+           frozenset(("GP", "OUT"))}
+
+
+class FitError(RuntimeError):
+    """A simulation failed, or its output lacks a value that the fit needs."""
+
+
+# ---------------------------------------------------------------------------------------------
+# the flattened buffer
+# ---------------------------------------------------------------------------------------------
+
+def _cards(text):
+    """SPICE cards with continuations joined and comments dropped, lower case."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.strip())
+    return [c.lower() for c in out]
+
+
+def read_subckts(paths):
+    """name -> (ports, instance cards) of every .subckt in the files."""
+    subckts, current = {}, None
+    for path in paths:
+        for card in _cards(Path(path).read_text()):
+            words = card.split()
+            if words[0] == ".subckt":
+                current = words[1]
+                ports = [w for w in words[2:] if "=" not in w]
+                subckts[current] = (ports, [])
+            elif words[0] == ".ends":
+                current = None
+            elif current and words[0][0] in "xcrm":
+                subckts[current][1].append(words)
+    return subckts
+
+
+def flatten(subckts, top, nets, prefix):
+    """Kit devices under instance `prefix` of subckt `top`, ports joined to `nets`:
+    list of (path, kind, [nets], {param: text})."""
+    ports, cards = subckts[top]
+    local = dict(zip(ports, nets))
+    devices = []
+    for words in cards:
+        name = words[0]
+        pos = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        kind, conns = pos[-1], pos[:-1]
+        mapped = [n if n in SUPPLIES else local.get(n, f"{prefix}.{n}") for n in conns]
+        path = f"{prefix}.{name}"
+        if kind in subckts:
+            devices += flatten(subckts, kind, mapped, path)
+        else:
+            devices.append((path, kind, mapped, params))
+    return devices
+
+
+def ngspice_name(path, kind):
+    """ngspice's name of a kit device's inner element."""
+    if kind.startswith("sg13_hv_"):
+        return f"n.{path}.n{kind}"
+    if kind == "rsil":
+        return f"n.{path}.nr1"
+    if kind == "cap_cmim":
+        return f"c.{path}.c1"
+    raise FitError(f"no rule for a {kind} ({path})")
+
+
+# ---------------------------------------------------------------------------------------------
+# the deck and its output
+# ---------------------------------------------------------------------------------------------
+
+def write_deck(folder, header, netlist, devices):
+    """One operating point of the buffer at each level; every device's figures printed."""
+    vectors = []
+    for path, kind, _, _ in devices:
+        name = ngspice_name(path, kind)
+        if kind.startswith("sg13_hv_"):
+            vectors += [f"@{name}[{p}]" for p in MOS_PARAMS]
+        elif kind == "rsil":
+            vectors += [f"@{name}[r_ac]", f"@{name}[a1]", f"@{name}[p1]"]
+        else:
+            vectors.append(f"@{name}[capacitance]")
+    prints = "\n".join(f"  print {' '.join(vectors[i:i + 8])}" for i in range(0, len(vectors), 8))
+    levels = " ".join(f"{v:g}" for v in LEVELS)
+    deck = f"""* fit: operating point of the buffer
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pelad_core.spice
+.include {ROOT}/spice/pelad_amp.spice
+.param lev=1.65
+.param vddl=1.2
+VDD vdd 0 {{vdd}}
+VL vddl 0 {{vddl}}
+VREF vref 0 {{vdd}}
+XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1
+IREF gb 0 10u
+XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
+VEN en 0 {{vddl}}
+VENN en_n 0 0
+VH hold 0 0
+VHN hold_n 0 {{vddl}}
+VSRC src 0 {{lev}}
+xamp vdd 0 vddl src out out ibias en en_n hold hold_n pelad_amp
+
+.control
+set num_threads=1
+foreach l {levels}
+  alterparam lev=$l
+  reset
+  op
+  echo level $l
+{prints}
+end
+.endc
+.end
+"""
+    path = Path(folder) / "fit.sp"
+    path.write_text(deck)
+    return path
+
+
+def parse_log(text, devices):
+    """{level: {vector: value}} from the deck's printout; every vector at every level."""
+    found, level = {}, None
+    for line in text.splitlines():
+        m = re.match(r"\s*level\s+(\S+)", line)
+        if m:
+            level = float(m.group(1))
+            found[level] = {}
+            continue
+        m = re.match(r"\s*(@\S+)\s*=\s*(\S+)", line)
+        if m and level is not None:
+            found[level][m.group(1).lower()] = float(m.group(2))
+    need = 0
+    for _, kind, _, _ in devices:
+        need += len(MOS_PARAMS) if kind.startswith("sg13_hv_") else (3 if kind == "rsil" else 1)
+    for lev in LEVELS:
+        got = found.get(lev, {})
+        if len(got) < need:
+            raise FitError(f"level {lev}: {len(got)} of {need} figures in the output")
+    return found
+
+
+# ---------------------------------------------------------------------------------------------
+# the network's elements
+# ---------------------------------------------------------------------------------------------
+
+def _mos_caps(op, name, conns):
+    """The device's capacitances between its terminals' nets: [(net_a, net_b, F)]."""
+    d, g, s, b = conns[:4]
+    q = lambda p: op[f"@{name}[{p}]"]
+    return [(g, s, q("cgs") + q("cgsol")), (g, d, max(q("cgd"), 0.0) + q("cgdol")),
+            (g, b, q("cgb")), (d, b, q("cjd") + max(q("cdb"), 0.0)),
+            (s, b, q("cjs") + max(q("csb"), 0.0))]
+
+
+def elements(op, devices):
+    """Every value of one level of the nodal network from the operating point."""
+    by_path = {path: (kind, conns) for path, kind, conns, _ in devices}
+    model_net = {net: node for node, net in NETS.items()}
+    for role, path in MOS.items():
+        if path not in by_path:
+            raise FitError(f"no device {path} ({role}) in the buffer")
+
+    def mos(role, p):
+        kind, _ = by_path[MOS[role]]
+        return op[f"@{ngspice_name(MOS[role], kind)}[{p}]"]
+
+    # node capacitances to AC ground, and couplings between model nodes
+    ground = {node: 0.0 for node in NETS}
+    coupling, lumped = {}, []
+    for path, kind, conns, _ in devices:
+        if not kind.startswith("sg13_hv_"):
+            continue
+        for a, b, c in _mos_caps(op, ngspice_name(path, kind), conns):
+            na, nb = model_net.get(a), model_net.get(b)
+            if na and nb and na != nb:
+                pair = frozenset((na, nb))
+                if pair in COUPLED:
+                    coupling[pair] = coupling.get(pair, 0.0) + c
+                    continue
+                lumped.append(f"{path} {na}-{nb} {c*1e15:.1f} fF")
+            for node in (na, nb):
+                if node and not (na and nb and na == nb):
+                    ground[node] += c
+
+    # rsil bodies: area and perimeter capacitance to the substrate, at both ends
+    def rsil(key):
+        path = f"xamp.xcore.{NETWORK_R[key]}"
+        if path not in by_path:
+            raise FitError(f"no resistor {path} ({key})")
+        name = ngspice_name(path, "rsil")
+        c_body = 2 * (op[f"@{name}[a1]"] * 90e-6 + op[f"@{name}[p1]"] * 25e-12)
+        return op[f"@{name}[r_ac]"], by_path[path][1], c_body
+
+    def cap(key):
+        path = f"xamp.xcore.{NETWORK_C[key]}"
+        if path not in by_path:
+            return 0.0
+        return op[f"@{ngspice_name(path, 'cap_cmim')}[capacitance]"]
+
+    net = {key: cap(key) for key in NETWORK_C}
+    for key in NETWORK_R:
+        r, conns, c_body = rsil(key)
+        net[key] = r
+        for n in conns[:2]:
+            node = model_net.get(n)
+            if node:
+                ground[node] += c_body / 2
+    net["C_rm_F"] = ground["RM"]
+
+    # other capacitors at model nodes (the FVFs' CD1 and CD2)
+    network_paths = {f"xamp.xcore.{inst}" for inst in NETWORK_C.values()}
+    for path, kind, conns, _ in devices:
+        if kind == "cap_cmim" and path not in network_paths:
+            c = op[f"@{ngspice_name(path, kind)}[capacitance]"]
+            for n in conns[:2]:
+                if model_net.get(n):
+                    ground[model_net[n]] += c
+
+    g = lambda role: mos(role, "gm") + mos(role, "gmb")
+    lev = {
+        "stage1": {"gmN_S": mos("in_n", "gm"), "gmP_S": mos("in_p", "gm"),
+                   "gm_fn_S": g("float_n"), "gm_fp_S": mos("float_p", "gm"),
+                   "gds_f_S": mos("float_n", "gds") + mos("float_p", "gds"),
+                   "C_XGN_F": ground["XGN"], "C_XGP_F": ground["XGP"]},
+        "folding": {"g_stm_S": mos("src_tm", "gds"), "g_sto_S": mos("src_to", "gds"),
+                    "g_ctm_S": g("cas_tm"), "gds_ctm_S": mos("cas_tm", "gds"),
+                    "g_cto_S": g("cas_to"), "gds_cto_S": mos("cas_to", "gds"),
+                    "g_cbm_S": g("cas_bm"), "gds_cbm_S": mos("cas_bm", "gds"),
+                    "g_cbo_S": g("cas_bo"), "gds_cbo_S": mos("cas_bo", "gds"),
+                    "gm_mir_S": mos("mir_m", "gm"), "gds_mim_S": mos("mir_m", "gds"),
+                    "gds_mio_S": mos("mir_o", "gds"),
+                    "C_FTM_F": ground["FTM"], "C_FTO_F": ground["FTO"], "C_CCS_F": ground["CCS"],
+                    "C_FBO_F": ground["FBO"], "C_MIR_F": ground["MIR"]},
+        "fvf2": {"gm_f_S": mos("fvf2_f", "gm"), "gmb_f_S": mos("fvf2_f", "gmb"),
+                 "gds_f_S": mos("fvf2_f", "gds"), "gm_s_S": mos("fvf2_s", "gm"),
+                 "gds_s_S": mos("fvf2_s", "gds"), "g_b_S": mos("fvf2_b", "gds"),
+                 "C_D_F": ground["D2"], "Cgs_f_F": coupling.get(frozenset(("XGN", "GN")), 0.0)},
+        "fvf1": {"gm_f_S": mos("fvf1_f", "gm"), "gmb_f_S": mos("fvf1_f", "gmb"),
+                 "gds_f_S": mos("fvf1_f", "gds"), "gm_s_S": mos("fvf1_s", "gm"),
+                 "gds_s_S": mos("fvf1_s", "gds"), "g_b_S": mos("fvf1_b", "gds"),
+                 "C_D_F": ground["D1"], "Cgs_f_F": coupling.get(frozenset(("XGP", "GP")), 0.0)},
+        "output": {"gmn_S": mos("out_n", "gm"), "gmp_S": mos("out_p", "gm"),
+                   "gds_S": mos("out_n", "gds") + mos("out_p", "gds"),
+                   "Cgn_F": ground["GN"], "Cgp_F": ground["GP"],
+                   "Cgd_n_F": coupling.get(frozenset(("GN", "OUT")), 0.0),
+                   "Cgd_p_F": coupling.get(frozenset(("GP", "OUT")), 0.0),
+                   "Cout_F": ground["OUT"]},
+        "gma": {"gma1_S": mos("gma1", "gm"), "gma2_S": mos("gma2", "gm"),
+                "C_fb1_F": ground["FB1"], "C_fb2_F": ground["FB2"]},
+        "network": net,
+    }
+    return lev, lumped
+
+
+# ---------------------------------------------------------------------------------------------
+# the fit file
+# ---------------------------------------------------------------------------------------------
+
+def _toml_value(x):
+    return repr(float(x)) if not isinstance(x, list) else "[" + ", ".join(map(repr, x)) + "]"
+
+
+def write_fit(path, corner, levels, lumped):
+    lines = [f"# Generated by model/fit.py at corner {corner} (make fit CORNER={corner}); do not edit.",
+             "# Each value is read from the buffer's operating point at that level.",
+             "",
+             "[meta]",
+             f'source = "model/fit.py, corner {corner}"',
+             "",
+             "[sweep]",
+             "loads_F = [2e-12, 5e-12, 10e-12, 20e-12]",
+             "local_loads_F = [2e-12, 10e-12, 20e-12]",
+             "",
+             "[targets]",
+             "pm_min_deg = 60.0",
+             "ugb_min_Hz = 48e6",
+             "ugb_load_F = 10e-12",
+             "zeta_min = 0.4",
+             "zeta_fmax_Hz = 1e9"]
+    for vin, lev in levels:
+        lines += ["", "[[level]]", f"vin_V = {vin!r}"]
+        for sec, values in lev.items():
+            lines.append(f"[level.{sec}]")
+            lines += [f"{k} = {_toml_value(v)}" for k, v in values.items()]
+    if lumped:
+        lines += ["", "# couplings between model nodes lumped to ground (at 1.65 V):"]
+        lines += [f"#   {text}" for text in lumped]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="fit the nodal model to the buffer at one corner")
+    ap.add_argument("--out", default="fit.toml", help="fit file to write (in the run folder)")
+    args = ap.parse_args(argv)
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    if not header or not netlist:
+        raise FitError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run through signoff sim")
+
+    subckts = read_subckts([netlist, ROOT / "spice/pelad_core.spice", ROOT / "spice/pelad_amp.spice"])
+    amp_ports = subckts["pelad_amp"][0]
+    top = ["vdd", "0", "vddl", "src", "out", "out", "ibias", "en", "en_n", "hold", "hold_n"]
+    if len(amp_ports) != len(top):
+        raise FitError(f"pelad_amp has {len(amp_ports)} ports, the fit deck drives {len(top)}")
+    devices = flatten(subckts, "pelad_amp", top, "xamp")
+    print(f"fit: {len(devices)} devices in the buffer, corner {corner}", flush=True)
+
+    deck = write_deck(folder, header, netlist, devices)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                         timeout=1200)
+    log = run.stdout + run.stderr
+    Path(folder, "fit.log").write_text(log)
+    if run.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise FitError(f"ngspice failed (exit {run.returncode}); see {folder}/fit.log")
+    ops = parse_log(log, devices)
+
+    levels, lumped = [], []
+    for vin in LEVELS:
+        lev, lump = elements(ops[vin], devices)
+        levels.append((vin, lev))
+        if vin == 1.65:
+            lumped = lump
+        tag = f"{vin:.2f}".replace(".", "p")
+        gm1 = lev["stage1"]["gmN_S"] + lev["stage1"]["gmP_S"]
+        print(f"fit_gm1_{tag}_ms = {gm1*1e3:.6g}")
+        print(f"fit_gma2_{tag}_ms = {lev['gma']['gma2_S']*1e3:.6g}")
+        print(f"fit_cxgn_{tag}_pf = {(lev['stage1']['C_XGN_F'] + lev['network']['CXN_F'])*1e12:.6g}")
+    write_fit(Path(folder) / args.out, corner, levels, lumped)
+    print(f"fit: wrote {Path(folder) / args.out}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FitError as err:
+        print(f"fit: {err}", file=sys.stderr)
+        sys.exit(1)
