@@ -1,41 +1,25 @@
-# PELAD, the rail-to-rail ADC driver on IHP SG13G2: build, main job and checks (GNU make).
-#
-#   make            the netlists, then the main job: the buffer's settle, ac and iq benches at the
-#                   typical corner through signoff sim, and a table of their figures
-#   make netlists   cells/NAME.sch and .sym from cells/NAME.spice (tools/spice2sch.py), then
-#                   build/cells/NAME.spice netlisted from cells/NAME.sch by xschem
-#   make seq        the sequencer for ngspice's d_cosim (rtl/seq.mk)
-#   make test       pytest
-#   make check      what CI runs: pytest, the build from source, then signoff run on every
-#                   configuration in signoff/; fails on a SIGNOFF FAIL or ERROR
-#
-# The hand-written cells/NAME.spice is each leaf's source. cells/NAME.sch and .sym are generated
-# from it, say so, and are committed so that xschem users have the views; tests/test_cells.py fails
-# when they are stale. build/ is never committed.
+# PELAD build and checks
 
 SHELL        := bash
 .SHELLFLAGS  := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
-PYTHON  ?= .venv/bin/python
+VENV    := .venv
+PYTHON  ?= $(VENV)/bin/python
 XSCHEM  ?= xschem
 SIGNOFF ?= signoff
 export PDK := ihp-sg13g2
 
 CELLS    := pelad_input pelad_fvf pelad_out pelad_gma pelad_bias
 XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-# top_is_subckt: the schematic netlists as a .subckt with its symbol's pins; undo_type memory:
-# xschem runs started in the same second otherwise clash on their undo files (tool notes, Machine)
+# xschem runs started in the same second clash on their undo files unless undo is kept in memory.
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
 CONFIG       := signoff/pelad.toml
 MAIN_BENCHES := settle ac iq
-# The rows' own conditions at the typical corner, mismatch samples included where a row asks for
-# them (settling_mismatch, supply_current). For the nominal circuit alone:
-#   make SIM_FLAGS='--corner typ --samples 0'
+# Mismatch samples are included where a row asks for them; --samples 0 leaves them out.
 SIM_FLAGS ?= --corner typ
-# Every configuration; the *.limits.toml files are the locked parts that these include.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 VIEWS    := $(foreach cell,$(CELLS),cells/$(cell).sch cells/$(cell).sym)
@@ -47,19 +31,29 @@ include rtl/seq.mk
 
 all: main
 
-# --- the leaf cells ---------------------------------------------------------------------------
+# --- Python venv ---------------------------------------------------------------------------------
+
+# The folder is dated back until pip has finished, so that a failed install is retried. A .venv
+# that is a link belongs to another checkout and is used as it is.
+$(VENV): requirements.txt
+	@if [ -L $@ ]; then echo "$@ is a link: left as it is"; exit 0; fi; \
+	  test -x $@/bin/python || /usr/bin/python3 -m venv $@; \
+	  touch -d @0 $@; \
+	  $@/bin/pip install -r requirements.txt; \
+	  touch $@
+
+# --- leaf cells ----------------------------------------------------------------------------------
 
 netlists: $(NETLISTS)
 
 views: $(VIEWS)
 
-# One run of the generator writes both views of a cell; they are committed, never intermediate.
+# One generator run writes both views, and they are committed.
 .NOTINTERMEDIATE: $(VIEWS)
-cells/%.sch cells/%.sym: cells/%.spice tools/spice2sch.py
+cells/%.sch cells/%.sym: cells/%.spice tools/spice2sch.py | $(VENV)
 	$(PYTHON) tools/spice2sch.py $< -o cells
 
-# xschem writes build/cells/NAME.spice; without a $HOME/.xschem some runs exit 1 and write
-# nothing (tool notes, Machine), so the folder is made first.
+# Without $HOME/.xschem some xschem runs exit 1 and write nothing.
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@test -f '$(XSCHEMRC)' || { echo "no kit xschemrc at '$(XSCHEMRC)': set PDK_ROOT" >&2; exit 1; }
 	@test -n "$${HOME:-}" || { echo "HOME is not set: xschem needs \$$HOME/.xschem" >&2; exit 1; }
@@ -68,19 +62,16 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	$(XSCHEM) -n -s -q -x --rcfile '$(XSCHEMRC)' --tcl '$(XSCHEM_TCL)' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
 
-# --- the main job: the buffer at the typical corner ---------------------------------------------
+# --- main job at typical -------------------------------------------------------------------------
 
-# Each bench's output goes to build/main/BENCH.log and its exit code to BENCH.rc, so that the
-# table is printed for all three even when a row is unmet or a run failed.
-$(MAIN_BENCHES:%=sim-%): sim-%: netlists seq
+# Keep each bench's log and exit code, so that the table is printed even after a failed run.
+$(MAIN_BENCHES:%=sim-%): sim-%: netlists seq $(VENV)
 	@mkdir -p build/main
 	@echo "$(SIGNOFF) sim $(CONFIG) $* $(SIM_FLAGS)"
 	@status=0; $(SIGNOFF) sim $(CONFIG) $* $(SIM_FLAGS) > build/main/$*.log 2>&1 || status=$$?; \
 	  echo $$status > build/main/$*.rc; cat build/main/$*.log
 
-# The table is read from what signoff sim prints: one line 'BENCH CONDITIONS: name=value, ...'
-# for each set of runs (a mismatch set gives least..greatest and sigma), and 'row NAME, STATUS: ...'
-# for each row that the bench feeds.
+# Figure table from the 'BENCH CONDITIONS: name=value, ...' and 'row NAME' lines
 define MAIN_TABLE
 BEGIN { printf "\n%-7s %-28s %-20s %s\n", "bench", "conditions", "figure", "value" }
 FNR == 1 { bench = FILENAME; sub(/.*\//, "", bench); sub(/\.log$$/, "", bench) }
@@ -99,6 +90,7 @@ END { if (nrows) print ""; for (i = 1; i <= nrows; i++) print rows[i] }
 endef
 export MAIN_TABLE
 
+# An unmet row does not fail the job, a failed run does.
 main: $(MAIN_BENCHES:%=sim-%)
 	@awk "$$MAIN_TABLE" $(MAIN_BENCHES:%=build/main/%.log)
 	@failed=0; for bench in $(MAIN_BENCHES); do \
@@ -111,35 +103,32 @@ main: $(MAIN_BENCHES:%=sim-%)
 	echo "Not a sign-off: the typical corner only ($(SIM_FLAGS)); make check runs the sign-off."; \
 	exit $$failed
 
-# --- recorded runs --------------------------------------------------------------------------------
+# --- recorded runs -------------------------------------------------------------------------------
 
-# The datasheet's plots at typical: docs/settle_typ.png and docs/wake_typ.png (tools/plot_waves.py).
-plots: netlists seq
+# Datasheet curves
+plots: netlists seq $(VENV)
 	$(SIGNOFF) sim $(CONFIG) settle --corner typ --samples 0 > /dev/null 2>&1 || true
 	$(SIGNOFF) sim $(CONFIG) wake --corner typ > /dev/null 2>&1 || true
 	$(PYTHON) tools/plot_waves.py
 
-# Second review, case 1: which devices of one gma unit make its output current under mismatch;
-# written to docs/gma_mismatch.txt, whose first line names tools/gma_mismatch.py.
-gma-mismatch:
-	$(PYTHON) tools/gma_mismatch.py 20 > docs/gma_mismatch.txt
+# One gma unit's output current under mismatch
+gma-mismatch: $(VENV)
+	$(PYTHON) tools/gma_mismatch.py 20 > doc/gma_mismatch.txt
 
-# Review R3: the open loop with each compensation element removed in turn, at typical; the figures
-# are written to docs/ac_comp_removed.md, which says that this target made it.
-comp-removed: netlists
+# Open loop with each compensation element removed
+comp-removed: netlists $(VENV)
 	@mkdir -p build/main
 	$(SIGNOFF) sim $(CONFIG) ac_comp_removed --corner typ > build/main/ac_comp_removed.log 2>&1 || true
 	@grep -q '^ac_comp_removed typ' build/main/ac_comp_removed.log || { cat build/main/ac_comp_removed.log; exit 1; }
-	$(PYTHON) tools/comp_removed_table.py build/signoff/pelad.sim.ac_comp_removed/spec/ac_comp_removed/typ/run.log > docs/ac_comp_removed.md
+	$(PYTHON) tools/comp_removed_table.py build/signoff/pelad.sim.ac_comp_removed/spec/ac_comp_removed/typ/run.log > doc/ac_comp_removed.md
 
-# --- tests and the sign-off ---------------------------------------------------------------------
+# --- tests and sign-off --------------------------------------------------------------------------
 
-test:
+test: $(VENV)
 	$(PYTHON) -m pytest tests
 
-# pytest runs before the build: making the netlists regenerates the committed views from a newer
-# cells/NAME.spice, which would hide a stale view from tests/test_cells.py. Every configuration is
-# run whole even after one fails; SIGNOFF OPEN passes (what fails is on signoff/pending).
+# pytest runs before the build, because the build regenerates the committed views and would hide
+# a stale one. Every configuration is run even after one fails, and SIGNOFF OPEN passes.
 check:
 	@echo "== signoff/pending: open items, still run and printed"
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi

@@ -1,6 +1,6 @@
-"""Write docs/ac_comp_removed.md from the log of `signoff sim signoff/pelad.toml ac_comp_removed`.
+"""Write doc/ac_comp_removed.md from the log of `signoff sim signoff/pelad.toml ac_comp_removed`.
 
-Usage: comp_removed_table.py RUN_LOG > docs/ac_comp_removed.md (the Makefile's comp-removed
+Usage: comp_removed_table.py RUN_LOG > doc/ac_comp_removed.md (the Makefile's comp-removed
 target), RUN_LOG being ngspice's log of that run in signoff's run folder. The deck prints
 'name = value' lines: ugb_mhz_<case>, pm_deg_<case>, ncross_<case> and a0_db_<case> for each case
 of benches/ac_comp_removed.sp; a missing or repeated figure is an error, not a blank.

@@ -1,8 +1,8 @@
 """The datasheet's two main curves at the typical corner, from the runs of `make plots`.
 
-    docs/settle_typ.png  the settle bench: the six 1 V edges (0.65/1.65, 1.15/2.15, 1.65/2.65 V),
+    doc/settle_typ.png  the settle bench: the six 1 V edges (0.65/1.65, 1.15/2.15, 1.65/2.65 V),
                          input source and output, and the error against the final value
-    docs/wake_typ.png    the wake bench: PD, EN, HOLD, READY and the output from PD's release
+    doc/wake_typ.png    the wake bench: PD, EN, HOLD, READY and the output from PD's release
 
 Reads settle.txt and wake.txt that the decks write in signoff's run folders
 (build/signoff/pelad.sim.BENCH/spec/BENCH/typ_cload_10p/). A missing file is an error.
@@ -60,7 +60,7 @@ def settle():
     bottom.set_ylabel("OUT - final (mV), band 1 mV")
     bottom.set_xlabel("time (ns)")
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "settle_typ.png", dpi=90)
+    fig.savefig(ROOT / "doc" / "settle_typ.png", dpi=90)
 
 
 def wake():
@@ -76,7 +76,7 @@ def wake():
     ax.legend(loc="center right", fontsize=7)
     ax.set_title("PELAD wake-up at typical, input 2.65 V, OUT from VSS\n" + NOTE.format("wake"), fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "wake_typ.png", dpi=90)
+    fig.savefig(ROOT / "doc" / "wake_typ.png", dpi=90)
 
 
 if __name__ == "__main__":
