@@ -37,6 +37,7 @@ all: main
 # that is a link belongs to another checkout and is used as it is.
 $(VENV): requirements.txt
 	@if [ -L $@ ]; then echo "$@ is a link: left as it is"; exit 0; fi; \
+	  echo "making $@ from requirements.txt"; \
 	  test -x $@/bin/python || /usr/bin/python3 -m venv $@; \
 	  touch -d @0 $@; \
 	  $@/bin/pip install -r requirements.txt; \

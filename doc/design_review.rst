@@ -1,0 +1,213 @@
+=============
+Design review
+=============
+
+PELAD is a three-stage buffer compensated by dual-loop active feedback, so most of its failures
+are found in local loops, class-AB levels and offsets that move with the input level. The plan
+was reviewed before any circuit was drawn (R1 to R8), the first transistor circuit was reviewed as
+a whole (R9 to R14), and the revised plan was reviewed again (R15 to R18). The cases S1 to S4 come
+from the second review of the plan. Every finding was shown with a failing case, the plan was
+corrected for each, and no limit of the specification was eased.
+
+The table gives each failing case in a line, its severity, the fix, the bench or run that covers
+it and its status today. A finding is high when it breaks a locked row, and medium when it breaks
+a stretch row, a project row or a measurement. Figures come from the whole sign-off run on the
+schematic netlists unless another run is named. You can rerun any bench at one corner with
+``signoff sim signoff/pelad.toml BENCH --corner typ``.
+
+R9 to R18 are open. The rework that answers them (a model fitted to the block benches, the input
+stage's steering, the gma cells with a driven VMID, and the hold mode) is in progress, so their
+status is the figure that the first circuit still shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Plain complementary pairs step gm1 2:1 at each handover, giving HD3 near -66 dBc at slow
+       for 2 Vpp at 100 kHz into 10 pF.
+     - high
+     - The tail of the pair that leaves its range is steered into the other pair, holding gm1
+       within 15 % over 0.65 to 2.65 V.
+     - gmcm bench (gm1_flatness row), ac at three input levels, thd
+     - Open. gm1 varies by 16.8 % at typ and 40.8 % at slow_cold. THD is -74.3 dBc at typ and
+       -69.1 dBc at slow_cold.
+   * - R2
+     - At fast (3.6 V, -40 C) the floating pair leaves saturation and Iq follows VDD, and at
+       slow_cold XGP is too low for the NMOS cascodes.
+     - high
+     - Node levels are held as inequalities at 3.0 and 3.6 V, with FVF inputs near 0.4 V
+       overdrive and a 2.5 mA peak each way. A minimum selector is the fallback.
+     - outstage bench over VDD 3.0 to 3.6 V at every corner
+     - Open. Iq stays within 0.55 to 1.85 mA (met). The peak current is 1.69 mA in and 1.35 mA
+       out against 2.5 mA (see R14). The minimum selector is not built.
+   * - R3
+     - With gma1 into GP the PMB loop gain is about 0.1 at 10 pF, so there is no pole splitting
+       and Rm-Cm across the 300 Ohm follower does almost nothing.
+     - high
+     - gma1's current enters XGP and gma2's enters XGN. Rm-Cm only damps FVF1's output
+       resonance.
+     - the recorded run ``make comp-removed``, the model's pole-zero table against ngspice ac
+     - Partly shown. At typ, 10 pF, removing Ca2 drops the margin from 71 to 10 deg and
+       removing Ca1 drops it to 60 deg. Rm-Cm and CB1 move it by less than 0.3 deg. The model
+       has not been compared with ngspice yet.
+   * - R4
+     - At 2 pF the loop X, OUT, Ca2, gma2 is a double integrator above z1, and the main loop
+       crosses 0 dB a second time near 500 MHz.
+     - high
+     - Sizing is done on the nodal model first (no right-half-plane open-loop pole at 2, 10 and
+       20 pF, damping at least 0.4 below 1 GHz). A margin counts only on a stable open loop.
+     - localloop bench (local_loop_pm row), ac closed-loop step, settle overshoot
+     - Open. The local margin is 52.5 deg at typ and 28.8 deg at fast, 2 pF (row 45). The
+       buffer rings at fast with 2 and 5 pF.
+   * - R5
+     - At typ a 3 mV difference between the pairs' offsets gives a three-level error locked to
+       the signal, -66 to -70 dBc, which a thd run without mismatch cannot see.
+     - high
+     - Large input devices and long folding sources hold the offset difference to 0.5 mV
+       (1 sigma). The model carries Vos(vcm).
+     - offset bench under mismatch, thd_mismatch row
+     - Open. The step between the pairs is 1.8 mV without mismatch. The offset (3 sigma about
+       35 mV) is dominated by the gma cells (S1). thd_mismatch is -59.0 dBc.
+   * - R6
+     - In off mode at fast, 105 C, a bias source off the 3.3 V rail hid the 10 uA that a
+       product draws, five times the 2 uA limit.
+     - high
+     - A series switch opens IBIAS in off, and the bench's 10 uA comes from VDD through a
+       PMOS mirror that cuts off.
+     - pd bench (fast, 105 C, clock stopped), wake bench with the bias from zero
+     - Met. Power-down current is 0.031 uA (72.5 uA before ABP's pull-down was moved to VSS).
+       Wake takes 913.5 to 933.9 ns over the corners.
+   * - R7
+     - At slow the gma paths and the folding sources bring the input noise at 1 MHz to about
+       14 nV/rtHz, over the 12 nV/rtHz stretch row.
+     - medium
+     - The noise is budgeted over the whole amplifier. gma2 is only as large as R4 needs, and
+       the folding sources run at large overdrive.
+     - noise bench, with each block's share
+     - Open. 60.0 nV/rtHz at typ. The input stage gives 22.6 nV/rtHz, gma1 and each gma2 unit
+       21.0 nV/rtHz.
+   * - R8
+     - A linear model settles a 1 V step 40 to 50 % sooner than the transistors, which slew
+       for about 10 ns.
+     - high
+     - The model is the nodal network in time, with tail-limited currents, gm1(vcm), Vos(vcm)
+       and the class-AB law, integrated with solve_ivp.
+     - model bench (settle_error_pct), extractor tests on synthetic waveforms
+     - Open. The extractor tests pass. The model in time is not built.
+   * - R9
+     - At fast with 2 and 5 pF the closed-loop step rings on, and at slow the UGB is
+       24.5 MHz, because gm1 spreads 2.1:1 and FB2 carries six gate loads.
+     - high
+     - The nodal model is fitted to the block benches at each corner and sized over the real
+       gm1 spread, with one pair per gma.
+     - model against ngspice ac at typ, ugb, phase_margin and settling at every corner
+     - Open, rework in progress.
+   * - R10
+     - At slow_cold, input 1.15 to 1.9 V, both steering switches conduct and regenerate with a
+       loop gain of 9.
+     - high
+     - The two steering windows never overlap, and each reference follows a replica of its
+       pair's Vgs.
+     - gmcm bench with each switch's current, at every corner
+     - Open, rework in progress. gm1 varies by 40.8 % at slow_cold.
+   * - R11
+     - At typ, each gma unit puts 3.3 uA (1 sigma) into its summing node, so the offset moves
+       13.1 mV (3 sigma) over the input range.
+     - high
+     - RB from FB to VMID carries no DC current and the pair's other gate sits on VMID, so
+       only the pair's own offset remains.
+     - offset_swing and thd_mismatch rows, noise bench, supply_current
+     - Open, rework in progress. offset_swing is 13.1 mV against 0.4 mV.
+   * - R12
+     - Six gma2 outputs put 255 kOhm on XGN, so the DC gain is 70 to 76 dB at every corner.
+     - medium
+     - Each gma's current enters a folding node of B1, so that B1's cascodes alone set R1.
+     - ac (a0_db), B1's output resistance with the gma cells connected
+     - Open, rework in progress. a0_db is 76.0 dB at typ.
+   * - R13
+     - At typ wake the parked output sits below VSS and runs to VDD for about 50 ns after the
+       release, while READY is already high.
+     - high
+     - The summing nodes are clamped near their quiescent levels during the hold, and READY
+       rises a few cycles after the release.
+     - wake bench (ready_margin_ns with the wake row) at every corner
+     - Open, rework in progress. The wake row is met (913.5 ns at typ), and the overshoot is
+       not yet limited.
+   * - R14
+     - The output pair's peak current was read behind stage 1's slew (1.69 and 1.35 mA), and
+       the floating pair had 74 mV across it at fast.
+     - medium
+     - The block bench drives the output gates to full drive from the summing nodes, and the
+       floating pair stays in saturation at 3.6 V.
+     - outstage bench at every corner
+     - Open, rework in progress.
+   * - R15
+     - A passively decoupled VMID takes each Ca's current, rises by 100 mV in a 1 V step and
+       leaves more than 1 mV at the settling instant.
+     - high
+     - VMID is driven by a class-AB follower (below 50 Ohm up to 100 MHz, 0.3 mA each way),
+       on with EN.
+     - settle and wake benches printing VMID, settling and wake at every corner
+     - Open, rework in progress. The circuit has no VMID yet.
+   * - R16
+     - At fast, 2 pF, the FB2 pole stays near 220 MHz with one pair per gma, and a starved
+       folding cascode adds another pole at 300 to 600 MHz.
+     - high
+     - z1, z3 and every folding pole that a gma enters lie at least three times above the PMP
+       crossing, and those cascodes keep 0.1 to 0.15 mA.
+     - fitted model and localloop bench at fast, 2 pF, three levels, phase_margin
+     - Open, rework in progress.
+   * - R17
+     - RB = 1/gma adds 7.0 and 2.9 nV/rtHz at typ, so the input noise is 13 to 14 nV/rtHz at
+       typ and 17 to 18 at slow.
+     - medium
+     - gma RB is set between 0.5 and 1 with Ca and CB scaled to keep z1 and z3, and gm1 moves
+       towards 2 mS.
+     - noise bench, each share at every corner
+     - Open, rework in progress.
+   * - R18
+     - The pairs' 0.5 mV allocation alone is 1.5 mV at 3 sigma, above the 0.4 mV offset_swing
+       row, before each gma adds 1.0 to 2.3 mV.
+     - medium
+     - The budget is a root sum, and thd_mismatch is the figure it serves. The offset_swing row
+       is kept and is expected to need analysis and three recorded attempts.
+     - offset bench, thd_mismatch row
+     - Open, rework in progress.
+   * - S1
+     - A gma cell's offset current is divided by gm1(vcm), so with gma2 near 5 gm1 it changes
+       over the swing and gives HD2 near -62 dBc.
+     - high
+     - The offset_swing and thd_mismatch rows were added. The cell itself is reworked under
+       R11.
+     - offset_swing and thd_mismatch rows, the recorded run ``make gma-mismatch``
+     - Open. offset_swing is 13.1 mV and thd_mismatch -59.0 dBc. One unit puts 3.3 uA
+       (1 sigma) into its node, 2.8 uA of it from FB's diode and its replica.
+   * - S2
+     - The phase-margin row can pass on an amplifier that oscillates, because an .ac around an
+       unstable point gives smooth curves.
+     - high
+     - The ac bench runs a closed-loop 10 mV step at every load and level, and pm_deg counts
+       0 where it rings on.
+     - ac bench, the extractor and post-script tests
+     - Fixed in the bench. It reports 0 deg at fast with 2 pF and with 5 pF at 2.65 V.
+   * - S3
+     - The settle bench never stepped from or to the ends of the input range.
+     - medium
+     - The settle bench steps 0.65/1.65, 1.15/2.15 and 1.65/2.65 V both ways and reports the
+       worst edge.
+     - settle bench
+     - Fixed in the bench. The worst edge at typ is the fall from 2.65 V (53.9 ns).
+   * - S4
+     - The model merged XGN and XGP, which the floating pair joins with only about 1 mS.
+     - medium
+     - The model has separate XGN and XGP nodes joined by the floating pair's conductance.
+     - the nodal model's tests
+     - Fixed in the model. In transistors XGN needed its own damping capacitor (CXN). The
+       model is not yet fitted to the block benches.
