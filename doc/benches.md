@@ -1,0 +1,209 @@
+# Benches
+
+PELAD is checked as a unity-gain buffer in plain ngspice decks under `benches/`. Each deck
+includes the SPICE levels above the leaf cells (`pelad_core`, then `pelad_amp`) and instantiates
+the whole amplifier with its bias, compensation and power-down devices as transistors. signoff
+supplies the models, the corner, the mismatch seed and the parameters, and judges every figure that
+a deck or its post script prints as `name = value`.
+
+You run one bench at one corner while you design:
+
+    signoff sim signoff/pelad.toml BENCH --corner typ
+
+Add `--samples 0` to leave out the mismatch samples of rows that ask for them. `make` runs the
+settle, ac and iq benches at typical and prints a table of their figures, and `make check` runs
+the whole sign-off. Each run leaves its deck, its log and the files it writes in
+`build/signoff/pelad.sim.BENCH/`.
+
+## What every deck shares
+
+| item | value | reason |
+|---|---|---|
+| supply | `VDD` at `{vdd}`, `VDDL` at `{vddl}` (default 1.2 V) | the corner sets both |
+| load | `cap_cmim`, four squares of `cload/4` each, `cload` 10 pF by default | the kit's capacitor (1.5 fF/um2 of area and 40 aF/um of edge) |
+| bias | 10 uA into IBIAS from VDD through a 1:1 PMOS mirror (8u/4u), except in noise and gmcm | the whole 3.3 V current is seen, and the mirror cuts off when the bias block opens IBIAS |
+| mirror reference | its diode on a separate source `VREF` at `{vdd}` (on VDD in outstage, so that it follows the sweep) | the reference current is not counted as the amplifier's |
+| mode | EN and HOLD_N at `{vddl}`, EN_N and HOLD at 0 | run mode, unless the bench is about power-down or wake-up |
+| threads | `set num_threads=1` | required by the tool notes |
+| transient options | `method=gear reltol=1e-4` in settle, pd, wake and outstage | the pair that keeps SG13G2 transients from stopping on a small time step |
+
+A deck gives every parameter it uses a default, because a row without `at` leaves it unset and
+ngspice stops on an undefined parameter. The input comes from an ideal source behind 50 Ohm with
+1 ns edges wherever a row names a source impedance.
+
+## Table of benches
+
+| bench | measures | how | figures | rows |
+|---|---|---|---|---|
+| ac | open-loop gain and phase, and a closed-loop small step | loop broken at INN, `.ac` from 0.01 Hz to 10 GHz at 100 points a decade, then a 10 mV step as a buffer, at input 0.65, 1.65 and 2.65 V | `a0_db`, `ugb_mhz`, `pm_deg`, `gm_db` (each also per level, such as `pm_deg_1p65`), `ringing_<level>` | ugb, phase_margin, dc_gain |
+| settle | 0.1 % settling of 1 V steps | six 1 V edges from 50 Ohm with 1 ns edges and 200 ns holds, one transient | `t_settle_ns` (worst edge), `t_settle_<r or f>_<level>_ns`, `overshoot_pct` | settling, settling_mismatch |
+| thd | harmonic distortion | 100 kHz, 2 Vpp sine around 1.65 V from 50 Ohm, 45 us transient, coherent DFT | `thd_dbc`, `hd2_dbc`, `hd3_dbc` | thd, thd_mismatch |
+| wake | wake-up time with the sequencer in co-simulation | PD released at 205 ns with a 50 MHz clock, input at 2.65 V, OUT held at VSS until the release | `t_wake_ns`, `t_en_ns`, `t_ready_ns` | wake |
+| pd | power-down current | off mode with the clock stopped, 2 us transient, mean over the last 500 ns | `i_pd_ua` | pd_current |
+| iq | enabled supply current | run mode at 1.65 V, 500 ns transient, mean over the last 100 ns | `i_vdd_ma` | supply_current |
+| noise | input-referred noise and each block's share | `.noise` from 1 kHz to 100 MHz, every device's noise kept | `vn_1mhz_nv`, `vn_<group>_nv`, `vn_rest_nv` | input_noise |
+| offset | untrimmed offset at three input levels | one dc sweep of the input over 0.65, 1.65 and 2.65 V | `vos_mv`, `vos_lo_mv`, `vos_hi_mv`, `dvos_np_mv`, `dvos_swing_mv` | input_offset, offset_swing |
+| gmcm | gm1 of the input stage over the common mode | pelad_input alone, its outputs held at the buffer's levels, two dc sweeps at +-0.5 mV | `gm1_mid_ms`, `gm1_min_ms`, `gm1_max_ms`, `gm1_var_pct`, `gm1_xgn_mid_ms`, `gm1_xgp_mid_ms` | gm1_flatness |
+| outstage | the class-AB output stage | a dc sweep of VDD from 3.0 to 3.6 V, then 1 V steps at the corner's supply | `iq_out_min_ma`, `iq_out_max_ma`, `ipeak_src_ma`, `ipeak_snk_ma`, margins in V, `ioff_min_ua` | out_iq_low, out_iq_high, out_peak_source, out_peak_sink |
+| localloop | margin of the two local active loops | main loop open, each loop broken at its Ca by double injection, `.ac` at three levels | `ll_pm_deg`, `ll1_pm_deg`, `ll2_pm_deg`, `ll1_peak_db`, `ll2_peak_db` | local_loop_pm |
+| ac_comp_removed | what each compensation element does | the ac bench's open loop at 10 pF and 1.65 V with one element removed at a time | `ugb_mhz_<case>`, `pm_deg_<case>`, `ncross_<case>`, `a0_db_<case>` | none (a recorded run) |
+
+The model bench (`model`) and the sequencer's command benches (`seq_sim`, `seq_flow`) are not
+built yet, so the rows model_settling and sequencer_bench, sequencer_setup, sequencer_hold and
+sequencer_routing stand in the pending list.
+
+## ac
+
+The loop is broken at INN. A 1 GH inductor from OUT to INN closes the loop at DC, and a 1 F
+capacitor feeds the ac source VT into INN, so the loop gain is `T = -v(out)/v(inn)` with every local
+loop of the core still closed. For the step, `alterparam` turns the inductor into a short and the
+capacitor into an open, and the same circuit runs as a buffer with a 10 mV step at 100 ns.
+
+Two settings are unusual. `.option pivrel=0.1` is needed because with the default pivot tolerance
+the sparse solver lost the small entries of this badly scaled matrix and v(out) came out wrong
+above about 10 MHz. The sweep has 100 points a decade because at fast, 2 pF, a pole pair near
+200 MHz moved |T| by 21.5 dB between two points of a 20-a-decade sweep.
+
+`benches/post_ac.py` reads `ac_<level>.txt` and `step_<level>.txt` for each level and computes:
+
+| figure | definition |
+|---|---|
+| `a0_db` | \|T\| at the lowest frequency, where \|T\| must be flat |
+| `ugb_mhz` | the lowest 0 dB crossing |
+| `pm_deg` | the worst 180 + phase over every 0 dB crossing, the phase unwrapped from DC |
+| `gm_db` | the worst -\|T\| where the phase crosses -180 (-540, ...) degrees, printed only where it does |
+| `ringing_<level>` | 1 when the closed-loop step still rings over the record's last third |
+
+The figures without a level are the least over the levels. A level whose step rings counts
+`pm_deg = 0`, because an `.ac` around an unstable operating point gives smooth curves and only the
+step shows the oscillation. The script fails when |T| jumps by more than 20 dB between two points,
+when a level has no step file, or when a level named by `--levels` is missing.
+
+## settle
+
+The source runs 0.65, 1.65, 2.65, 1.65, 0.65, 1.15, 2.15, 1.15 V, which gives every 1 V step of the
+three pairs of levels both ways. The 0.5 V move to 1.15 V only bounds segments, and it is held as
+long as the others so that each measured step starts settled.
+
+`benches/post_settle.py` finds the edges in `v(src)` and measures each edge within 1 % of the
+largest. For each one, the final value is the mean of `v(out)` over the last 10 % of its segment,
+`t_settle` is the last time that `v(out)` is more than 1 mV (0.1 % of the step) from it, and the
+overshoot is the largest excursion past it in the step's direction. The script fails when a
+segment's last 10 % is outside the band, which means that the hold is too short.
+
+## thd
+
+The sine starts at its mid level, where the operating point sits, and runs four and a half periods.
+The first period is dropped as start-up and the DFT takes the three whole periods after it. The half
+period at the end keeps a third rising mid-level crossing in the record, which the script needs to
+check the frequency. Numerical error must stay 20 dB under -80 dBc, so this deck alone runs with
+`reltol=1e-6` and a fixed maximum step of 5 ns (2000 points a period).
+
+`benches/post_thd.py` resamples the whole periods onto a uniform grid by 4-point Lagrange
+interpolation and takes one DFT over them, so that harmonic k falls on one bin with no window.
+`thd_dbc` sums harmonics 2 to 9. The script fails when the record's frequency, taken from its
+mid-level crossings, differs from 100 kHz by more than 1e-4.
+
+The thd_mismatch row runs the same bench on 5 fixed-seed mismatch samples at typical.
+
+## wake
+
+The worst case of the architecture is simulated: OUT at VSS after power-down, the input at
+2.65 V, and the bias starting from zero. The sequencer runs in Icarus through d_cosim (build it with
+`make seq`). A switch holds OUT at VSS while PD is high and lets go as PD falls. `t_wake_ns` is the
+last time that OUT is more than 1 mV from its final value (the mean over the last 100 ns), less the
+release time. When the last 100 ns is not itself within 1 mV, `t_wake_ns` is the whole record, so
+the row fails.
+
+The co-simulation wrapper `benches/pelad_seq_cosim.spice` bridges the 1.2 V logic at `vddl/2`
+with 0.2 ns output edges. ngspice lowers the case of the path that d_cosim hands to Icarus, so
+the model card written by `make seq` names the image by its absolute path. When you run a deck
+by hand outside signoff, the project's root must therefore be spelt in lower case. The flip-flops
+reset on an edge of PD, and a PD that is high from time zero gives none. The wrapper passes PD
+through an AND with a signal that rises at 10 ps, so that the reset is seen.
+
+## pd and iq
+
+Both take the current from a transient, after the circuit has settled, because a failed operating
+point silently becomes a transient one in ngspice. In pd the bias mirror sits at a fixed gate
+voltage, so when the bias block opens IBIAS the mirror's drain rises to VDD and its leakage is
+counted as a product's bias source would be. The pd_current row runs at the fast corner and
+105 C. The supply_current row runs iq on 20 mismatch samples at typical.
+
+## noise
+
+The buffer runs at 1.65 V from an ideal, noiseless 10 uA bias source, since a mirror would add
+its own noise to every bias line. `.noise` runs with `pts_per_summary` set, which keeps every
+device's own output noise. The noise plot is written as an ascii rawfile rather than with wrdata,
+because OSDI noise sources have names with spaces (`nr1_body thermal noise`). The default solver is
+kept, because KLU breaks `.noise`.
+
+`benches/post_noise.py` groups the devices by instance-path prefix (`--group NAME=PREFIX` in the
+configuration) and refers each group's power sum to the input at 1 MHz. The groups and
+`vn_rest_nv` add up in power to the total. The script fails when the devices do not add up to the
+output noise within 1 %, when a group holds no device, or when prefixes nest. Each of gma2's six
+units is a group of its own, so a unit that the core drops makes the script fail.
+
+## offset
+
+One dc sweep sets the input to 0.65, 1.65 and 2.65 V, and a failed operating point stops the sweep
+with an error. At 0.65 V only the pMOS pair conducts and at 2.65 V only the nMOS pair, so
+`vos_lo_mv` and `vos_hi_mv` are the two pairs' offsets and `dvos_np_mv` is the step at the
+handover. `dvos_swing_mv` is the largest change of the offset over the three levels, which is the
+error that turns into distortion over a 2 Vpp swing. The input_offset row reports 3 sigma of 30
+samples, and the offset_swing row holds `dvos_swing_mv` to 0.4 mV at 3 sigma.
+
+## gmcm
+
+The input cell runs alone with its own bias block. Its outputs XGN and XGP are held by sources at
+the levels that a reference buffer at 1.65 V gives them, and gm1 is the short-circuit
+transconductance into both nodes together:
+
+    gm1(vcm) = [i(+0.5 mV) - i(-0.5 mV)] / 1 mV,   i = i(VXGN) + i(VXGP)
+
+CCS is left open at DC as it is in the amplifier. A source there would take the pMOS pair's
+mirror-side current out of the mirror and halve that pair's share of gm1. This bench feeds each
+bias block from its own ideal 10 uA source, because with the shared mirror the first point found no
+operating point at slow_cold. `gm1_var_pct` is the largest deviation from the 1.65 V value over the
+sweep.
+
+## outstage
+
+Part one sweeps VDD from 3.0 to 3.6 V at 1.65 V and reads the output NMOS current, the floating
+pair's voltage and saturation margin, and the cascode margins at the top (VDD - XGN) and bottom
+(XGP) summing nodes. A margin is |Vds| - |Vdsat| from the PSP model. Part two, at the corner's
+supply, steps the input 1.15, 2.15, 1.15 V and reads the peak load current each way and the least
+current of either output device, since the off side of the crossed pairing may cut off.
+
+## localloop
+
+The main loop is open as in the ac bench, so only the core's own loops remain. Each local loop is
+broken at its Ca. The core's Ca is altered to 1 aF and a bench copy of its value joins the break
+node to the same FB node (the cap_cmim's 55 mOhm series resistance is left out of the copy).
+Middlebrook's double injection at the break gives the loop gain without loading error:
+
+    Tv = -v(out)/v(bk),  Ti = -i(VIk)/(i(VIk) + 1),  T = (Tv Ti - 1)/(Tv + Ti + 2)
+
+At every 0 dB crossing the margin is the phase's distance to the nearest -180 + k 360 degrees. A
+loop that never reaches 0 dB cannot oscillate alone and counts 180 degrees. The local_loop_pm row
+holds the worse loop to 45 degrees at 2, 10 and 20 pF.
+
+## ac_comp_removed
+
+This is a recorded run, not a row. `make comp-removed` runs it at typical and writes
+`doc/ac_comp_removed.md`. The cases are none, Cc, Rm-Cm, Ca1, CB1, Ca2, CXN and CXP, each removed by
+altering its capacitor to 1 aF (Rm goes with Cm, since they form one branch). ngspice compares no
+strings, so the deck loops over case numbers. An `.ac` cannot show a right-half-plane pole, so a
+case whose margin reads well may still be unstable in a transient.
+
+## Other recorded runs
+
+| command | writes | what it shows |
+|---|---|---|
+| `make comp-removed` | `doc/ac_comp_removed.md` | the open loop with each compensation element removed |
+| `make gma-mismatch` | `doc/gma_mismatch.txt` | one gma unit's output current at balance under mismatch, by device group, over 20 seeds |
+| `make plots` | `doc/settle_typ.png`, `doc/wake_typ.png` | the settle and wake waveforms at typical |
+
+`make gma-mismatch` runs ngspice directly on copies of the cells in `build/gma_mismatch/`, with the
+kit's per-instance switch `mm_ok` set for one group at a time. The bias block's mismatch is off,
+because it is common to every unit. OUT is held at 1.97 V, the level of XGN at typical.
