@@ -1,17 +1,8 @@
-* ac_comp_removed: the open loop at 10 pF and 1.65 V with each compensation element removed in
-* turn (review R3: what each part of the compensation does). A recorded run, not a sign-off row:
-*     signoff sim signoff/pelad.toml ac_comp_removed --corner typ
-* The loop is broken as in the ac bench. "Removed" is the element's capacitor altered to 1 aF
-* (its flattened name inside pelad_core); Rm goes with Cm, since Rm-Cm is one branch. Cases:
-*     none (the circuit as it is), cc, cm (Rm-Cm), ca1 (PMB), cb1, ca2 (PMP), cxn, cxp
-* For each: ugb_mhz_<case> (lowest 0 dB crossing), pm_deg_<case> (worst 180 + phase over every
-* crossing, the phase continuous from DC, where T = -v(out)/v(inn) has phase 0), and the number
-* of crossings ncross_<case>. An .ac can't show a right-half-plane pole: a case whose PM reads
-* fine may still be unstable (the architecture, rule (d)); these figures show each element's part.
+* PELAD open loop without each compensation element
 
 .param cload=10p
 .param vddl=1.2
-* the load: cap_cmim, four squares of cload/4 each (C = 1.5 fF/um2 area + 40 aF/um perimeter)
+* load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
@@ -19,11 +10,11 @@
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
-* bench IBIAS source (review R6): 1:1 PMOS mirror from VDD; its reference sits on VREF
+* bias source from VDD
 VREF vref 0 {vdd}
-XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; reference diode, long for a flat mirror
+XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; long for a flat mirror
 IREF gb 0 10u
-XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; output: cuts off as IBIAS opens
+XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; cuts off as IBIAS opens
 VEN en 0 {vddl}
 VENN en_n 0 0
 VH hold 0 0
@@ -34,11 +25,12 @@ LB out inn 1G
 CB inn vt 1
 VT vt 0 dc 0 ac 1
 XCL out 0 cap_cmim w={wload} l={wload} m=4
+* The default pivot tolerance gave a wrong v(out) above 10 MHz on this badly scaled break.
 .option pivrel=0.1
 
 .control
 set num_threads=1
-* case k: 0 none, then one element each (ngspice compares no strings, hence the numbers)
+* One element is removed a case. Cases are numbers, because ngspice compares no strings.
 foreach k 0 1 2 3 4 5 6 7
   reset
   set e = none
@@ -66,11 +58,14 @@ foreach k 0 1 2 3 4 5 6 7
   if $k > 0
     alter c.xamp.xcore.x{$e}.c1 capacitance = 1e-18
   end
+
   ac dec 100 0.01 10G
   let t = -v(out)/v(inn)
   let mag = db(t)
   let ph = cph(t)*180/pi
   let ph = ph - 360*floor((ph[0] + 180)/360)
+
+  * worst margin over every crossing
   let pmin = 1000
   let ugb = 0
   let ncr = 0
@@ -91,6 +86,7 @@ foreach k 0 1 2 3 4 5 6 7
     end
     let i = i + 1
   end
+
   let ugb_mhz_$e = real(ugb)
   let pm_deg_$e = real(pmin)
   let ncross_$e = ncr

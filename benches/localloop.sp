@@ -1,24 +1,9 @@
-* localloop: gain and phase margin of the two local active loops, X -> OUT -> Ca -> gma -> X
-* (review R4; the architecture, rules (b) and (e)). The project's own block bench.
-* The main loop is open as in the ac bench (DC feedback through LB, INN held at AC by CB and VT),
-* so only the core's own loops remain. Each local loop is broken in turn at its capacitor: the
-* core's Ca (Ca1 to FB1 for the PMB loop into XGP, Ca2 to FB2 for the PMP loop into XGN) is
-* altered to 1 aF, and a bench copy CXk of the value it had is placed from the break node bk to
-* the same FB node (reached by its flattened name, xamp.xcore.fbk); the cap_cmim's 55 mOhm series
-* resistance is left out of the copy. At the break, Middlebrook's double injection (a series
-* source VIk from OUT to bk, then a current IIk into bk) gives the loop gain without loading error:
-*     Tv = -v(out)/v(bk),  Ti = -i(VIk)/(i(VIk) + 1),  T = (Tv Ti - 1)/(Tv + Ti + 2)
-* (checked against a loop of known T in a toy circuit before use). At each input level 0.65, 1.65
-* and 2.65 V and every 0 dB crossing, the margin is 180 deg less the phase's distance from 0,
-* i.e. the distance to the nearest -180 + k 360 deg; a loop that never reaches 0 dB can't
-* oscillate alone and counts 180.
-*   ll1_pm_deg, ll2_pm_deg (worst over levels and crossings), ll_pm_deg (the worse of the two),
-*   ll1_peak_db, ll2_peak_db (largest |T| over levels).
+* PELAD local active loops
 
 .param cload=10p
 .param vddl=1.2
 .param lev=1.65
-* the load: cap_cmim, four squares of cload/4 each (C = 1.5 fF/um2 area + 40 aF/um perimeter)
+* load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
@@ -26,33 +11,37 @@
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
-* bench IBIAS source (review R6): 1:1 PMOS mirror from VDD; its reference sits on VREF
+* bias source from VDD
 VREF vref 0 {vdd}
-XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; reference diode, long for a flat mirror
+XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; long for a flat mirror
 IREF gb 0 10u
-XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; output: cuts off as IBIAS opens
+XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; cuts off as IBIAS opens
 VEN en 0 {vddl}
 VENN en_n 0 0
 VH hold 0 0
 VHN hold_n 0 {vddl}
 VSRC src 0 {lev}
 xamp vdd 0 vddl src inn out ibias en en_n hold hold_n pelad_amp
-* main loop open, as in the ac bench
+* main loop open
 LB out inn 1G
 CB inn vt 1
 VT vt 0 0
 XCL out 0 cap_cmim w={wload} l={wload} m=4
-* break of the PMB loop (Ca1) and of the PMP loop (Ca2); copies start at 1 aF (no effect)
+* breaks of the PMB and PMP loops
+* Each copy CXk starts at 1 aF and leaves out the cap_cmim's 55 mOhm series resistance.
 VI1 out b1 dc 0 ac 0
 II1 0 b1 dc 0 ac 0
 CX1 b1 xamp.xcore.fb1 1e-18
 VI2 out b2 dc 0 ac 0
 II2 0 b2 dc 0 ac 0
 CX2 b2 xamp.xcore.fb2 1e-18
+* The default pivot tolerance gave a wrong v(out) above 10 MHz on this badly scaled break.
 .option pivrel=0.1
 
 .control
 set num_threads=1
+
+* worst figures so far
 setplot const
 let ll1_pm_deg = 180
 let ll2_pm_deg = 180
@@ -61,12 +50,16 @@ let ll2_peak_db = -1000
 foreach l 0.65 1.65 2.65
   alterparam lev=$l
   reset
+
+  * Ca values at this level
   op
   let cav1 = @c.xamp.xcore.xca1.c1[capacitance]
   let cav2 = @c.xamp.xcore.xca2.c1[capacitance]
   set cav1s = $&cav1
   set cav2s = $&cav2
   echo "level $l: Ca1 $cav1s F, Ca2 $cav2s F"
+
+  * move Ca k to its bench copy
   foreach k 1 2
     if $k = 1
       alter c.xamp.xcore.xca1.c1 capacitance = 1e-18
@@ -77,6 +70,8 @@ foreach l 0.65 1.65 2.65
       alter c.xamp.xcore.xca2.c1 capacitance = 1e-18
       alter CX2 capacitance = $cav2s
     end
+
+    * double injection
     alter VI$k ac = 1
     alter II$k ac = 0
     ac dec 50 1k 10G
@@ -90,6 +85,8 @@ foreach l 0.65 1.65 2.65
     let tvv = {$pv}.tv
     let t = (tvv*ti - 1)/(tvv + ti + 2)
     alter II$k ac = 0
+
+    * margin at every crossing
     let mag = db(t)
     let ph = cph(t)*180/pi
     let pk = vecmax(mag)
@@ -115,6 +112,8 @@ foreach l 0.65 1.65 2.65
     if ncr = 0
       echo "level $l, loop $k: |T| stays below 0 dB (peak $&pk dB)"
     end
+
+    * keep the worst
     if $k = 1
       if pmin < ll1_pm_deg
         let const.ll1_pm_deg = pmin
@@ -132,6 +131,8 @@ foreach l 0.65 1.65 2.65
     end
   end
 end
+
+* worse of the two loops
 setplot const
 let ll_pm_deg = ll1_pm_deg
 if ll2_pm_deg < ll_pm_deg

@@ -1,16 +1,8 @@
-* offset: untrimmed input offset of the buffer at the three input levels (the specification,
-* input_offset; review R5)
-* Unity-gain buffer, input from an ideal source, one dc sweep over 0.65, 1.65 and 2.65 V (a failed
-* operating point stops a dc sweep with an error, so it can't pass unseen). At 0.65 V only the pMOS
-* pair conducts and at 2.65 V only the nMOS pair (the tails are steered, pelad_input), so their
-* offsets are vos_lo_mv and vos_hi_mv, and dvos_np_mv is the step the output takes at the handover.
-* dvos_swing_mv is the largest change of the offset over the three levels: with the gma cells'
-* offset currents divided by gm1(vcm) (second review, case 1) and the pair handover (R5), it is
-* the error that turns into distortion over a 2 Vpp swing.
+* PELAD input offset
 
 .param cload=10p
 .param vddl=1.2
-* the load: cap_cmim, four squares of cload/4 each (C = 1.5 fF/um2 area + 40 aF/um perimeter)
+* load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
@@ -18,11 +10,11 @@
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
-* bench IBIAS source (review R6): 1:1 PMOS mirror from VDD; its reference sits on VREF
+* bias source from VDD
 VREF vref 0 {vdd}
-XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; reference diode, long for a flat mirror
+XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; long for a flat mirror
 IREF gb 0 10u
-XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; output: cuts off as IBIAS opens
+XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; cuts off as IBIAS opens
 VEN en 0 {vddl}
 VENN en_n 0 0
 VH hold 0 0
@@ -33,11 +25,15 @@ XCL out 0 cap_cmim w={wload} l={wload} m=4
 
 .control
 set num_threads=1
+
+* offset at three levels
 dc VIN 0.65 2.65 1.0
 let vos = (v(out) - v(inp))*1e3
 let vos_lo_mv = vos[0]
 let vos_mv = vos[1]
 let vos_hi_mv = vos[2]
+
+* pair step and swing
 let dvos_np_mv = vos_hi_mv - vos_lo_mv
 let dvos_swing_mv = vecmax(vos) - vecmin(vos)
 print vos_mv vos_lo_mv vos_hi_mv dvos_np_mv dvos_swing_mv
