@@ -72,7 +72,7 @@ $(MAIN_BENCHES:%=sim-%): sim-%: netlists seq $(VENV)
 	@status=0; $(SIGNOFF) sim $(CONFIG) $* $(SIM_FLAGS) > build/main/$*.log 2>&1 || status=$$?; \
 	  echo $$status > build/main/$*.rc; cat build/main/$*.log
 
-# Figure table from the 'BENCH CONDITIONS: name=value, ...' and 'row NAME' lines
+# tabulate the 'BENCH CONDITIONS: name=value, ...' and 'row NAME' lines
 define MAIN_TABLE
 BEGIN { printf "\n%-7s %-28s %-20s %s\n", "bench", "conditions", "figure", "value" }
 FNR == 1 { bench = FILENAME; sub(/.*\//, "", bench); sub(/\.log$$/, "", bench) }
@@ -106,17 +106,17 @@ main: $(MAIN_BENCHES:%=sim-%)
 
 # --- recorded runs -------------------------------------------------------------------------------
 
-# Datasheet curves
+# draw the datasheet curves
 plots: netlists seq $(VENV)
 	$(SIGNOFF) sim $(CONFIG) settle --corner typ --samples 0 > /dev/null 2>&1 || true
 	$(SIGNOFF) sim $(CONFIG) wake --corner typ > /dev/null 2>&1 || true
 	$(PYTHON) tools/plot_waves.py
 
-# One gma unit's output current under mismatch
+# record one gma unit's current under mismatch
 gma-mismatch: $(VENV)
 	$(PYTHON) tools/gma_mismatch.py 20 > doc/gma_mismatch.txt
 
-# Open loop with each compensation element removed
+# record the open loop without each compensation element
 comp-removed: netlists $(VENV)
 	@mkdir -p build/main
 	$(SIGNOFF) sim $(CONFIG) ac_comp_removed --corner typ > build/main/ac_comp_removed.log 2>&1 || true

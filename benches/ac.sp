@@ -3,9 +3,9 @@
 .param cload=10p
 .param vddl=1.2
 .param lev=1.65
-* loop breaker, opened for the step
+* break the loop, closed again for the step
 .param lb=1G cb=1
-* load capacitor
+* size the load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
@@ -13,7 +13,7 @@
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
-* bias source from VDD
+* feed IBIAS from VDD
 VREF vref 0 {vdd}
 XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; long for a flat mirror
 IREF gb 0 10u
@@ -22,7 +22,7 @@ VEN en 0 {vddl}
 VENN en_n 0 0
 VH hold 0 0
 VHN hold_n 0 {vddl}
-* input level and 10 mV step
+* drive the level and a 10 mV step
 VSRC src 0 pwl(0 {lev} 100n {lev} 101n {lev+0.01})
 xamp vdd 0 vddl src inn out ibias en en_n hold hold_n pelad_amp
 LB out inn {lb}
@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* open loop, then step, at each level
+* run the open loop, then the step, at each level
 foreach l 0.65 1.65 2.65
   alterparam lev=$l
   alterparam lb=1G

@@ -2,7 +2,7 @@
 
 .param cload=10p
 .param vddl=1.2
-* load capacitor
+* size the load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
@@ -10,7 +10,7 @@
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
-* bias source from VDD
+* feed IBIAS from VDD
 VREF vref 0 {vdd}
 XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; long for a flat mirror
 IREF gb 0 10u
@@ -65,7 +65,7 @@ foreach k 0 1 2 3 4 5 6 7
   let ph = cph(t)*180/pi
   let ph = ph - 360*floor((ph[0] + 180)/360)
 
-  * worst margin over every crossing
+  * find the worst margin over every crossing
   let pmin = 1000
   let ugb = 0
   let ncr = 0

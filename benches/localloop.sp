@@ -3,7 +3,7 @@
 .param cload=10p
 .param vddl=1.2
 .param lev=1.65
-* load capacitor
+* size the load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
@@ -11,7 +11,7 @@
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
-* bias source from VDD
+* feed IBIAS from VDD
 VREF vref 0 {vdd}
 XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; long for a flat mirror
 IREF gb 0 10u
@@ -22,12 +22,12 @@ VH hold 0 0
 VHN hold_n 0 {vddl}
 VSRC src 0 {lev}
 xamp vdd 0 vddl src inn out ibias en en_n hold hold_n pelad_amp
-* main loop open
+* open the main loop
 LB out inn 1G
 CB inn vt 1
 VT vt 0 0
 XCL out 0 cap_cmim w={wload} l={wload} m=4
-* breaks of the PMB and PMP loops
+* break the PMB and PMP loops
 * Each copy CXk starts at 1 aF and leaves out the cap_cmim's 55 mOhm series resistance.
 VI1 out b1 dc 0 ac 0
 II1 0 b1 dc 0 ac 0
@@ -41,7 +41,7 @@ CX2 b2 xamp.xcore.fb2 1e-18
 .control
 set num_threads=1
 
-* worst figures so far
+* start the worst figures
 setplot const
 let ll1_pm_deg = 180
 let ll2_pm_deg = 180
@@ -51,7 +51,7 @@ foreach l 0.65 1.65 2.65
   alterparam lev=$l
   reset
 
-  * Ca values at this level
+  * read Ca at this level
   op
   let cav1 = @c.xamp.xcore.xca1.c1[capacitance]
   let cav2 = @c.xamp.xcore.xca2.c1[capacitance]
@@ -71,7 +71,7 @@ foreach l 0.65 1.65 2.65
       alter CX2 capacitance = $cav2s
     end
 
-    * double injection
+    * inject a voltage, then a current
     alter VI$k ac = 1
     alter II$k ac = 0
     ac dec 50 1k 10G
@@ -86,7 +86,7 @@ foreach l 0.65 1.65 2.65
     let t = (tvv*ti - 1)/(tvv + ti + 2)
     alter II$k ac = 0
 
-    * margin at every crossing
+    * find the margin at every crossing
     let mag = db(t)
     let ph = cph(t)*180/pi
     let pk = vecmax(mag)
@@ -132,7 +132,7 @@ foreach l 0.65 1.65 2.65
   end
 end
 
-* worse of the two loops
+* take the worse loop
 setplot const
 let ll_pm_deg = ll1_pm_deg
 if ll2_pm_deg < ll_pm_deg

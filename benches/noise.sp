@@ -2,7 +2,7 @@
 
 .param cload=10p
 .param vddl=1.2
-* load capacitor
+* size the load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice

@@ -2,7 +2,7 @@
 
 .param cload=10p
 .param vddl=1.2
-* load capacitor
+* size the load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
@@ -10,7 +10,7 @@
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
-* bias source from VDD
+* feed IBIAS from VDD
 VREF vref 0 {vdd}
 XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; long for a flat mirror
 IREF gb 0 10u
@@ -26,14 +26,14 @@ XCL out 0 cap_cmim w={wload} l={wload} m=4
 .control
 set num_threads=1
 
-* offset at three levels
+* sweep the three levels
 dc VIN 0.65 2.65 1.0
 let vos = (v(out) - v(inp))*1e3
 let vos_lo_mv = vos[0]
 let vos_mv = vos[1]
 let vos_hi_mv = vos[2]
 
-* pair step and swing
+* take the pair step and swing
 let dvos_np_mv = vos_hi_mv - vos_lo_mv
 let dvos_swing_mv = vecmax(vos) - vecmin(vos)
 print vos_mv vos_lo_mv vos_hi_mv dvos_np_mv dvos_swing_mv

@@ -2,7 +2,7 @@
 
 .param cload=10p
 .param vddl=1.2
-* load capacitor
+* size the load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
@@ -10,12 +10,12 @@
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
-* bias source from VDD, its leakage counted
+* feed IBIAS from VDD, its leakage counted
 VREF vref 0 {vdd}
 XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; long for a flat mirror
 IREF gb 0 10u
 XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 ; cuts off as IBIAS opens
-* off mode, clock stopped
+* set off mode, clock stopped
 VEN en 0 0
 VENN en_n 0 {vddl}
 VH hold 0 0

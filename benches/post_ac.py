@@ -1,42 +1,4 @@
-"""Post script of the ac bench: loop gain margins and the closed-loop step, at each input level.
-
-    post = "python3 benches/post_ac.py"            (the run's folder from $SIGNOFF_DIR)
-    python3 benches/post_ac.py RUN_DIR [--levels 0.65,1.65,2.65]
-
-For each input level L the deck runs an .ac of the broken loop (the inverting input driven
-through a large capacitor by the ac source, DC feedback through a large inductor from OUT) and
-a closed-loop transient with a small input step (10 mV) from an ideal PWL source, and writes
-
-    set num_threads=1
-    set wr_singlescale
-    set wr_vecnames
-    foreach l 0.65 1.65 2.65
-      alterparam lev=$l
-      reset
-      ac dec 20 ...
-      wrdata ac_{$l}.txt v(out) v(inn)
-      tran ...
-      wrdata step_{$l}.txt v(src) v(out)
-    end
-
-ac_<L>.txt: frequency, then v(out) and v(inn), each complex (real and imaginary columns under
-one name twice, as wrdata writes them), taken by position. step_<L>.txt: time, v(src), v(out),
-by position; the step's time and height are read from v(src)'s one edge, as post_settle does.
-<L> is the level as ngspice prints it (0.65) or as a tag (0p65). Every ac_ file needs its step_
-file and the reverse; --levels lists the levels that must all be there.
-
-    T      = -v(out) / v(inn)                    loop gain (model/extract.py, loop_margins)
-    a0_db  = |T| at the sweep's lowest frequency, which must lie where |T| is flat
-    ugb    = lowest 0 dB crossing;  pm = worst 180 + phase over every 0 dB crossing, the phase
-             unwrapped from DC;  gm = worst -|T| at the phase's -180 (-540, ...) crossings
-    ringing_<L> = 1 when the closed-loop step still rings over the record's last third
-             (model/extract.py, ringing: the envelope ends above 0.1 % of the step, or grows)
-
-Prints a0_db_<L>, ugb_mhz_<L>, pm_deg_<L>, gm_db_<L> (only where the phase reaches -180 within
-the sweep; a note otherwise), ringing_<L>; then a0_db, ugb_mhz, pm_deg, gm_db, the minimum over
-the levels, where a level that rings counts pm_deg = 0: an .ac around an unstable operating point
-gives smooth curves, and only the closed-loop step shows it.
-"""
+"""Post script of the ac bench."""
 
 import argparse
 import glob
@@ -72,7 +34,7 @@ def _vectors(path, kind, what):
 
 
 def level_figures(ac_path, step_path):
-    """Margins from one ac_ file, the ringing flag from its step_ file."""
+    """Margins from an ac_ file and the ringing flag from its step_ file."""
     f, out, inn = _vectors(ac_path, "c", "v(out), v(inn)")
     if (inn == 0).any():
         raise ExtractError(f"{ac_path}: v(inn) is zero at some frequency")
@@ -97,6 +59,8 @@ def ac_figures(folder, expect=None):
         missing = [level_tag(x) for x in expect if level_tag(x) not in acs]
         if missing:
             raise ExtractError(f"{folder}: no files for level(s) {', '.join(missing)}")
+
+    # read each level
     figures, rows = [], {"a0_db": [], "ugb_mhz": [], "pm_deg": [], "gm_db": []}
     for tag in sorted(acs, key=tag_level):
         m, rings = level_figures(acs[tag], steps[tag])
@@ -114,9 +78,13 @@ def ac_figures(folder, expect=None):
                 for fc, pm in zip(m["crossings_hz"], m["pms_deg"])))
         if rings:
             figures.append(f"{tag}: the closed-loop step rings on: pm_deg counts 0 at this level")
+
+        # A level whose step rings counts no margin, because its .ac looks smooth.
         rows["a0_db"].append(m["a0_db"])
         rows["ugb_mhz"].append(m["ugb_hz"] / 1e6)
         rows["pm_deg"].append(0.0 if rings else m["pm_deg"])
+
+    # take the least over the levels
     for key in ("a0_db", "ugb_mhz", "pm_deg", "gm_db"):
         if rows[key]:
             figures.append((key, min(rows[key])))

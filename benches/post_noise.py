@@ -1,41 +1,4 @@
-"""Post script of the noise bench: input-referred noise at 1 MHz, and its parts by block.
-
-    post = "python3 benches/post_noise.py --group b1=xdut.xin --group fvf=xdut.xcore.xfvf ..."
-    python3 benches/post_noise.py RUN_DIR --group NAME=PREFIX ...
-
-The deck runs .noise from the input source to OUT with pts_per_summary set, which makes ngspice
-keep every device's own output noise density, and writes the whole noise1 plot as an ascii
-rawfile (wrdata can't: OSDI noise sources have names with spaces, 'nr1_body thermal noise', and
-wrdata's header then splits them):
-
-    set num_threads=1
-    noise v(out) vin dec 20 1k 100Meg 1
-    setplot noise1
-    set filetype=ascii
-    write noise.raw all
-
-(keep the default solver: the tool notes say KLU breaks .noise.) In ngspice 45 the noise1 plot
-holds, in V/rtHz: inoise_spectrum, onoise_spectrum, and for each device onoise_<device> and its
-sources onoise_<device>_<source>; a device is named by its letter and its instance path, e.g.
-onoise_n.xamp.xin.xm1.nsg13_hv_nmos (an sg13_hv_nmos, the OSDI PSP device inside the kit's
-subcircuit), onoise_n.xamp.xin.xr1.nr1 (an rsil, r3_cmc), onoise_r.xamp.rl1 (a plain R); this was
-read from a trial deck with two sg13_hv_nmos and one rsil inside nested subcircuits, where rsil
-also gave 4kTR (tests/cases/post_noise_rsil.sp).
-
-A device's total is a vector whose name is not another's followed by '_source'. Its path (the
-name without 'onoise_' and the device letter) belongs to a group when it equals the group's
-prefix or starts with it and a dot; prefixes may not nest. At 1 MHz:
-
-    |H|          = onoise_spectrum / inoise_spectrum                      gain from input to OUT
-    vn_1mhz_nv   = inoise_spectrum
-    vn_<group>_nv = sqrt( sum over the group's devices of onoise_dev^2 ) / |H|
-    vn_rest_nv   = the same over the devices in no group
-
-The groups and the rest share the devices out, so they add up in power to the devices' sum;
-the script fails when that sum is not onoise_spectrum within 1 % (a device missed, or a source
-taken for a device), when a group holds no device, or when 1 MHz is outside the sweep. Densities
-are interpolated in power, linearly in log f.
-"""
+"""Post script of the noise bench."""
 
 import argparse
 import os
@@ -48,19 +11,19 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from model.extract import (ExtractError, read_ascii_raw, run_dir, run_post)  # noqa: E402
 
-F_AT = 1e6               # the specification's input_noise row: at 1 MHz
-SUM_TOL = 0.01           # device powers must add up to the total within this
+F_AT = 1e6               # input_noise row
+SUM_TOL = 0.01           # power sum against the total
 
 
 def _at(f, v, f_at):
-    """v at f_at, its power v^2 interpolated linearly in log f (exact at a sweep point)."""
+    """v at f_at, its power interpolated linearly in log f."""
     if not f[0] <= f_at <= f[-1]:
         raise ExtractError(f"{f_at:g} Hz is outside the sweep {f[0]:g}..{f[-1]:g} Hz")
     return float(np.sqrt(np.interp(np.log(f_at), np.log(f), v ** 2)))
 
 
 def device_totals(names):
-    """The names of device totals: those that are not another name plus '_<source>'."""
+    """Names of device totals, leaving out each device's sources."""
     devs = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
     dset = set(devs)
     out = []
@@ -74,7 +37,7 @@ def device_totals(names):
 
 
 def device_path(name):
-    """onoise_n.xamp.xin.xm1.nsg13_hv_nmos -> xamp.xin.xm1.nsg13_hv_nmos; onoise_r1 -> r1."""
+    """Instance path of a device total (onoise_n.xamp.xin.xm1.nsg13_hv_nmos)."""
     d = name[len("onoise_"):]
     m = re.fullmatch(r"[a-z]\.(.+)", d)
     return m.group(1) if m else d
@@ -111,17 +74,23 @@ def noise_figures(folder, groups):
         if np.iscomplexobj(v):
             raise ExtractError(f"{path}: {n} is complex in a noise plot")
         vec.setdefault(n, v)
+
+    # read the gain from input to OUT
     H = _at(f, vec["onoise_spectrum"], F_AT) / _at(f, vec["inoise_spectrum"], F_AT)
     total = _at(f, vec["onoise_spectrum"], F_AT)
     devs = device_totals([n for n, _ in p.vectors])
     if not devs:
         raise ExtractError(f"{path}: no onoise_<device> vectors: .noise needs pts_per_summary")
+
+    # A missed device or a source taken for a device breaks the sum.
     power = {d: _at(f, vec[d], F_AT) ** 2 for d in devs}
     s = sum(power.values())
     if abs(s / total ** 2 - 1) > SUM_TOL:
         raise ExtractError(f"{path}: the {len(devs)} devices add up to "
                            f"{np.sqrt(s) * 1e9:.4g} nV/rtHz at OUT, the total is "
                            f"{total * 1e9:.4g}: off by more than {SUM_TOL:.0%} in power")
+
+    # share the devices out by prefix
     share = {g: 0.0 for g, _ in groups}
     count = {g: 0 for g, _ in groups}
     rest = 0.0
@@ -136,7 +105,9 @@ def noise_figures(folder, groups):
     empty = [g for g in count if count[g] == 0]
     if empty:
         raise ExtractError(f"{path}: group(s) {', '.join(empty)} hold no device")
-    figs = [("vn_1mhz_nv", total / H * 1e9)]                 # = inoise_spectrum at 1 MHz
+
+    # refer to the input
+    figs = [("vn_1mhz_nv", total / H * 1e9)]
     figs += [(f"vn_{g}_nv", np.sqrt(share[g]) / H * 1e9) for g, _ in groups]
     figs.append(("vn_rest_nv", np.sqrt(rest) / H * 1e9))
     figs.append(f"{len(devs)} devices; |H| at 1 MHz = {H:.5g}")

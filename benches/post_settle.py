@@ -1,30 +1,4 @@
-"""Post script of the settle bench: 0.1 % settling time and overshoot of every edge.
-
-    post = "python3 benches/post_settle.py"        (the run's folder from $SIGNOFF_DIR)
-    python3 benches/post_settle.py RUN_DIR         (tests, by hand)
-
-The deck runs one transient whose source, an ideal PWL behind the 50 Ohm resistor with 1 ns
-edges, steps between levels and holds each long enough to settle; it ends its control block with
-
-    set num_threads=1
-    set wr_singlescale
-    set wr_vecnames
-    tran ...
-    wrdata settle.txt v(src) v(out)
-
-settle.txt: a header line, then columns time, v(src), v(out) (taken by position; v(src) must be
-the ideal source's own node, flat while it holds). Nothing of the schedule is repeated here: the
-edges are found in v(src) (model/extract.py, find_edges). Edges whose height is within 1 % of the
-largest are measured; smaller moves (from one pair of levels to the next) only bound segments.
-Each measured edge's segment runs from its start to the next edge's start or the record's end:
-    final     = mean of v(out) over the segment's last 10 %
-    t_settle  = last time |v(out) - final| > 1e-3 |step| after the edge's start, minus that start
-    overshoot = the largest excursion past final in the step's direction, over |step|
-It fails when a segment's last 10 % is itself outside the band (the hold is too short).
-
-Prints t_settle_ns (worst edge), t_settle_<r|f>_<start level>_ns for each edge (0.65 -> 0p65),
-and overshoot_pct (worst edge).
-"""
+"""Post script of the settle bench."""
 
 import argparse
 import os
@@ -35,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from model.extract import (ExtractError, find_edges, level_tag, read_wrdata,  # noqa: E402
                            run_dir, run_post, settle_edge)
 
-MEASURED = 0.99          # an edge is measured when its height is this share of the largest
+MEASURED = 0.99          # share of the largest edge
 
 
 def settle_figures(folder):
@@ -48,6 +22,8 @@ def settle_figures(folder):
     t, src, out = rec.scale, vecs[0][1], vecs[1][1]
     edges = find_edges(t, src)
     largest = max(abs(e.v_to - e.v_from) for e in edges)
+
+    # Smaller moves only bound segments.
     figures, worst_t, worst_os = [], 0.0, 0.0
     names = set()
     for k, e in enumerate(edges):

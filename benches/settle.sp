@@ -2,7 +2,7 @@
 
 .param cload=10p
 .param vddl=1.2
-* load capacitor
+* size the load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
@@ -10,7 +10,7 @@
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
-* bias source from VDD
+* feed IBIAS from VDD
 VREF vref 0 {vdd}
 XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1 ; long for a flat mirror
 IREF gb 0 10u
@@ -19,7 +19,7 @@ VEN en 0 {vddl}
 VENN en_n 0 0
 VH hold 0 0
 VHN hold_n 0 {vddl}
-* six 1 V edges and a 0.5 V move that only bounds a segment
+* step six 1 V edges, and a 0.5 V move that only bounds a segment
 VSRC src 0 pwl(0 0.65 100n 0.65 101n 1.65 301n 1.65 302n 2.65 502n 2.65 503n 1.65
 + 703n 1.65 704n 0.65 904n 0.65 905n 1.15 1105n 1.15 1106n 2.15 1306n 2.15 1307n 1.15 1507n 1.15)
 RS src inp 50

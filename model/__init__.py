@@ -1,0 +1,1 @@
+"""PELAD model and extractors."""

@@ -1,27 +1,4 @@
-"""Waveform extractors for PELAD's benches.
-
-    read_wrdata      ngspice `wrdata` text (with wr_vecnames) -> scale and named vectors
-    read_ascii_raw   ngspice `write` ascii rawfile -> plots of named vectors
-    find_edges       the edges of a piecewise-linear source (flat holds between ramps)
-    settle_edge      0.1 % settling time and overshoot of one edge of a step response
-    ringing          does a small-step response's ringing die out by the record's end
-    loop_margins     A0, 0 dB crossings, phase and gain margins of a loop gain T(f)
-    thd_dbc          THD of a sine at f0 over whole periods, coherent FFT
-    level_tag        0.65 -> "0p65", for figure and file names
-
-numpy only: the benches' post scripts import it. Every function raises ExtractError when its
-answer can't be trusted; none returns a stand-in value.
-
-The wrdata layouts were read from ngspice 45's own output (tests/cases/post_rlc.sp):
-  set wr_singlescale + set wr_vecnames:
-      time v(src) v(out)                            one scale column, then one column a vector
-      frequency v(out) v(out) v(inn) v(inn)         a complex vector: real, imaginary, one name twice
-  set wr_vecnames alone: every vector has its own scale column in front of it
-      time v(src) time v(out)
-      frequency v(out) v(out) frequency v(inn) v(inn)
-  set appendwrite: each run appends its header and rows again.
-The header is required here: without it a complex vector can't be told from two real ones.
-"""
+"""Waveform extractors for the benches."""
 
 from collections import namedtuple
 
@@ -32,15 +9,13 @@ class ExtractError(ValueError):
     """The record can't give the figure asked for."""
 
 
-MIN_SAMPLES = 10         # fewest samples a step, a window or a sweep may hold
+MIN_SAMPLES = 10         # per step, window or sweep
 
 Wrdata = namedtuple("Wrdata", "scale_name scale vectors")   # vectors: {name: array}, in order
 RawPlot = namedtuple("RawPlot", "title plotname scale_name scale vectors")  # vectors: [(name, array)]
 
 
-# ---------------------------------------------------------------------------------------------
 # ngspice files
-# ---------------------------------------------------------------------------------------------
 
 def _number(token, where):
     try:
@@ -49,10 +24,12 @@ def _number(token, where):
         raise ExtractError(f"{where}: not a number: {token!r}") from None
 
 
+# wrdata writes a complex vector as two columns under one name, and without wr_singlescale it
+# repeats the scale before each vector. Without the header a complex vector looks like two real ones.
 def _columns_to_vectors(header, data, where):
-    """Name the columns of one wrdata run: (scale name, scale, {name: real or complex array})."""
+    """Name the columns of one wrdata run."""
     scale_name = header[0]
-    paired = scale_name in header[1:]            # wr_singlescale unset: a scale before each vector
+    paired = scale_name in header[1:]
     vectors, k = {}, 1
     scale = data[0]
     while k < len(header):
@@ -62,7 +39,7 @@ def _columns_to_vectors(header, data, where):
                 raise ExtractError(f"{where}: column {k + 1}, a scale, differs from the first")
             k += 1
             continue
-        if k + 1 < len(header) and header[k + 1] == name:          # real, imaginary
+        if k + 1 < len(header) and header[k + 1] == name:          # complex
             col = data[k] + 1j * data[k + 1]
             k += 2
         else:
@@ -77,12 +54,7 @@ def _columns_to_vectors(header, data, where):
 
 
 def read_wrdata_runs(path):
-    """Every run of an ngspice `wrdata` file written with `set wr_vecnames`: a list of Wrdata.
-
-    A run starts at each header line (`appendwrite` repeats it). Raises on a missing file, a line
-    that is not all numbers, a row of the wrong width, a value that is not finite, a scale that
-    does not increase, or a file with no header.
-    """
+    """Every run of a wrdata file written with wr_vecnames, one per header line."""
     try:
         f = open(path)
     except OSError as e:
@@ -139,9 +111,7 @@ def _is_float(token):
 
 
 def read_wrdata(path, names=None):
-    """The one run of an ngspice `wrdata` file (see read_wrdata_runs), as Wrdata.
-
-    names: vectors that must be there (raises naming the missing ones)."""
+    """The one run of a wrdata file, with the vectors in names required."""
     runs = read_wrdata_runs(path)
     if len(runs) != 1:
         raise ExtractError(f"{path}: {len(runs)} runs where one was expected")
@@ -154,11 +124,7 @@ def read_wrdata(path, names=None):
 
 
 def read_ascii_raw(path):
-    """The plots of an ngspice ascii rawfile (`set filetype=ascii`, `write FILE all`).
-
-    Vector names are kept whole (an OSDI noise source may hold spaces: 'nr1_body thermal
-    noise') and in order, repeats included. Complex values ('re,im') become complex arrays.
-    Returns a list of RawPlot."""
+    """The plots of an ascii rawfile, names kept whole because OSDI noise names hold spaces."""
     try:
         with open(path, errors="strict") as f:
             lines = f.read().splitlines()
@@ -197,7 +163,7 @@ def read_ascii_raw(path):
             raise ExtractError(f"{path}:{i + 1}: 'Values:' expected")
         i += 1
         tokens = []
-        need = npts * (nvar + 1)                     # a point index, then nvar values
+        need = npts * (nvar + 1)                     # index, then values
         while len(tokens) < need and i < n:
             tokens.extend(lines[i].split())
             i += 1
@@ -228,13 +194,13 @@ def read_ascii_raw(path):
 
 
 def level_tag(v):
-    """A level for a name: 0.65 -> '0p65', 1.0 -> '1', -0.5 -> 'm0p5' (rounded to 1 mV)."""
+    """A level for a name (0.65 to '0p65', -0.5 to 'm0p5'), rounded to 1 mV."""
     s = f"{abs(v):.3f}".rstrip("0").rstrip(".")
     return ("m" if v < 0 and s != "0" else "") + s.replace(".", "p")
 
 
 def tag_level(tag):
-    """The inverse of level_tag, also taking a plain decimal ('0.65')."""
+    """The inverse of level_tag, which also takes a plain decimal."""
     t = tag.strip()
     sign = -1.0 if t.startswith("m") else 1.0
     try:
@@ -243,9 +209,7 @@ def tag_level(tag):
         raise ExtractError(f"not a level: {tag!r}") from None
 
 
-# ---------------------------------------------------------------------------------------------
-# Records
-# ---------------------------------------------------------------------------------------------
+# records
 
 def _check_record(t, v, what):
     t, v = np.asarray(t, float), np.asarray(v, float)
@@ -262,7 +226,7 @@ def _check_record(t, v, what):
 
 
 def _mean_over(t, v, t0, t1):
-    """Time average of the piecewise-linear v over [t0, t1]."""
+    """Time average of a piecewise-linear v over [t0, t1]."""
     inside = (t > t0) & (t < t1)
     tt = np.concatenate(([t0], t[inside], [t1]))
     vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
@@ -273,15 +237,7 @@ Edge = namedtuple("Edge", "t_start t_end v_from v_to")
 
 
 def find_edges(t, vsrc, rel_tol=1e-7, min_step=1e-3):
-    """The edges of a piecewise-linear source: ramps between flat holds.
-
-    A sample interval moves when |dv| > rel_tol * (max v - min v); neighbouring moving runs
-    separated by a flat gap shorter than the longest run are one edge (a ramp sampled with a
-    tiny step). An edge starts at its last flat sample and ends at the next flat one. The
-    source must be the ideal source's own node, flat while it holds (ngspice lands on PWL
-    corners). Raises when nothing moves, when an edge changes direction, or when one is
-    smaller than min_step of the span (a wiggle, not a step).
-    """
+    """The edges of a piecewise-linear source, read from the ideal source's own node."""
     t, vsrc = _check_record(t, vsrc, "find_edges")
     span = float(np.max(vsrc) - np.min(vsrc))
     if span == 0:
@@ -292,6 +248,8 @@ def find_edges(t, vsrc, rel_tol=1e-7, min_step=1e-3):
     starts = [idx[0]] + [b for a, b in zip(idx[:-1], idx[1:]) if b != a + 1]
     ends = [a for a, b in zip(idx[:-1], idx[1:]) if b != a + 1] + [idx[-1]]
     runs = [[a, b] for a, b in zip(starts, ends)]               # interval indices a..b
+
+    # A ramp sampled with a tiny step breaks into runs, so runs closer than the longest are merged.
     longest = max(t[b + 1] - t[a] for a, b in runs)
     merged = [runs[0]]
     for a, b in runs[1:]:
@@ -299,6 +257,8 @@ def find_edges(t, vsrc, rel_tol=1e-7, min_step=1e-3):
             merged[-1][1] = b
         else:
             merged.append([a, b])
+
+    # reject wiggles and reversals
     edges = []
     for a, b in merged:
         seg = dv[a:b + 1]
@@ -311,25 +271,13 @@ def find_edges(t, vsrc, rel_tol=1e-7, min_step=1e-3):
     return edges
 
 
-# ---------------------------------------------------------------------------------------------
-# Settling
-# ---------------------------------------------------------------------------------------------
+# settling
 
 def settle_edge(t, v, t_edge, t_end, step, tol=1e-3, tail=0.1):
-    """Settling of one edge of a step response, the record cut to [t_edge, t_end].
+    """Settling time, overshoot and final value of one edge over [t_edge, t_end].
 
-        v_final  = time average of v over the segment's last `tail` (10 %)
-        e(t)     = v(t) - v_final
-        band     = tol * |step|                 (step: the input's, from its source)
-        t_settle = max{ t >= t_edge : |e(t)| > band } - t_edge
-        overshoot = max(0, max sign(step) e(t)) / |step|
-
-    t_edge is the input edge's start; the crossing of the band is interpolated linearly between
-    the last sample outside and the first inside. Raises when |e| exceeds the band anywhere in
-    the last `tail` (the segment is too short to settle), or the response never leaves the band.
-    A drift much slower than the segment can't be told from a settled offset this way: the
-    holds must be several settling times long.
-    Returns (t_settle in s, overshoot as a fraction, v_final).
+    A drift much slower than the segment looks like a settled offset, so the holds must be several
+    settling times long.
     """
     t, v = _check_record(t, v, "settle_edge")
     if not t[0] <= t_edge < t_end <= t[-1]:
@@ -341,6 +289,8 @@ def settle_edge(t, v, t_edge, t_end, step, tol=1e-3, tail=0.1):
     if np.count_nonzero(inside) < MIN_SAMPLES:
         raise ExtractError(f"settle_edge: {np.count_nonzero(inside)} samples after the edge "
                            f"at {t_edge:g} s")
+
+    # final value and band
     t_tail = t_end - tail * (t_end - t_edge)
     final = _mean_over(t, v, t_tail, t_end)
     band = tol * abs(step)
@@ -351,6 +301,8 @@ def settle_edge(t, v, t_edge, t_end, step, tol=1e-3, tail=0.1):
         raise ExtractError(f"settle_edge: edge at {t_edge * 1e9:g} ns: |e| reaches "
                            f"{worst_tail:.3g} V > {band:.3g} V within the segment's last "
                            f"{tail:.0%}: not settled before the next edge or the record's end")
+
+    # last exit from the band
     out = np.flatnonzero(np.abs(e) > band)
     if out.size == 0:
         raise ExtractError(f"settle_edge: edge at {t_edge:g} s: the response never leaves "
@@ -362,15 +314,13 @@ def settle_edge(t, v, t_edge, t_end, step, tol=1e-3, tail=0.1):
     return float(t_x - t_edge), overshoot, final
 
 
-# ---------------------------------------------------------------------------------------------
-# Ringing of a closed-loop small step
-# ---------------------------------------------------------------------------------------------
+# ringing of a small step
 
 def _reversals(v, h):
-    """Direction reversals of v, each counted once v has come back h from its last extreme."""
+    """Direction reversals of v, with a hysteresis of h."""
     n, direction, lo, hi = 0, 0, v[0], v[0]
     for x in v[1:]:
-        if direction == 0:                         # until v first moves h either way
+        if direction == 0:                         # no move of h yet
             lo, hi = min(lo, x), max(hi, x)
             if x - lo > h:
                 direction, hi = 1, x
@@ -390,18 +340,10 @@ def _reversals(v, h):
 
 
 def ringing(t, v, t_edge, step, band=1e-3, windows=3, growth=1.5, floor=0.25):
-    """Whether a closed-loop small-step response still rings at the record's end.
+    """Whether a small-step response still rings over the record's last third.
 
-    Over the last third of the record after the edge, cut into `windows` equal windows:
-        p_k  = (max v - min v) / 2 in window k        the envelope, free of any final value
-        n    = direction reversals of v there, counted with a hysteresis of
-               min(band * |step|, p_last)
-        rings = n >= 2  and  ( p_last > band * |step|                  not died out
-                              or p_last > growth * p_first > ... with p_last > floor * band * |step| )
-                                                                        grows
-    A settled tail (p_last <= band |step|, not growing) gives False. A tail that is outside the
-    band without reversing (a slow creep: the record is too short to tell) raises.
-    Returns (rings, envelope p_1..p_windows in V).
+    Returns the flag and the envelope of each window. A tail that stays outside the band without
+    reversing is a slow creep that the record is too short to judge, so it raises.
     """
     t, v = _check_record(t, v, "ringing")
     if not t[0] <= t_edge < t[-1]:
@@ -409,6 +351,8 @@ def ringing(t, v, t_edge, step, band=1e-3, windows=3, growth=1.5, floor=0.25):
     h = band * abs(float(step))
     if h == 0:
         raise ExtractError("ringing: step height is zero")
+
+    # envelope of each window
     t0 = t[-1] - (t[-1] - t_edge) / 3
     bounds = np.linspace(t0, t[-1], windows + 1)
     env = []
@@ -418,6 +362,8 @@ def ringing(t, v, t_edge, step, band=1e-3, windows=3, growth=1.5, floor=0.25):
             raise ExtractError(f"ringing: {np.count_nonzero(w)} samples in a window of the "
                                "record's last third")
         env.append(float(np.ptp(v[w]) / 2))
+
+    # judge decay, growth or creep
     grows = env[-1] > growth * env[0] and env[-1] > floor * h
     n = _reversals(v[t >= t0], min(h, env[-1]))
     if env[-1] <= h and not grows:
@@ -428,12 +374,10 @@ def ringing(t, v, t_edge, step, band=1e-3, windows=3, growth=1.5, floor=0.25):
                        "oscillating: the record ends before the step settles")
 
 
-# ---------------------------------------------------------------------------------------------
-# Loop gain
-# ---------------------------------------------------------------------------------------------
+# loop gain
 
 def _cross(x, y, level):
-    """Where y crosses level, linear in x between samples: list of (x_c, index of the left)."""
+    """Crossings of level as (x, left index), linear between samples."""
     s = y - level
     out = []
     for i in np.flatnonzero((s[:-1] >= 0) != (s[1:] >= 0)):
@@ -442,20 +386,10 @@ def _cross(x, y, level):
 
 
 def loop_margins(f, T, flat_db=0.1, max_jump_db=20.0):
-    """Margins of a loop gain T(f) (complex, T > 0 at DC for negative feedback).
+    """A0, UGB, worst phase margin and gain margin of a loop gain T(f), positive at DC.
 
-        a0_db   = 20 log10 |T(f_min)|                      the sweep must start where |T| is flat
-        phase   = unwrap(angle T) from f_min, in (-90, 90] degrees there
-        f_c     = every 0 dB crossing of |T|, in log f
-        ugb     = the lowest f_c
-        pm      = min over f_c of 180 + phase(f_c)         worst crossing
-        gm_db   = min over phase = -180 - k 360 crossings of -20 log10 |T|  (None without one)
-    Magnitude (dB) and phase are interpolated linearly in log f. Raises when the sweep has too
-    few points, does not increase, starts where |T| still falls by more than flat_db to the next
-    point, jumps by more than max_jump_db from one point to the next (ngspice's .ac with a huge
-    loop-breaking C and L and the default pivrel gave such garbage), starts with |T| <= 1 or a
-    phase near 180 degrees (positive feedback at DC), or never crosses 0 dB.
-    Returns a dict: a0_db, ugb_hz, pm_deg, gm_db, crossings_hz, pms_deg, f180_hz.
+    A jump of more than max_jump_db between points raises, because the broken-loop .ac gave such
+    jumps with ngspice's default pivot tolerance.
     """
     f, T = np.asarray(f, float), np.asarray(T, complex)
     if f.ndim != 1 or f.shape != T.shape or f.size < MIN_SAMPLES:
@@ -464,6 +398,8 @@ def loop_margins(f, T, flat_db=0.1, max_jump_db=20.0):
         raise ExtractError("loop_margins: frequency must be positive and increase")
     if not np.all(np.isfinite(T)) or np.any(T == 0):
         raise ExtractError("loop_margins: T is zero or not finite somewhere")
+
+    # check the magnitude
     mag = 20 * np.log10(np.abs(T))
     if mag[0] <= 0:
         raise ExtractError(f"loop_margins: |T| = {mag[0]:.2f} dB at {f[0]:g} Hz, no loop gain")
@@ -476,11 +412,15 @@ def loop_margins(f, T, flat_db=0.1, max_jump_db=20.0):
         i = int(np.argmax(jump))
         raise ExtractError(f"loop_margins: |T| jumps {jump[i]:.1f} dB between {f[i]:g} and "
                            f"{f[i + 1]:g} Hz: too coarse a sweep, or a solver in trouble")
+
+    # unwrap the phase from DC
     ph = np.degrees(np.unwrap(np.angle(T)))
     ph -= 360 * np.round(ph[0] / 360)
     if abs(ph[0]) >= 90:
         raise ExtractError(f"loop_margins: phase {ph[0]:.1f} deg at {f[0]:g} Hz: positive "
                            "feedback at DC (sign of T?)")
+
+    # find 0 dB and -180 degree crossings
     lf = np.log10(f)
     cross = _cross(lf, mag, 0.0)
     if not cross:
@@ -498,16 +438,13 @@ def loop_margins(f, T, flat_db=0.1, max_jump_db=20.0):
             "f180_hz": f180}
 
 
-# ---------------------------------------------------------------------------------------------
-# Harmonic distortion
-# ---------------------------------------------------------------------------------------------
+# harmonic distortion
 
 def resample_cubic(t, v, tu):
-    """v at the instants tu, by 4-point Lagrange interpolation through the nearest samples.
+    """v at the instants tu by 4-point Lagrange interpolation.
 
-    v(x) = sum_j v_j prod_{m != j} (x - t_m) / (t_j - t_m),  j, m over t_{i-1} .. t_{i+2}
-    with t_i <= x < t_{i+1}; error ~ h^4 v''''/24, so a sine resampled from 50 samples a period
-    keeps its spurs far below -100 dBc, where linear interpolation would leave them near -80.
+    Linear interpolation would leave spurs near -80 dBc on a sine of 50 samples a period, which
+    this keeps far below -100 dBc.
     """
     i = np.clip(np.searchsorted(t, tu, side="right") - 1, 1, t.size - 3)
     idx = i[:, None] + np.arange(-1, 3)                      # (len(tu), 4)
@@ -523,43 +460,36 @@ def resample_cubic(t, v, tu):
 
 
 def thd_dbc(t, v, f0, n_harm=9, skip=1.0, n_periods=None, points_per_period=None):
-    """Total harmonic distortion of a sine at f0, in dBc.
-
-        THD  = 10 log10( sum_{k=2..n_harm} |V_k|^2 / |V_1|^2 )
-        HD_k = 20 log10( |V_k| / |V_1| )
-
-    The last P whole periods of the record after `skip` periods of start-up (all that fit, or
-    n_periods) are resampled onto a uniform grid of M points a period. Over whole periods the DFT
-    is coherent: harmonic k falls on bin k*P exactly, with no leakage and no window.
-    Raises when fewer whole periods fit than needed, when the record has too few samples a period
-    to interpolate, or when the fundamental carries less than half the signal's AC power (no sine
-    at f0: a dead output or a wrong f0).
-
-    Returns (thd_dbc, hd) with hd = {k: HD_k} for k = 2..n_harm.
-    """
+    """THD in dBc and each HD_k of a sine at f0, by one DFT over whole periods."""
     t, v = _check_record(t, v, "thd_dbc")
     if f0 <= 0 or n_harm < 2:
         raise ExtractError("thd_dbc: f0 must be positive and n_harm at least 2")
     T = 1.0 / f0
     t_start = t[0] + skip * T
-    fit = int(np.floor((t[-1] - t_start) / T * (1 + 1e-9)))  # whole periods after start-up
+
+    # count whole periods after start-up
+    fit = int(np.floor((t[-1] - t_start) / T * (1 + 1e-9)))
     need = n_periods or 1
     if fit < need:
         raise ExtractError(f"thd_dbc: {fit} whole periods after {skip:g} of start-up, "
                            f"{need} needed")
     P = n_periods or fit
     M = points_per_period or max(256, 8 * n_harm)
-    t0 = t[-1] - P * T                                       # window: the record's last P periods
+    t0 = t[-1] - P * T                                       # last P periods
     in_window = (t >= t0) & (t <= t[-1])
     if np.count_nonzero(in_window) < 16 * P:
         raise ExtractError(f"thd_dbc: {np.count_nonzero(in_window) / P:.1f} samples a period, "
                            "fewer than 16")
+
+    # resample onto a uniform grid
     N = P * M
     tu = t0 + np.arange(N) * (T / M)
     vu = resample_cubic(t, v, tu)
 
+
+    # Harmonic k falls on bin k P, so no window is needed.
     X = np.fft.rfft(vu) / N
-    A = 2 * np.abs(X)                                        # one-sided amplitude of each bin
+    A = 2 * np.abs(X)                                        # one-sided amplitude
     A1 = A[P]
     ac_power = np.sum(A[1:] ** 2) / 2
     if A1 == 0 or (A1 ** 2 / 2) < 0.5 * ac_power:
@@ -570,16 +500,13 @@ def thd_dbc(t, v, f0, n_harm=9, skip=1.0, n_periods=None, points_per_period=None
     return float(thd), {k: float(x) for k, x in hd.items()}
 
 
-# ---------------------------------------------------------------------------------------------
-# Post scripts
-# ---------------------------------------------------------------------------------------------
+# post scripts
 
 def run_post(name, body):
-    """Run a post script's body; on ExtractError print why (stdout and stderr) and exit 1.
+    """Print a post script's figures, or its error and exit 1.
 
-    body() returns the figures as [(name, value)] (a plain string is a note, printed after '# ');
-    they are printed as 'name = value' only when all were made, so a failing script prints no
-    figure at all."""
+    Figures are printed only when all were made, so that a failing script prints none.
+    """
     import sys
     try:
         figures = body()
@@ -596,13 +523,13 @@ def run_post(name, body):
         sys.exit(1)
     for item in figures:
         if isinstance(item, str):
-            print(f"# {item}")                                  # a note, not a figure
+            print(f"# {item}")                                  # note
         else:
             print(f"{item[0]} = {item[1]:.6g}")
 
 
 def run_dir(arg):
-    """The run's folder: the command-line argument, else $SIGNOFF_DIR."""
+    """The run's folder from the argument or $SIGNOFF_DIR."""
     import os
     d = arg or os.environ.get("SIGNOFF_DIR")
     if not d:

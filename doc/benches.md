@@ -139,7 +139,8 @@ because OSDI noise sources have names with spaces (`nr1_body thermal noise`). Th
 kept, because KLU breaks `.noise`.
 
 `benches/post_noise.py` groups the devices by instance-path prefix (`--group NAME=PREFIX` in the
-configuration) and refers each group's power sum to the input at 1 MHz. The groups and
+configuration) and refers each group's power sum to the input at 1 MHz. In ngspice 45 a device's total is named `onoise_<letter>.<instance path>` (such as
+`onoise_n.xamp.xin.xm1.nsg13_hv_nmos`), and its sources follow as `onoise_<device>_<source>`. The groups and
 `vn_rest_nv` add up in power to the total. The script fails when the devices do not add up to the
 output noise within 1 %, when a group holds no device, or when prefixes nest. Each of gma2's six
 units is a group of its own, so a unit that the core drops makes the script fail.
