@@ -1,12 +1,5 @@
-"""The datasheet's two main curves at the typical corner, from the runs of `make plots`.
+"""Datasheet curves at typical."""
 
-    doc/settle_typ.png  the settle bench: the six 1 V edges (0.65/1.65, 1.15/2.15, 1.65/2.65 V),
-                         input source and output, and the error against the final value
-    doc/wake_typ.png    the wake bench: PD, EN, HOLD, READY and the output from PD's release
-
-Reads settle.txt and wake.txt that the decks write in signoff's run folders
-(build/signoff/pelad.sim.BENCH/spec/BENCH/typ_cload_10p/). A missing file is an error.
-"""
 import sys
 from pathlib import Path
 
@@ -41,7 +34,8 @@ def settle():
     top.set_ylabel("V")
     top.legend(loc="upper left", fontsize=7)
     top.set_title("PELAD settling at typical\n" + NOTE.format("settle"), fontsize=8)
-    # error against each measured edge's final value, as benches/post_settle.py defines both
+
+    # draw the error against each edge's final value
     edges = find_edges(t, src)
     largest = max(abs(e.v_to - e.v_from) for e in edges)
     err = np.full_like(out, np.nan)
@@ -53,6 +47,7 @@ def settle():
         final = settle_edge(t, out, e.t_start, t_end, step)[2]
         inside = (t >= e.t_start) & (t <= t_end)
         err[inside] = out[inside] - final
+
     bottom.plot(t * 1e9, err * 1e3, lw=0.8)
     bottom.axhline(1, color="k", lw=0.5, ls="--")
     bottom.axhline(-1, color="k", lw=0.5, ls="--")

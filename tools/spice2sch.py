@@ -1,26 +1,6 @@
 #!/usr/bin/env python3
-"""spice2sch: an xschem schematic and symbol from a hand-written SPICE leaf cell.
+"""xschem views from a SPICE leaf cell."""
 
-    spice2sch.py cells/NAME.spice -o cells/     writes cells/NAME.sch and cells/NAME.sym
-
-The leaf cells are written by hand as one .subckt a file, with each device's reason in a comment;
-the SPICE file is the source, the .sch and .sym are generated and say so. xschem netlists the .sch
-back into the same subcircuit (build/cells/NAME.spice).
-
-Input, line by line (SPICE is read case-insensitively, names are kept as written):
-    .subckt NAME p1 p2 ...            one a file, NAME the file's stem
-    .ends [NAME]
-    * comment                         the comment lines just above a device are its comment;
-    * port NAME in|out|inout          a port's direction (default inout)
-    XM1 d g s b sg13_hv_nmos w=.. l=.. ng=.. m=..    (sg13_hv_pmos alike)
-    XR1 p m body rsil w=.. l=.. m=.. b=..
-    XC1 c0 c1 cap_cmim w=.. l=.. m=..
-    ... ; comment                     an end-of-line comment, also the device's
-    + more                            continues the line above
-Anything else is an error naming its line. Parameters left out take the kit symbol's template
-value; a parameter that the symbol's netlist format does not carry is an error, since it would be
-lost.
-"""
 import argparse
 import os
 import re
@@ -29,16 +9,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 TOOL = "tools/spice2sch.py"
-KIT_LIB = "sg13g2_pr"          # the kit's xschem library, under libs.tech/xschem
-# model -> the nets on the device line, in order, and the symbol pin (or attribute) each goes to
+KIT_LIB = "sg13g2_pr"          # under libs.tech/xschem
+# model -> symbol pin (or attribute) of each net on the device line
 DEVICES = {
     "sg13_hv_nmos": ("D", "G", "S", "B"),
     "sg13_hv_pmos": ("D", "G", "S", "B"),
     "rsil": ("P", "M", "@body"),
     "cap_cmim": ("c0", "c1"),
 }
-GRID_X, GRID_Y, COLUMNS = 700, 240, 2    # device pitch on the sheet; comments sit right of each
-PORT_X, PORT_PITCH = -400, 40            # port pins in a column left of the devices
+GRID_X, GRID_Y, COLUMNS = 700, 240, 2    # device pitch
+PORT_X, PORT_PITCH = -400, 40            # port column
 
 
 class SpiceError(Exception):
@@ -51,7 +31,7 @@ class Device:
     name: str                  # as written, e.g. XM1
     model: str
     nets: list
-    params: dict               # name (lower case) -> value text, in the order written
+    params: dict               # lower-case name -> value text
     comment: list = field(default_factory=list)
 
 
@@ -61,20 +41,20 @@ class Cell:
     ports: list
     directions: dict
     devices: list
-    notes: list                # comment lines tied to no device
+    notes: list                # comments of no device
 
 
 @dataclass
 class Symbol:
     path: Path
-    pins: dict                 # pin name -> (x, y)
-    order: list                # pin names in netlist order
+    pins: dict                 # name -> (x, y)
+    order: list                # netlist order
     formats: str
     template: dict
 
 
 def logical_lines(text):
-    """(line number, text) with '+' continuations joined onto the line they continue."""
+    """(line number, text, end-of-line comment) with '+' continuations joined."""
     out = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.rstrip()
@@ -232,7 +212,7 @@ def fmt(number):
 
 
 def label(x, y, net, left, index):
-    # lab_pin's pin is its origin; flipped, its text reads to the left of the pin
+    # lab_pin's pin is its origin, and flipped its text reads to the left
     return f"C {{devices/lab_pin.sym}} {fmt(x)} {fmt(y)} 0 {1 if left else 0} " \
            f"{{name=l{index} sig_type=std_logic lab={attribute(net)}}}"
 
@@ -249,6 +229,8 @@ def schematic(cell, source, symbols):
         kind = {"in": "ipin", "out": "opin"}.get(cell.directions.get(port, "inout"), "iopin")
         lines.append(f"C {{devices/{kind}.sym}} {fmt(PORT_X)} {fmt(below + index * PORT_PITCH)} 0 0 "
                      f"{{name=p{index + 1} lab={attribute(port)}}}")
+
+    # place the devices in a grid with their comments
     labels = 0
     for index, dev in enumerate(cell.devices):
         sym = symbols[dev.model]
