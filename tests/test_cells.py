@@ -1,12 +1,5 @@
-"""The committed xschem views of the five leaf cells are current, and netlist back to their source.
+"""Committed xschem views of the leaf cells."""
 
-For each cell, tools/spice2sch.py regenerates cells/NAME.sch and .sym from cells/NAME.spice into a
-temporary folder, and they must equal the committed ones byte for byte (a stale view fails:
-`make views` renews them). xschem then netlists the committed cells/NAME.sch with the IHP kit's
-xschemrc (HOME in a temporary folder with an empty .xschem), and the netlist must hold the same
-subcircuit as the source: the ports in order, the same devices, the same net on every pin, the
-same model and the same parameters. The SPICE is read by the helpers of tests/test_spice2sch.py.
-"""
 import os
 import re
 import subprocess
@@ -21,7 +14,7 @@ CELLS = ["pelad_input", "pelad_fvf", "pelad_out", "pelad_gma", "pelad_bias"]
 
 
 def test_the_five_cells_are_the_makefiles():
-    """The Makefile's CELLS and the sources under cells/ are the five cells tested here."""
+    """The Makefile's CELLS and cells/*.spice name the cells tested here."""
     makefile = (ROOT / "Makefile").read_text()
     found = re.search(r"(?m)^CELLS\s*:?=\s*(.+)$", makefile)
     assert found, "the Makefile sets no CELLS"
@@ -40,6 +33,8 @@ def cell(request, tmp_path_factory):
     views, netlist, home = base / "views", base / "netlist", base / "home"
     for folder in (views, netlist, home / ".xschem"):
         folder.mkdir(parents=True)
+
+    # regenerate the views, then netlist the committed schematic
     done = generate(source, views)
     assert done.returncode == 0, f"tools/spice2sch.py failed on {source.name}:\n{done.stderr}"
     sch = ROOT / "cells" / f"{name}.sch"

@@ -1,4 +1,5 @@
-"""tools/comp_removed_table.py (make comp-removed) on a log of known figures."""
+"""Comp-removed table on known figures."""
+
 import subprocess
 import sys
 from pathlib import Path

@@ -1,5 +1,4 @@
-"""Known-answer tests of model/extract.py on synthetic waveforms, and of its wrdata reader on
-files that ngspice itself wrote (tests/cases/extract_wrdata.sp)."""
+"""Extractors on known answers."""
 
 import os
 import shutil
@@ -22,7 +21,7 @@ RNG_SEED = 20240601
 
 
 def nonuniform_time(t_end, dt_max, seed=RNG_SEED, t0=0.0):
-    """Time points like a simulator's: steps drawn between 0.05 and 1 times dt_max."""
+    """Time points with steps between 0.05 and 1 times dt_max."""
     rng = np.random.default_rng(seed)
     n = int(2 * t_end / dt_max) + 10
     t = t0 + np.concatenate(([0.0], np.cumsum(rng.uniform(0.05, 1.0, n) * dt_max)))
@@ -30,7 +29,7 @@ def nonuniform_time(t_end, dt_max, seed=RNG_SEED, t0=0.0):
     return np.append(t, t0 + t_end)
 
 
-# --- settling ----------------------------------------------------------------------------------
+# settling
 
 def test_settle_exponential_tau_ln1000():
     tau, t_edge = 2e-9, 10e-9
@@ -47,7 +46,7 @@ def second_order(zeta, w0):
     wd = w0 * np.sqrt(1 - zeta ** 2)
     s = zeta * w0
 
-    def e(x):                               # error of a unit step response
+    def e(x):                               # unit step error
         return -np.exp(-s * x) * (np.cos(wd * x) + s / wd * np.sin(wd * x))
     return e, wd
 
@@ -76,7 +75,7 @@ def test_settle_second_order_underdamped(zeta):
 def test_settle_raises_when_record_too_short():
     tau, t_edge = 10e-9, 0.0
     t = nonuniform_time(40e-9, 0.05e-9)
-    v = 1 - np.exp(-t / tau)                     # 4 tau: 1.8 % off at the end
+    v = 1 - np.exp(-t / tau)                     # 1.8 % off at the end
     with pytest.raises(ExtractError, match="not settled"):
         settle_edge(t, v, t_edge, t[-1], 1.0)
 
@@ -108,7 +107,7 @@ def test_level_tags():
     assert tag_level("0p65") == 0.65 and tag_level("2.65") == 2.65
 
 
-# --- ringing -----------------------------------------------------------------------------------
+# ringing
 
 def ring_record(sigma, t_end=1e-6, f=50e6, amp=5e-3, seed=RNG_SEED):
     t_edge = 50e-9
@@ -133,7 +132,7 @@ def test_ringing_growing_oscillation_flagged():
 
 
 def test_ringing_growing_below_band_flagged():
-    t, v, t_edge = ring_record(+6e6, amp=1e-8)   # ends near 3e-6 V, under the 1e-5 V band
+    t, v, t_edge = ring_record(+6e6, amp=1e-8)   # ends under the 1e-5 V band
     rings, env = ringing(t, v, t_edge, 0.01)
     assert env[-1] < 1e-5
     assert rings
@@ -152,7 +151,7 @@ def test_ringing_raises_on_a_slow_creep():
         ringing(t, v, t_edge, 0.01)
 
 
-# --- loop gain ---------------------------------------------------------------------------------
+# loop gain
 
 def test_two_pole_loop_ugb_pm_closed_form():
     A0, p1, p2 = 1e5, 2 * np.pi * 1e3, 2 * np.pi * 150e6
@@ -167,12 +166,12 @@ def test_two_pole_loop_ugb_pm_closed_form():
     assert m["a0_db"] == pytest.approx(100, abs=1e-3)
     assert m["ugb_hz"] == pytest.approx(wc / 2 / np.pi, rel=2e-4)
     assert m["pm_deg"] == pytest.approx(pm, abs=0.02)
-    assert m["gm_db"] is None                    # two poles: the phase never reaches -180
+    assert m["gm_db"] is None                    # two poles never reach -180
     assert len(m["crossings_hz"]) == 1
 
 
 def three_crossing_T(f):
-    """A one-pole loop with a resonant lift: |T| crosses 0 dB down, up, then down again."""
+    """A one-pole loop whose resonant lift crosses 0 dB three times."""
     s = 2j * np.pi * f
     A0, p1, w0 = 1e4, 2 * np.pi * 10e3, 2 * np.pi * 1e9
     lift = (s ** 2 / w0 ** 2 + s / (0.5 * w0) + 1) / (s ** 2 / w0 ** 2 + s / (8 * w0) + 1)
@@ -190,9 +189,11 @@ def test_three_crossing_loop_worst_is_not_first():
     ph = np.degrees(np.unwrap(np.angle(T)))
     pms = [180 + np.interp(x, fine, ph) for x in fx]
     worst = int(np.argmin(pms))
-    assert worst != 0                            # the case this test is for
+    assert worst != 0
 
-    f = np.logspace(0, 10.5, 1051)               # a bench-like sweep, 100 a decade
+
+    # repeat on a bench-like sweep
+    f = np.logspace(0, 10.5, 1051)
     m = loop_margins(f, three_crossing_T(f))
     assert len(m["crossings_hz"]) == 3
     assert m["ugb_hz"] == pytest.approx(fx[0], rel=1e-3)
@@ -219,7 +220,7 @@ def test_loop_margins_refuses_untrustworthy_sweeps():
         loop_margins(f[:500], T[:500])
 
 
-# --- THD ---------------------------------------------------------------------------------------
+# THD
 
 F0 = 100e3
 
@@ -245,7 +246,7 @@ def test_thd_known_hd2_hd3():
 
 
 def test_thd_numerical_floor_below_minus_100():
-    t, v = sine_record(None, None)               # an ideal sine, ngspice-like steps of T/200
+    t, v = sine_record(None, None)               # ideal sine, steps of T/200
     thd, hd = thd_dbc(t, v, F0, skip=1)
     assert thd < -100
     assert max(hd.values()) < -100
@@ -260,7 +261,7 @@ def test_thd_refuses_a_short_record_and_a_wrong_f0():
         thd_dbc(t, v, F0 * 1.37, skip=1)
 
 
-# --- wrdata, as ngspice writes it --------------------------------------------------------------
+# wrdata from ngspice
 
 @pytest.fixture(scope="module")
 def wrdata_dir(tmp_path_factory):
@@ -297,7 +298,7 @@ def test_wrdata_real_layouts_and_appended_runs(wrdata_dir):
         read_wrdata(wrdata_dir / "tran_single.txt")
     t, v = paired.scale, paired.vectors["v(out)"]
     ts, _, _ = settle_edge(t, v, 1e-9, t[-1], 1.0)
-    # RC (tau 1 ns) behind a 1 ps ramp: settles tau ln(1000) after the edge
+    # check an RC of 1 ns behind a 1 ps ramp
     assert ts == pytest.approx(1e-9 * np.log(1000), rel=5e-3)
 
 

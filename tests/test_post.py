@@ -1,6 +1,4 @@
-"""The benches' post scripts run as the sign-off runs them (a subprocess, a run folder), on
-ngspice output of known-answer decks in tests/cases/ and on synthetic files; malformed input
-must make them exit non-zero."""
+"""Post scripts on known answers."""
 
 import os
 import re
@@ -64,14 +62,14 @@ def ngspice(deck, cwd, pdk=False):
 
 
 def write_wrdata(path, names, cols):
-    """A file laid out as ngspice's wrdata writes it (wr_singlescale, wr_vecnames), with more digits."""
+    """A file in wrdata's layout, with more digits."""
     with open(path, "w") as f:
         f.write(" " + " ".join(f"{n:<15}" for n in names) + "\n")
         for row in np.array(cols).T:
             f.write(" " + " ".join(f"{x: .12e}" for x in row) + " \n")
 
 
-# --- the RLC deck: post_settle and post_ac against the analytic answers ------------------------
+# RLC deck
 
 @pytest.fixture(scope="module")
 def rlc_dir(tmp_path_factory):
@@ -81,11 +79,10 @@ def rlc_dir(tmp_path_factory):
 
 
 def rlc_step_reference(R=50.0, L=25e-9, C=10e-12, t_ramp=1e-9, tol=1e-3):
-    """Exact response of the series RLC to a unit step with a 1 ns linear ramp, from rest:
-    (settling time from the ramp's start, overshoot)."""
+    """Settling time and overshoot of the series RLC for a 1 ns ramp, exactly."""
     A = np.array([[-R / L, -1 / L], [1 / C, 0.0]])       # states i_L, v_C
     B = np.array([1 / L, 0.0])
-    M = np.zeros((4, 4))                                   # [x, u, 1]: u' = 1/t_ramp
+    M = np.zeros((4, 4))                                   # [x, u, 1]
     M[:2, :2], M[:2, 2], M[2, 3] = A, B, 1 / t_ramp
     x_ramp = (expm(M * t_ramp) @ np.array([0, 0, 0, 1.0]))[:2]
     Ainv_B = np.linalg.solve(A, B)
@@ -108,14 +105,14 @@ def test_post_settle_on_rlc_deck(rlc_dir):
     ts, overshoot = rlc_step_reference()
     edges = ["r_0p65", "f_1p65", "r_1p15", "f_2p15", "r_1p65", "f_2p65"]
     assert set(fig) == {"t_settle_ns", "overshoot_pct"} | {f"t_settle_{e}_ns" for e in edges}
-    for e in edges:                               # a linear network: every 1 V edge alike
+    for e in edges:                               # linear, so every edge alike
         assert fig[f"t_settle_{e}_ns"] == pytest.approx(ts * 1e9, rel=3e-3)
     assert fig["t_settle_ns"] == max(fig[f"t_settle_{e}_ns"] for e in edges)
     assert fig["overshoot_pct"] == pytest.approx(overshoot * 100, abs=0.05)
 
 
 def amp3(f, lev):
-    """The deck's amplifier: A(s) = gm R1 / ((1 + s R1 C1)(1 + s R2 C2)(1 + s R3 C3))."""
+    """The deck's three-pole amplifier."""
     gm = 1e-3 * (1 + 0.25 * (lev - 1.65))
     s = 2j * np.pi * np.asarray(f, float)
     return gm * 10e6 / ((1 + s * 10e6 * 1.5915494e-12) * (1 + s * 1e3 * 0.79577472e-12)
@@ -127,8 +124,8 @@ def test_post_ac_on_rlc_deck(rlc_dir):
     want = {}
     for lev, tag in ((0.65, "0p65"), (1.65, "1p65"), (2.65, "2p65")):
         fu = brentq(lambda x: abs(amp3(x, lev)) - 1, 1e6, 1e9, xtol=1e-3)
-        pm = 180 + np.degrees(np.angle(amp3(fu, lev)))          # phase within -180..0 here
-        ph = lambda x: np.degrees(  # noqa: E731  (phase of three poles, unwrapped)
+        pm = 180 + np.degrees(np.angle(amp3(fu, lev)))
+        ph = lambda x: np.degrees(  # noqa: E731
             -np.arctan(x / 10e3) - np.arctan(x / 200e6) - np.arctan(x / 1e9)) + 180
         f180 = brentq(ph, 1e8, 1e10, xtol=1e-3)
         gm_db = -20 * np.log10(abs(amp3(f180, lev)))
@@ -143,7 +140,7 @@ def test_post_ac_on_rlc_deck(rlc_dir):
     assert fig["ugb_mhz"] == pytest.approx(min(w[1] for w in want.values()), rel=2e-3)
     assert fig["pm_deg"] == pytest.approx(min(w[2] for w in want.values()), abs=0.1)
     assert fig["gm_db"] == pytest.approx(min(w[3] for w in want.values()), abs=0.05)
-    # the levels differ, so the minima above pick a level
+    # check the minima pick a level
     assert fig["ugb_mhz_0p65"] < fig["ugb_mhz_2p65"] and fig["pm_deg_2p65"] < fig["pm_deg_0p65"]
 
 
@@ -151,20 +148,20 @@ def test_post_ac_forces_pm_to_zero_when_the_step_rings(rlc_dir, tmp_path):
     for name in os.listdir(rlc_dir):
         if name.startswith(("ac_", "step_")):
             shutil.copy(rlc_dir / name, tmp_path / name)
-    # replace the 1.65 V step by one that rings on: a growing 20 MHz oscillation
+    # swap in a growing 20 MHz ring at 1.65 V
     t = np.unique(np.round(np.concatenate((np.linspace(0, 500e-9, 20001), [50e-9, 51e-9])), 16))
     src = np.interp(t, [0, 50e-9, 51e-9, 500e-9], [1.65, 1.65, 1.66, 1.66])
     x = np.maximum(t - 51e-9, 0)
     out = src + 2e-3 * np.exp(x / 300e-9) * np.sin(2 * np.pi * 20e6 * x)
     os.remove(tmp_path / "step_1.65.txt")
     write_wrdata(tmp_path / "step_1p65.txt", ["time", "v(src)", "v(out)"], [t, src, out])
-    fig = figures(run_post("post_ac.py", env_dir=tmp_path))         # folder from SIGNOFF_DIR
+    fig = figures(run_post("post_ac.py", env_dir=tmp_path))
     assert fig["ringing_1p65"] == 1 and fig["ringing_0p65"] == 0
-    assert fig["pm_deg_1p65"] > 50                 # the .ac alone looks fine
+    assert fig["pm_deg_1p65"] > 50
     assert fig["pm_deg"] == 0
 
 
-# --- thd ---------------------------------------------------------------------------------------
+# THD
 
 def test_post_thd_synthetic(tmp_path):
     f0 = 100e3
@@ -190,7 +187,7 @@ def test_post_thd_floor_on_an_ngspice_sine(tmp_path):
     assert fig["hd2_dbc"] < -100 and fig["hd3_dbc"] < -100
 
 
-# --- noise: ngspice names, rsil's thermal noise, the groups -------------------------------------
+# noise
 
 @pytest.fixture(scope="module")
 def noise_dir(tmp_path_factory):
@@ -206,7 +203,7 @@ def test_noise_vector_names_of_osdi_devices_in_subcircuits(noise_dir):
                 "onoise_n.xamp.xin.xr1.nr1", "onoise_r.xamp.rl1", "onoise_spectrum",
                 "inoise_spectrum"):
         assert dev in names
-    assert "onoise_n.xamp.xin.xr1.nr1_body thermal noise" in names   # a name with spaces
+    assert "onoise_n.xamp.xin.xr1.nr1_body thermal noise" in names
 
 
 def test_post_noise_groups(noise_dir):
@@ -233,7 +230,7 @@ def test_post_noise_refuses_bad_groups_and_a_missing_device(noise_dir, tmp_path)
     assert r.returncode != 0 and "hold no device" in r.stdout
     r = run_post("post_noise.py", noise_dir, ["--group", "a=xamp.xin", "--group", "b=xamp.xin.xm1"])
     assert r.returncode != 0 and "nest" in r.stdout
-    # drop one device's total (and its sources) from the file: the devices no longer add up
+    # drop one device so that the sum breaks
     text = (noise_dir / "noise.raw").read_text()
     lines = text.splitlines()
     k = next(j for j, line in enumerate(lines) if "\tonoise_n.xamp.xin.xm1.nsg13_hv_nmos\t" in line)
@@ -249,11 +246,11 @@ def test_rsil_makes_thermal_noise(tmp_path):
     out = ngspice("post_noise_rsil.sp", tmp_path, pdk=True)
     rdc = float(re.search(r"^rdc = (\S+)", out, re.M).group(1))
     vn = float(re.search(r"^onoise_spectrum\[0\] = (\S+)", out, re.M).group(1))
-    assert 100 < rdc < 200                         # 7 Ohm/sq, 20 squares, plus the heads
+    assert 100 < rdc < 200                         # 20 squares and heads
     assert vn == pytest.approx(np.sqrt(4 * K_BOLTZMANN * 300.15 * rdc), rel=0.01)
 
 
-# --- malformed input: every script fails, and says why ----------------------------------------
+# malformed input
 
 @pytest.mark.parametrize("script", ["post_settle.py", "post_ac.py", "post_thd.py",
                                     "post_noise.py"])
@@ -277,7 +274,7 @@ def test_post_settle_fails_on_a_non_numeric_line(rlc_dir, tmp_path):
 
 
 def test_post_settle_fails_when_a_hold_is_too_short(tmp_path):
-    # a 40 ns time constant behind 200 ns holds: 0.7 % off at the next edge
+    # make a 40 ns lag behind 200 ns holds
     t = np.unique(np.round(np.concatenate((np.linspace(0, 600e-9, 12001),
                                          [200e-9, 201e-9, 400e-9, 401e-9])), 16))
     src = np.interp(t, [0, 200e-9, 201e-9, 400e-9, 401e-9, 600e-9],
@@ -285,7 +282,7 @@ def test_post_settle_fails_when_a_hold_is_too_short(tmp_path):
     dt = np.diff(t)
     out = np.empty_like(t)
     out[0] = 0.65
-    for k in range(1, t.size):                      # exact for a PWL input, step by step
+    for k in range(1, t.size):                      # exact for PWL
         a = np.exp(-dt[k - 1] / 40e-9)
         slope = (src[k] - src[k - 1]) / dt[k - 1]
         out[k] = src[k] - slope * 40e-9 + a * (out[k - 1] - src[k - 1] + slope * 40e-9)

@@ -1,11 +1,5 @@
-"""The wake-up sequencer through ngspice's d_cosim (the specification, Sequencer; the architecture,
-Modes and the wake sequence).
+"""Sequencer through d_cosim."""
 
-Builds rtl/pelad_seq.sv with rtl/seq.mk, runs tests/cases/seq_cosim.sp in ngspice (which wraps the
-RTL in benches/pelad_seq_cosim.spice) and judges the waveforms it writes: the release through two
-flip-flops, 40 cycles of HOLD, READY, the complements, and the asynchronous reset, once with the
-clock running and once with it stopped in the middle of a hold.
-"""
 import os
 import re
 import shutil
@@ -17,9 +11,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "seq_cosim.sp"
-HOLD_CYCLES = 40          # the specification, Sequencer: HOLD for 40 cycles
-RESET_WITHIN = 5e-9       # back at reset this soon after PD rises, clock running or not
-# ngspice lines that make a run worthless; d_cosim's load failures are only warnings to ngspice
+HOLD_CYCLES = 40
+RESET_WITHIN = 5e-9       # after PD rises
+# d_cosim's load failures are only warnings to ngspice, so the log is searched for them.
 BAD = re.compile(r"error|unable to open|cannot open|mismatched|failed|fatal|no such|undefined", re.I)
 
 
@@ -45,10 +39,8 @@ def waves(tmp_path_factory):
                            text=True, timeout=300)
     assert build.returncode == 0, f"make seq failed:\n{build.stdout}\n{build.stderr}"
     assert (ROOT / "build/rtl/pelad_seq.vvp").is_file()
-    # ngspice lowers the case of the vvp's path in the d_cosim card, so a card holding the
-    # project's absolute path fails in a clone whose path has capitals. The deck and the wrapper
-    # are copied verbatim into a scratch tree of the same shape; only the card is written here,
-    # naming the vvp by a relative path, through a link in the folder ngspice runs in.
+    # ngspice lowers the case of the vvp's path, which fails in a clone whose path has capitals.
+    # The deck and wrapper are copied into a scratch tree, and the card names the vvp through a link.
     tree = tmp_path_factory.mktemp("seq_tree")
     for rel in ("tests/cases/seq_cosim.sp", "benches/pelad_seq_cosim.spice"):
         (tree / rel).parent.mkdir(parents=True, exist_ok=True)
@@ -62,6 +54,8 @@ def waves(tmp_path_factory):
     run.mkdir()
     (run / "pelad_seq.vvp").symlink_to(ROOT / "build/rtl/pelad_seq.vvp")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(run))
+
+    # run and read the waves
     done = subprocess.run([tool("ngspice"), "-b", str(tree / "tests/cases/seq_cosim.sp")], cwd=run,
                           capture_output=True, text=True, timeout=600, env=env)
     log = done.stdout + done.stderr
@@ -82,7 +76,7 @@ def waves(tmp_path_factory):
 
 
 def crossings(t, v, level, rising):
-    """Times at which v crosses level upwards (rising) or downwards, linearly interpolated."""
+    """Times at which v crosses level, rising or falling."""
     above = v > level
     idx = np.nonzero(above[1:] != above[:-1])[0]
     idx = idx[above[idx + 1] == rising]
@@ -97,7 +91,7 @@ def events(waves):
     for name in ("pd", "clk", "en", "en_n", "hold", "hold_n", "ready"):
         ev[name + "_r"] = crossings(t, waves[name], vddl / 2, True)
         ev[name + "_f"] = crossings(t, waves[name], vddl / 2, False)
-    # the deck's plan: PD released twice, asserted twice after time zero
+    # check the deck's PD plan
     assert len(ev["pd_f"]) == 2 and len(ev["pd_r"]) == 2, "the deck's PD is not the planned one"
     return ev
 
@@ -132,7 +126,7 @@ def test_hold_lasts_40_cycles_then_ready(events):
     t_ready = first_after(events["ready_r"], rel)
     assert abs(t_ready - t_fall) < 0.5e-9, "READY did not rise when HOLD fell"
     assert not np.any((events["ready_r"] > 0) & (events["ready_r"] < t_fall - 0.5e-9))
-    # the whole wake: about 42 cycles after the release
+    # check the whole wake, 42 cycles
     assert abs((t_ready - rel) - (HOLD_CYCLES + 2) * tck) < tck
 
 
@@ -158,7 +152,7 @@ def test_asynchronous_reset(waves, events, assertion):
     vddl, t = events["vddl"], waves["time"]
     when = events["pd_r"][assertion]
     if assertion == 1:
-        # the deck asserts PD in the middle of a hold with the clock stopped
+        # check PD comes mid-hold with the clock stopped
         assert np.interp(when - 1e-9, t, waves["hold"]) > 0.9 * vddl, "PD did not come during a hold"
         assert events["clk_r"].max() < when - 2 * deck_param("tck"), "the clock was not stopped"
     nxt = events["pd_f"][events["pd_f"] > when]
@@ -172,7 +166,7 @@ def test_asynchronous_reset(waves, events, assertion):
 
 
 def test_reset_from_time_zero(waves, events):
-    """PD high from time zero: at reset before the first clock edge, not only after it."""
+    """PD high from time zero resets before the first clock edge."""
     vddl, t = events["vddl"], waves["time"]
     window = (t > RESET_WITHIN) & (t < events["clk_r"][0])
     assert np.count_nonzero(window) > 10, "the deck's first clock edge comes too early for this check"

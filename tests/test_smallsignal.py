@@ -1,4 +1,4 @@
-"""Known-answer tests of the linear nodal model (model/smallsignal.py)."""
+"""Nodal model on known answers."""
 
 import math
 import pathlib
@@ -23,8 +23,7 @@ def two_pole():
 
 
 def _hand_two_pole(p, CL):
-    """Stage 1 + one output pole, by hand: A0, p1, p2, the UGB and PM of
-    L = A0 / ((1 + s/p1)(1 + s/p2))."""
+    """A0, poles, UGB and PM of L = A0 / ((1 + s/p1)(1 + s/p2)) by hand."""
     s1, o = p["stage1"], p["output"]
     gm3 = o["gmn_S"] + o["gmp_S"]
     A0 = s1["gm1_S"] * s1["R1_ohm"] * gm3 * o["Ro_ohm"]
@@ -53,8 +52,7 @@ def test_reduced_network_ugb_pm_against_hand(two_pole, CL):
 
 
 def test_reduced_closed_loop_damping_and_step(two_pole):
-    """Closed loop of the two-pole case: w_n^2 = (1 + A0) p1 p2, 2 zeta w_n = p1 + p2;
-    the step overshoots by exp(-pi zeta / sqrt(1 - zeta^2)) and settles at A0/(1 + A0)."""
+    """Two-pole closed loop against w_n^2 = (1 + A0) p1 p2 and 2 zeta w_n = p1 + p2."""
     CL = 0.5e-12
     A0, p1, p2, _, _ = _hand_two_pole(two_pole, CL)
     wn = math.sqrt((1 + A0) * p1 * p2)
@@ -71,8 +69,7 @@ def test_reduced_closed_loop_damping_and_step(two_pole):
 
 
 def test_ca_gma_zeros_against_formula(two_pole):
-    """With the rest idealised, the Ca-gma paths give open-loop zeros at -gma1/(Ca1+CB1)
-    (PMB) and -gma2/Ca2 (PMP): the poles of the feedback factor become zeros of L."""
+    """Zeros at -gma1/(Ca1+CB1) (PMB) and -gma2/Ca2 (PMP)."""
     q = ss.with_values(two_pole, pmb__Ca1_F=1e-12, pmb__CB1_F=1.5e-12, pmb__gma1_S=1.2e-3,
                        pmp__Ca2_F=0.7e-12, pmp__gma2_S=7e-3)
     ol = ss.analyse_open_loop(q, 5e-12)
@@ -87,23 +84,23 @@ def test_ca_gma_zeros_against_formula(two_pole):
 
 
 def test_gbw_formula_in_mid_band(two_pole):
-    """Local loops much stronger than the X node: mid-band f|L| = gm1/(2 pi (Ca1+Ca2)).
-    The X node's own CX adds CX/A3 (A3 = output-stage gain, gm3 Ro = 10 in the two-pole case:
-    5 % of Ca1+Ca2), so Ro is raised here to make A3 = 1e4."""
+    """Mid-band f|L| = gm1/(2 pi (Ca1+Ca2)) with strong local loops.
+
+    CX adds CX/A3 to the formula's capacitance, so Ro is raised to make A3 = 1e4.
+    """
     q = ss.with_values(two_pole, pmb__Ca1_F=1e-12, pmb__CB1_F=0.0, pmb__gma1_S=50e-3,
                        pmp__Ca2_F=1e-12, pmp__gma2_S=50e-3, output__Ro_ohm=1e6)
     ol = ss.analyse_open_loop(q, 5e-12)
     ac = ss.analytic_checks(q, ol)
     assert ac["gbw_net"] == pytest.approx(ac["gbw_eq"], rel=2e-3)
-    # and with A3 = 10 the network shows the CX/A3 term the formula leaves out
+    # check the CX/A3 term at A3 = 10
     ac10 = ss.analytic_checks(ss.with_values(q, output__Ro_ohm=1e3),
                               ss.analyse_open_loop(ss.with_values(q, output__Ro_ohm=1e3), 5e-12))
     assert ac10["gbw_net"] == pytest.approx(ac10["gbw_eq"] * 2.0 / 2.1, rel=5e-3)
 
 
 def test_local_loop_break_against_hand(two_pole):
-    """PMP loop alone, broken at gma2's output: T = gma2 Z_X gm3 Z_OUT sCa2/(g_fb2 + s(Ca2+Cfb2))
-    with Z_X = 1/(1/R1 + s CX), Z_OUT = 1/(1/Ro + s (CL + Ca2 || chain)) computed by hand."""
+    """PMP loop alone, broken at gma2's output, against the hand formula."""
     Ca2, gma2, CL = 1e-12, 5e-3, 5e-12
     q = ss.with_values(two_pole, pmp__Ca2_F=Ca2, pmp__gma2_S=gma2)
     net = ss.Network(q, CL, None, "local2a")
@@ -123,8 +120,7 @@ def test_local_loop_break_against_hand(two_pole):
 
 
 def test_rhp_detection_on_unstable_case():
-    """The first compensation guess is unstable at 2 pF: the open loop has RHP poles, PM is
-    reported 0 (rule d), and the open-loop network's free response indeed grows."""
+    """The first guess has RHP poles at 2 pF, PM 0, and a growing free response."""
     p = ss.load_params(CASES / "smallsignal_unstable.toml")
     ol = ss.analyse_open_loop(p, 2e-12, 0.5)
     assert ol["rhp_poles"] >= 1
@@ -134,13 +130,12 @@ def test_rhp_detection_on_unstable_case():
     t = 50.0 / max(r.real for r in rhp)                       # 50 growth time constants
     growth = np.linalg.norm(sla.expm(A * t), 2)
     assert growth > 1e10
-    # and a stable case is not flagged
+    # check a stable case is not flagged
     assert ss.analyse_open_loop(p, 10e-12, 0.5)["rhp_poles"] == 0
 
 
 def test_sign_convention_buffer_gain_is_one():
-    """INN tied to OUT is negative feedback: A0 > 0 and the closed-loop DC gain is
-    A0/(1+A0), 1 within 1e-6 for the planning A0 (about 3e6)."""
+    """INN tied to OUT is negative feedback with a DC gain of A0/(1+A0)."""
     p = ss.load_params(PLAN)
     for a_n in p["sweep"]["a_n_levels"]:
         ol = ss.analyse_open_loop(p, 10e-12, a_n)
@@ -148,7 +143,7 @@ def test_sign_convention_buffer_gain_is_one():
         assert ol["A0"] > 1e6
         assert abs(cl["dc_gain"] - 1.0) < 1e-6
         assert cl["dc_gain"] == pytest.approx(ol["A0"] / (1 + ol["A0"]), rel=1e-9)
-    # a rise of INP pulls both X nodes down together (stage 1 inverts from INP to X)
+    # check INP pulls both X nodes down
     net = ss.Network(p, 10e-12, 0.5, "closed")
     x = np.linalg.solve(net.G, net.b)
     i_xgn, i_xgp = net.nodes.index("XGN"), net.nodes.index("XGP")
@@ -156,7 +151,7 @@ def test_sign_convention_buffer_gain_is_one():
 
 
 def test_closed_loop_equals_l_over_one_plus_l():
-    """The open loop broken at INN and the closed buffer agree: H = L/(1+L) at every frequency."""
+    """The closed buffer is L/(1+L) of the loop broken at INN."""
     p = ss.load_params(PLAN)
     f = np.logspace(2, 9.5, 40)
     L = ss.Network(p, 5e-12, 0.0, "open").freq(f)

@@ -1,11 +1,5 @@
-"""tools/spice2sch.py: a leaf cell's SPICE to an xschem schematic and symbol, and back.
+"""SPICE to xschem and back."""
 
-Generates from tests/cases/spice2sch_demo.spice, netlists the schematic with xschem and the IHP
-kit's xschemrc (HOME in a temporary folder with an empty .xschem), and compares the netlist with
-the source: the same devices, the same net on every pin, the ports in the .subckt order, the same
-parameters. The netlisted subcircuit then runs an .op in ngspice with the IHP models. An unknown
-device line must be an error naming its line.
-"""
 import os
 import re
 import shutil
@@ -37,7 +31,7 @@ def need(path_or_tool):
 
 
 def statements(text):
-    """The lines of a SPICE text with continuations joined and comments left out."""
+    """SPICE statements with continuations joined and comments dropped."""
     out = []
     for line in text.splitlines():
         line = line.split(" ; ")[0].rstrip()
@@ -49,7 +43,7 @@ def statements(text):
 
 
 def subckt(text):
-    """(name, ports, {device name: (nets, model, params)}) of the one .subckt in a SPICE text."""
+    """Name, ports and devices of the one .subckt in a SPICE text."""
     lines = statements(text)
     heads = [line for line in lines if line.lower().startswith(".subckt")]
     assert len(heads) == 1, f"expected one .subckt, found {len(heads)}"
@@ -116,7 +110,7 @@ def test_netlist_matches_source(netlisted):
         assert got_model == model, dev
         assert got_nets == nets, f"{dev}: nets {got_nets}, source {nets}"
         assert got_params == params, f"{dev}: {got_params}, source {params}"
-    # the demo covers what the brief asks of it
+    # check the demo covers every device kind
     models = {model for _, model, _ in devices.values()}
     assert models == {"sg13_hv_nmos", "sg13_hv_pmos", "rsil", "cap_cmim"}
     body = devices["XR1"][0][2]
