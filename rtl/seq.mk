@@ -1,31 +1,25 @@
-# rtl/seq.mk: the sequencer compiled for ngspice's d_cosim (Icarus Verilog, simulation="ivlng").
-# Included by the top Makefile; also runs alone from the project's root: make -f rtl/seq.mk seq
-#
-#   build/rtl/pelad_seq.vvp         the vvp image that ivlng.so loads (sim_args)
-#   build/rtl/pelad_seq_model.spice the d_cosim .model card naming that image by its absolute path;
-#                                   benches/pelad_seq_cosim.spice includes it by a path relative
-#                                   to itself, so a deck finds it from any folder
-#
-# ngspice lowers the case of the path in sim_args (and in string parameters), so the card holds
-# the path as make sees it and the project's root must be spelt in lower case when ngspice is run
-# by hand; under signoff the path is linked into the run folder and the case does not matter.
+# Sequencer build for d_cosim
 
 IVERILOG ?= iverilog
 SEQ_DIR  := build/rtl
 SEQ_VVP  := $(SEQ_DIR)/pelad_seq.vvp
 SEQ_CARD := $(SEQ_DIR)/pelad_seq_model.spice
 SEQ_SRC  := rtl/pelad_seq.sv
-# d_cosim's delay stands for the flip-flops' clock-to-Q: sg13g2_dfrbp_1 CLK to Q rises in 0.19 to
-# 0.29 ns at light load (sg13g2_stdcell_typ_1p20V_25C.lib). ngspice's default is 1 ns.
+# d_cosim's delay stands for sg13g2_dfrbp_1's clock-to-Q (0.19 to 0.29 ns at typical), in place
+# of ngspice's default of 1 ns.
 SEQ_DELAY ?= 0.2n
 
 .PHONY: seq
 seq: $(SEQ_VVP) $(SEQ_CARD)
 
+# compile the vvp image
 $(SEQ_VVP): $(SEQ_SRC) rtl/seq.mk
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $(SEQ_SRC)
 
+# write the d_cosim card
+# ngspice lowers the case of the path in sim_args, so a deck run by hand outside signoff needs the
+# project's root spelt in lower case.
 $(SEQ_CARD): rtl/seq.mk
 	mkdir -p $(@D)
 	printf '%s\n' \
