@@ -28,8 +28,8 @@ the whole sign-off. Each run leaves its deck, its log and the files it writes in
 | transient options | `method=gear reltol=1e-4` in settle, pd, wake and outstage | the pair that keeps SG13G2 transients from stopping on a small time step |
 
 A deck gives every parameter it uses a default, because a row without `at` leaves it unset and
-ngspice stops on an undefined parameter. The input comes from an ideal source behind 50 Ohm with
-1 ns edges wherever a row names a source impedance.
+ngspice stops on an undefined parameter. In settle, thd, wake and outstage the input comes from an
+ideal source behind 50 Ohm, and every step has 1 ns edges.
 
 ## Table of benches
 
