@@ -27,7 +27,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 include rtl/seq.mk
 
-.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots $(MAIN_BENCHES:%=sim-%)
+.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots fit model-vs-ac crossings \
+	$(MAIN_BENCHES:%=sim-%)
 
 all: main
 
@@ -122,6 +123,31 @@ comp-removed: netlists $(VENV)
 	$(SIGNOFF) sim $(CONFIG) ac_comp_removed --corner typ > build/main/ac_comp_removed.log 2>&1 || true
 	@grep -q '^ac_comp_removed typ' build/main/ac_comp_removed.log || { cat build/main/ac_comp_removed.log; exit 1; }
 	$(PYTHON) tools/comp_removed_table.py build/signoff/pelad.sim.ac_comp_removed/spec/ac_comp_removed/typ/run.log > doc/ac_comp_removed.md
+
+# fit the nodal model at one corner: make fit CORNER=slow
+CORNER ?= typ
+fit: netlists seq $(VENV)
+	$(SIGNOFF) sim $(CONFIG) fit --corner $(CORNER) --samples 0
+	mkdir -p model/fit
+	cp build/signoff/pelad.sim.fit/spec/fit/$(CORNER)/fit.toml model/fit/$(CORNER).toml
+	$(PYTHON) -m model.smallsignal model/fit/$(CORNER).toml
+
+# record the fitted model beside ngspice ac at typical, 2, 10 and 20 pF
+AC_RUNS := build/signoff/pelad.sim.ac/spec/ac
+model-vs-ac: netlists seq $(VENV)
+	$(MAKE) fit CORNER=typ
+	$(SIGNOFF) sim $(CONFIG) ac --corner typ --at cload=2p,10p,20p
+	$(PYTHON) tools/model_vs_ac.py model/fit/typ.toml --run 2p=$(AC_RUNS)/typ_cload_2p \
+	  --run 10p=$(AC_RUNS)/typ_cload_10p --run 20p=$(AC_RUNS)/typ_cload_20p > doc/model_vs_ac.md
+
+# record each block's shortest bench at the crossings of the specification's ranges
+CROSS_BENCHES := gmcm outstage gma vmid settle
+crossings: netlists seq $(VENV)
+	for bench in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim tools/crossings.toml $$bench --samples 0 -j 2 > build/crossings.$$bench.log 2>&1 || true; \
+	done
+	$(PYTHON) tools/crossings_table.py $(foreach b,$(CROSS_BENCHES),$(b)=build/signoff/crossings.sim.$(b)) \
+	  > doc/crossings.md
 
 # --- tests and sign-off --------------------------------------------------------------------------
 

@@ -1,0 +1,60 @@
+"""Crossings table from signoff sim runs"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+
+def pivot(values_csv):
+    """{row: {corner: value}} and the corners in first-seen order, from a run's values.csv."""
+    rows, corners = {}, []
+    with open(values_csv, newline="") as fh:
+        reader = csv.DictReader(fh)
+        need = {"row", "where", "value", "unit"}
+        if not reader.fieldnames or not need <= set(reader.fieldnames):
+            raise SystemExit(f"{values_csv}: columns {reader.fieldnames}, expected {sorted(need)}")
+        for rec in reader:
+            corner = rec["where"].split()[0]
+            if corner not in corners:
+                corners.append(corner)
+            rows.setdefault((rec["row"], rec["unit"]), {})[corner] = rec["value"]
+    if not rows:
+        raise SystemExit(f"{values_csv}: no rows")
+    return rows, corners
+
+
+def section(bench, folder):
+    spec = Path(folder) / "spec"
+    rows, corners = pivot(spec / "values.csv")
+    lines = [f"## {bench}", "", "| row | unit | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    for (row, unit), vals in rows.items():
+        cells = []
+        for c in corners:
+            v = vals.get(c)
+            cells.append("" if v is None else f"{float(v):.4g}")
+        lines.append(f"| {row} | {unit} | " + " | ".join(cells) + " |")
+    lines += ["", "Worst case of each row, as the run judged it:", ""]
+    lines += (spec / "table.md").read_text().strip().splitlines()
+    return lines
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the crossings runs as one markdown table a bench")
+    ap.add_argument("runs", nargs="+", metavar="BENCH=FOLDER",
+                    help="a bench and its signoff sim folder, e.g. gmcm=build/signoff/crossings.sim.gmcm")
+    args = ap.parse_args(argv)
+    out = ["# Crossings", "",
+           "Each block's shortest bench at the specification's four corners and at the crossings "
+           "of its ranges (tools/crossings.toml), schematic netlists, made by `make crossings`.", ""]
+    for item in args.runs:
+        bench, folder = item.split("=", 1)
+        print(f"crossings_table: {bench} from {folder}", file=sys.stderr)
+        out += section(bench, folder) + [""]
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
