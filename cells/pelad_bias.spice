@@ -1,12 +1,5 @@
-* pelad_bias: B5, bias distribution from the 10 uA IBIAS, class-AB replica stacks, power-down
-* devices and level shifters from the 1.2 V logic.
-* Hand-written source of the leaf cell; cells/pelad_bias.sch and .sym are generated from it by
-* tools/spice2sch.py. Sizes: the architecture, Blocks (B5); review R2 (replicas) and R6 (IBIAS
-* opens in off). Bias lines: NB and PB are the gates of the unit mirror devices (NMOS 2u/1u,
-* PMOS 8u/1u at 10 uA); NC and PC are cascode gates about 0.5 V above the mirrors' Vgs.
-* The level shifters need no 1.2 V supply because the sequencer gives both polarities; VDDL is
-* a port of the macro's bias block only for the pin list, and nothing inside connects to it.
-.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC ABN ABP EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
+* pelad_bias: B5, bias lines, VMID and level shifters
+.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
 * --- IBIAS input: series switch opens the path in off (R6), then the NB diode
 XMSW IBIAS EN_H NB VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; series switch, a few mV at 10 uA
 XMNB NB NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; unit NMOS diode: NB
@@ -39,6 +32,34 @@ XMDPB PB EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PB to VDD
 XMDPC PC EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PC to VDD
 XMDAP ABP ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; ABP to VSS, not VDD: at VDD the drain of the
 * ABP replica XMR6 forward-biases into its own well at Y2 and 70 uA runs down the stack (notes)
+* VMID reference: two equal PMOS diodes, each in its own well, halve VDD
+XVR1 VH VH VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1 ; about 20 uA, so that the replica's return error moves VH little
+XVR2 VB VB VH VH sg13_hv_pmos w=2u l=2u ng=1 m=1 ; equal to XVR1, so VH = VDD/2
+XVRS VB EN_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; opens the divider in off
+* VMID follower gate: VH less the Vgs of a replica of XVF1
+XVRP VRP VRP VH VH sg13_hv_pmos w=7.5u l=0.45u ng=1 m=1 ; one finger of XVF1 at its 10 uA, own well as XVF1's
+XVRN VRP NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; 10 uA out of the replica
+XVRC VH PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; returns the 10 uA into VH
+XCVRP VRP VSS cap_cmim w=18.2u l=18.2u m=1 ; 0.5 pF: holds XVF1's gate while VMID moves, which would otherwise cut its gm above a few MHz
+* VMID flipped-voltage follower: XVF1 senses, XVN sinks
+XVF1 Y VRP VMID VMID sg13_hv_pmos w=60u l=0.45u ng=8 m=1 ; 80 uA, gm about 0.8 mS, also VMID's damping conductance
+XVFB Y NB VSS VSS sg13_hv_nmos w=16u l=1u ng=8 m=1 ; 80 uA, 8 NB units
+XVN VMID Y VSS VSS sg13_hv_nmos w=30u l=0.45u ng=10 m=1 ; shunt, 160 uA at balance, sinks 0.5 mA on demand; NMOS for its gm over gate capacitance
+* VMID source, class AB: XVS copies a fifth of XVN and takes it from the 80 uA out of XVG
+XVS H Y VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1 ; a fifth of XVN
+XVH H H VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 m=1 ; diode of the sense mirror
+XVHM G H VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 m=1 ; returns the sensed current into G
+XVI G NB VSS VSS sg13_hv_nmos w=16u l=1u ng=8 m=1 ; 80 uA, 8 NB units
+XVG G G VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 m=1 ; diode at G, 48 uA at balance; a ratio of five, not ten, keeps G's pole near 1 GHz
+XVP VMID G VDD VDD sg13_hv_pmos w=40u l=0.45u ng=10 m=1 ; five XVG: 240 uA at balance, 0.4 mA with XVN off
+* VMID power-down: every node at a rail
+XVD1 VH EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XVD2 VB EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XVD3 VRP EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XVD4 H EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XVD5 G EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XVD6 Y ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XVD7 VMID ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 * --- level shifter EN/EN_N -> EN_H/ENB_H: cross-coupled PMOS, wide NMOS pull-downs driven at 1.08 V
 XLE1 LEN LENB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS
 XLE2 LENB LEN VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS
