@@ -46,15 +46,17 @@ let gma2_ms = g2_1m*1e3
 meas ac p2_1m find ph2 at=1e6
 meas ac p2_100m find ph2 at=100e6
 meas ac p2_300m find ph2 at=300e6
+meas ac g2_100m find m2 at=100e6
 meas ac g2_300m find m2 at=300e6
 let gma2_ph100_deg = (p2_100m - p2_1m)*180/pi
 let gma2_ph300_deg = (p2_300m - p2_1m)*180/pi
+let gma2_mag100_ms = g2_100m*1e3
 let gma2_mag300_ms = g2_300m*1e3
 let yfb2 = imag(i(VFB2))
 meas ac b2_100m find yfb2 at=100e6
 let cfb2_ff = abs(b2_100m)/(2*pi*100e6)*1e15
 let vos2_mv = op1.ios2_ua/gma2_ms
-print gma2_ms gma2_ph100_deg gma2_ph300_deg gma2_mag300_ms cfb2_ff vos2_mv
+print gma2_ms gma2_mag100_ms gma2_ph100_deg gma2_mag300_ms gma2_ph300_deg cfb2_ff vos2_mv
 
 * gma1 from FB1
 alter VFB2 ac = 0
@@ -68,15 +70,17 @@ let gma1_ms = g1_1m*1e3
 meas ac p1_1m find ph1 at=1e6
 meas ac p1_100m find ph1 at=100e6
 meas ac p1_300m find ph1 at=300e6
+meas ac g1_100m find m1 at=100e6
 meas ac g1_300m find m1 at=300e6
 let gma1_ph100_deg = (p1_100m - p1_1m)*180/pi
 let gma1_ph300_deg = (p1_300m - p1_1m)*180/pi
+let gma1_mag100_ms = g1_100m*1e3
 let gma1_mag300_ms = g1_300m*1e3
 let yfb1 = imag(i(VFB1))
 meas ac b1_100m find yfb1 at=100e6
 let cfb1_ff = abs(b1_100m)/(2*pi*100e6)*1e15
 
 let vos1_mv = op1.ios1_ua/gma1_ms
-print gma1_ms gma1_ph100_deg gma1_ph300_deg gma1_mag300_ms cfb1_ff vos1_mv
+print gma1_ms gma1_mag100_ms gma1_ph100_deg gma1_mag300_ms gma1_ph300_deg cfb1_ff vos1_mv
 .endc
 .end

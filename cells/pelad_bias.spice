@@ -33,29 +33,29 @@ XMDPC PC EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PC to VDD
 XMDAP ABP ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; ABP to VSS, not VDD: at VDD the drain of the
 * ABP replica XMR6 forward-biases into its own well at Y2 and 70 uA runs down the stack (notes)
 * VMID reference: two equal PMOS diodes, each in its own well, halve VDD
-XVR1 VH VH VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1 ; about 20 uA, so that the replica's return error moves VH little
-XVR2 VB VB VH VH sg13_hv_pmos w=2u l=2u ng=1 m=1 ; equal to XVR1, so VH = VDD/2
-XVRS VB EN_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; opens the divider in off
+XVRS VS ENB_H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; opens the divider in off
+XVR1 VH VH VS VS sg13_hv_pmos w=4u l=2u ng=2 m=1 ; about 40 uA: XCVRP charges through it at enable
+XVR2 VSS VSS VH VH sg13_hv_pmos w=4u l=2u ng=2 m=1 ; equal to XVR1, so VH = VDD/2
 * VMID follower gate: VH less the Vgs of a replica of XVF1
 XVRP VRP VRP VH VH sg13_hv_pmos w=7.5u l=0.45u ng=1 m=1 ; one finger of XVF1 at its 10 uA, own well as XVF1's
 XVRN VRP NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; 10 uA out of the replica
 XVRC VH PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; returns the 10 uA into VH
-XCVRP VRP VSS cap_cmim w=18.2u l=18.2u m=1 ; 0.5 pF: holds XVF1's gate while VMID moves, which would otherwise cut its gm above a few MHz
+XCVRP VRP VSS cap_cmim w=25.8u l=25.8u m=1 ; 1 pF: holds XVF1's gate while VMID moves, which would otherwise cut its gm above a few MHz
 * VMID flipped-voltage follower: XVF1 senses, XVN sinks
 XVF1 Y VRP VMID VMID sg13_hv_pmos w=60u l=0.45u ng=8 m=1 ; 80 uA, gm about 0.8 mS, also VMID's damping conductance
 XVFB Y NB VSS VSS sg13_hv_nmos w=16u l=1u ng=8 m=1 ; 80 uA, 8 NB units
 XVN VMID Y VSS VSS sg13_hv_nmos w=30u l=0.45u ng=10 m=1 ; shunt, 160 uA at balance, sinks 0.5 mA on demand; NMOS for its gm over gate capacitance
-* VMID source, class AB: XVS copies a fifth of XVN and takes it from the 80 uA out of XVG
-XVS H Y VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1 ; a fifth of XVN
-XVH H H VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 m=1 ; diode of the sense mirror
-XVHM G H VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 m=1 ; returns the sensed current into G
-XVI G NB VSS VSS sg13_hv_nmos w=16u l=1u ng=8 m=1 ; 80 uA, 8 NB units
-XVG G G VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 m=1 ; diode at G, 48 uA at balance; a ratio of five, not ten, keeps G's pole near 1 GHz
-XVP VMID G VDD VDD sg13_hv_pmos w=40u l=0.45u ng=10 m=1 ; five XVG: 240 uA at balance, 0.4 mA with XVN off
+* VMID source, class AB: XVS copies a tenth of XVN and takes it from the 40 uA out of XVG
+XVS H Y VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 m=1 ; a tenth of XVN
+XVH H H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode of the sense mirror
+XVHM G H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; returns the sensed current into G
+XVI G NB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; 40 uA, 4 NB units
+XVG G G VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode at G, 24 uA at balance
+XVP VMID G VDD VDD sg13_hv_pmos w=40u l=0.45u ng=10 m=1 ; ten XVG: 240 uA at balance, 0.4 mA with XVN off
 * VMID power-down: every node at a rail
-XVD1 VH EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XVD2 VB EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XVD3 VRP EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XVD1 VS ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XVD2 VH ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XVD3 VRP ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; VRP starts from VSS, so that the replica charges XCVRP quickly at enable
 XVD4 H EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XVD5 G EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XVD6 Y ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1

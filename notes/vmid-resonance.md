@@ -1,0 +1,13 @@
+# VMID rings near 350 MHz
+
+Seen: vmid bench, every corner: the impedance peaks above 100 MHz at 436 to 673 Ohm (631 Ohm
+near 320 MHz at typical, 673 Ohm near 400 MHz at fast), and VMID rings for about 20 ns after the
+1 ns edges of the 0.3 mA test pulses, 18 to 44 mV at the first swing.
+Cause: the follower is a two-pole loop, Y and VMID. Its damping is about
+0.5 sqrt(gm1 C_Y / (gm2 C_L)), and the load C_L is mostly Ca2 (3 pF) seen through RB2, whose
+zero (about 640 MHz) lies above the resonance. An RC snubber at VMID (40 to 100 Ohm, 2 to 5 pF)
+and a faster sense path (a ratio of five, 63 uA more) each lowered the peak by a fifth at most.
+A slower sense path (1 pF on G) halved the peak but raised the impedance at 100 MHz to 67 Ohm.
+Fix: none yet. More damping needs more gm in XVF1 (current) or capacitance on Y, which raises
+the impedance at 100 MHz (47 Ohm at slow against the row's 50 Ohm). The impedance row holds up
+to 100 MHz; the peak is listed in signoff/pending.
