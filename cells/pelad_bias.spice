@@ -45,7 +45,7 @@ XCVRP VRP VSS cap_cmim w=25.8u l=25.8u m=1 ; 1 pF: holds XVF1's gate while VMID 
 XVF1 Y VRP VMID VMID sg13_hv_pmos w=60u l=0.45u ng=8 m=1 ; 80 uA, gm about 0.8 mS, also VMID's damping conductance
 XVFB Y NB VSS VSS sg13_hv_nmos w=16u l=1u ng=8 m=1 ; 80 uA, 8 NB units
 XVN VMID Y VSS VSS sg13_hv_nmos w=30u l=0.45u ng=10 m=1 ; shunt, 160 uA at balance, sinks 0.5 mA on demand; NMOS for its gm over gate capacitance
-* VMID source, class AB: XVS copies a tenth of XVN and takes it from the 40 uA out of XVG
+* VMID class-AB source: XVP carries ten times 40 uA less a tenth of XVN
 XVS H Y VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 m=1 ; a tenth of XVN
 XVH H H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode of the sense mirror
 XVHM G H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; returns the sensed current into G
@@ -53,13 +53,15 @@ XVI G NB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; 40 uA, 4 NB units
 XVG G G VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode at G, 24 uA at balance
 XVP VMID G VDD VDD sg13_hv_pmos w=40u l=0.45u ng=10 m=1 ; ten XVG: 240 uA at balance, 0.4 mA with XVN off
 * VMID power-down: every node at a rail
-XVD1 VS ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XVD2 VH ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XVD1 VS ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; divider top to VSS
+XVD2 VH ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; VH to VSS
 XVD3 VRP ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; VRP starts from VSS, so that the replica charges XCVRP quickly at enable
-XVD4 H EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XVD5 G EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XVD6 Y ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XVD7 VMID ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XVD4 H EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; sense mirror off
+XVD5 G EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; XVP off
+XVD6 Y ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; XVN off
+XVD7 VMID ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; VMID to VSS, with FB1 and FB2 through RB
+* The sequencer gives both polarities, so the level shifters need no 1.2 V supply and VDDL is
+* connected to nothing inside; it is a port for the pin list only.
 * --- level shifter EN/EN_N -> EN_H/ENB_H: cross-coupled PMOS, wide NMOS pull-downs driven at 1.08 V
 XLE1 LEN LENB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS
 XLE2 LENB LEN VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS

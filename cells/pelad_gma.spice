@@ -10,7 +10,7 @@ XM1B FBO VMID T1 T1 sg13_hv_pmos w=300u l=0.45u ng=30 m=1 ; reference side on VM
 XM1T T1 PB VDD VDD sg13_hv_pmos w=80u l=1u ng=10 m=1 ; tail 0.1 mA, 10 PB units
 * hold: FB1 and FB2 to VMID
 XH2N FB2 HOLD_H VMID VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; small, RB2 already holds FB2 near VMID
-XH2P FB2 HOLDB_H VMID VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XH1N FB1 HOLD_H VMID VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XH1P FB1 HOLDB_H VMID VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XH2P FB2 HOLDB_H VMID VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 ; PMOS half
+XH1N FB1 HOLD_H VMID VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; as XH2N
+XH1P FB1 HOLDB_H VMID VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 ; PMOS half
 .ends pelad_gma
