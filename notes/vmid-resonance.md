@@ -9,6 +9,9 @@ Cause: the follower is a two-pole loop, Y and VMID. Its damping is about
 zero (about 640 MHz) lies above the resonance. An RC snubber at VMID (40 to 100 Ohm, 2 to 5 pF)
 and a faster sense path (a ratio of five, 63 uA more) each lowered the peak by a fifth at most.
 A slower sense path (1 pF on G) halved the peak but raised the impedance at 100 MHz to 67 Ohm.
-Fix: none yet. More damping needs more gm in XVF1 (current) or capacitance on Y, which raises
-the impedance at 100 MHz (47 Ohm at slow against the row's 50 Ohm). The impedance row holds up
-to 100 MHz; the peak is listed in signoff/pending.
+Fix: none yet. Capacitance on Y (0.2 pF to VSS, or 0.1 to 0.2 pF to VMID) pulls the resonance
+down into the band and raises the impedance at 100 MHz to 120 to 260 Ohm at slow. More gm in XVF1
+works: at 120 uA (VMID then draws 0.42 to 0.46 mA, above its 0.2 to 0.4 mA budget) the peak falls
+to 315 Ohm at slow and 495 Ohm at fast, and the impedance at 100 MHz to 37 Ohm at slow. XVF1 stays
+at 80 uA within the budget; the impedance row holds up to 100 MHz (47 Ohm at slow against 50), and
+the peak is listed in signoff/pending.
