@@ -15,11 +15,11 @@ XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1
 IREF gb 0 10u
 XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
 
-* enable from zero at ten, hold as in the wake sequence
+* enable from zero at ten, hold for 800 ns as in the wake sequence, then run
 VEN en 0 dc {vddl} pwl(0 0 {ten} 0 {ten+1n} {vddl})
 VENN en_n 0 dc 0 pwl(0 {vddl} {ten} {vddl} {ten+1n} 0)
-VH hold 0 dc {vddl} pwl(0 0 {ten} 0 {ten+1n} {vddl})
-VHN hold_n 0 dc 0 pwl(0 {vddl} {ten} {vddl} {ten+1n} 0)
+VH hold 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddl} {ten+800n} {vddl} {ten+801n} 0)
+VHN hold_n 0 dc {vddl} pwl(0 {vddl} {ten} {vddl} {ten+1n} 0 {ten+800n} 0 {ten+801n} {vddl})
 xb vddb 0 vddl ibias nb nc pb pc abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
 
 * load: both gma pairs and the compensation branches to OUT, which is held at mid-rail
@@ -66,12 +66,13 @@ print z_1mhz_ohm z_10mhz_ohm z_100mhz_ohm z_peak_ohm
 
 * settling from enable, then the pulses
 tran 0.2n 1.6u
-meas tran vfinal avg v(vmid) from=0.9u to=1u
-let dev = abs(v(vmid) - vfinal)*(time lt 0.95e-6)
+meas tran vfinal avg v(vmid) from=0.8u to=0.85u
+let dev = abs(v(vmid) - vfinal)*(time lt 0.85e-6)
 meas tran tlast when dev=1m cross=last
 meas tran tenable when v(en)=0.5 rise=1
 let t_settle_ns = (tlast - tenable)*1e9
-let dv = abs(v(vmid) - vfinal)
+meas tran vrun avg v(vmid) from=0.95u to=1u
+let dv = abs(v(vmid) - vrun)
 meas tran dvsnk max dv from=1u to=1.2u
 meas tran dvsrc max dv from=1.3u to=1.5u
 let dv_sink_mv = dvsnk*1e3
@@ -79,6 +80,5 @@ let dv_source_mv = dvsrc*1e3
 meas tran vpd avg v(vmid) from=50n to=100n
 let vmid_pd_v = vpd
 print t_settle_ns dv_sink_mv dv_source_mv vmid_pd_v
-wrdata vmid_tran.txt v(vmid)
 .endc
 .end

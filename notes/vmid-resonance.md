@@ -1,7 +1,7 @@
 # VMID rings near 350 MHz
 
-Seen: vmid bench, every corner: the impedance peaks above 100 MHz at 436 to 673 Ohm (631 Ohm
-near 320 MHz at typical, 673 Ohm near 400 MHz at fast; 799 Ohm at fast, 105 C and 3.0 V), and
+Seen: vmid bench, every corner: the impedance peaks above 100 MHz at 423 to 687 Ohm (584 Ohm
+near 320 MHz at typical, 687 Ohm near 400 MHz at fast; 769 Ohm at fast, 105 C and 3.0 V), and
 VMID rings for about 20 ns after the 1 ns edges of the 0.3 mA test pulses, 18 to 44 mV at the
 first swing.
 Cause: the follower is a two-pole loop, Y and VMID. Its damping is about
