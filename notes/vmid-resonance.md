@@ -12,6 +12,7 @@ A slower sense path (1 pF on G) halved the peak but raised the impedance at 100 
 Fix: none yet. Capacitance on Y (0.2 pF to VSS, or 0.1 to 0.2 pF to VMID) pulls the resonance
 down into the band and raises the impedance at 100 MHz to 120 to 260 Ohm at slow. More gm in XVF1
 works: at 120 uA (VMID then draws 0.42 to 0.46 mA, above its 0.2 to 0.4 mA budget) the peak falls
-to 315 Ohm at slow and 495 Ohm at fast, and the impedance at 100 MHz to 37 Ohm at slow. XVF1 stays
+by about a quarter (436 to 315 Ohm at slow, 673 to 495 Ohm at fast, both read with the hold
+closed), and the impedance at 100 MHz to 37 Ohm at slow. XVF1 stays
 at 80 uA within the budget; the impedance row holds up to 100 MHz (47 Ohm at slow against 50), and
 the peak is listed in signoff/pending.
