@@ -2,6 +2,11 @@
 .param vddl=1.2
 .param vtop=0.5
 .param vbot=0.45
+* Ca2 and gma2 RB2 of the core, for the FB2 pole
+.param ca2=3p
+.param rbgma=0.5
+VCA2 pca2 0 {ca2*1e12}
+VRBG prbg 0 {rbgma}
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
@@ -25,8 +30,10 @@ xdut vdd 0 fb1 fb2 vmid ftm fto ccs fbo nb pb hold_h holdb_h pelad_gma
 
 .control
 set num_threads=1
-save i(VFTM) i(VFTO) i(VCCS) i(VFBO) i(VFB1) i(VFB2) v(vmid) v(vdd) v(xdut.t1) v(xdut.t2)
+save i(VFTM) i(VFTO) i(VCCS) i(VFBO) i(VFB1) i(VFB2) v(vmid) v(vdd) v(xdut.t1) v(xdut.t2) v(pca2) v(prbg)
 op
+let ca2_pf = v(pca2)
+let rbgma = v(prbg)
 let tail2_ua = -(i(VFTM) + i(VFTO))*1e6
 let tail1_ua = (i(VCCS) + i(VFBO))*1e6
 let vmid_v = v(vmid)
@@ -56,7 +63,8 @@ let yfb2 = imag(i(VFB2))
 meas ac b2_100m find yfb2 at=100e6
 let cfb2_ff = abs(b2_100m)/(2*pi*100e6)*1e15
 let vos2_mv = op1.ios2_ua/gma2_ms
-print gma2_ms gma2_mag100_ms gma2_ph100_deg gma2_mag300_ms gma2_ph300_deg cfb2_ff vos2_mv
+let fb2_pole_mhz = gma2_ms*1e-3/(2*pi*op1.rbgma*(op1.ca2_pf*1e-12 + cfb2_ff*1e-15))*1e-6
+print gma2_ms gma2_mag100_ms gma2_ph100_deg gma2_mag300_ms gma2_ph300_deg cfb2_ff vos2_mv fb2_pole_mhz
 
 * gma1 from FB1
 alter VFB2 ac = 0
