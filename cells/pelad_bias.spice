@@ -37,21 +37,21 @@ XVRS VS ENB_H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; opens the divider in 
 XVR1 VH VH VS VS sg13_hv_pmos w=4u l=2u ng=2 m=1 ; about 40 uA: XCVRP charges through it at enable
 XVR2 VSS VSS VH VH sg13_hv_pmos w=4u l=2u ng=2 m=1 ; equal to XVR1, so VH = VDD/2
 * VMID follower gate: VH less the Vgs of a replica of XVF1
-XVRP VRP VRP VH VH sg13_hv_pmos w=7.5u l=0.45u ng=1 m=1 ; one finger of XVF1 at its 10 uA, own well as XVF1's
+XVRP VRP VRP VH VH sg13_hv_pmos w=5u l=0.45u ng=1 m=1 ; two thirds of an XVF1 finger at 10 uA: XVF1's density, own well as XVF1's
 XVRN VRP NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; 10 uA out of the replica
 XVRC VH PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; returns the 10 uA into VH
 XCVRP VRP VSS cap_cmim w=25.8u l=25.8u m=1 ; 1 pF: holds XVF1's gate while VMID moves, which would otherwise cut its gm above a few MHz
 * VMID flipped-voltage follower: XVF1 senses, XVN sinks
-XVF1 Y VRP VMID VMID sg13_hv_pmos w=60u l=0.45u ng=8 m=1 ; 80 uA, gm about 0.8 mS, also VMID's damping conductance
-XVFB Y NB VSS VSS sg13_hv_nmos w=16u l=1u ng=8 m=1 ; 80 uA, 8 NB units
-XVN VMID Y VSS VSS sg13_hv_nmos w=30u l=0.45u ng=10 m=1 ; shunt, 160 uA at balance, sinks 0.5 mA on demand; NMOS for its gm over gate capacitance
-* VMID class-AB source: XVP carries ten times 40 uA less a tenth of XVN
+XVF1 Y VRP VMID VMID sg13_hv_pmos w=60u l=0.45u ng=8 m=1 ; 120 uA, gm about 1.1 mS, also VMID's damping conductance
+XVFB Y NB VSS VSS sg13_hv_nmos w=24u l=1u ng=12 m=1 ; 120 uA, 12 NB units
+XVN VMID Y VSS VSS sg13_hv_nmos w=30u l=0.45u ng=10 m=1 ; shunt, 150 uA at balance, sinks 0.5 mA on demand; NMOS for its gm over gate capacitance
+* VMID class-AB source: XVP carries eleven times 40 uA less a tenth of XVN
 XVS H Y VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 m=1 ; a tenth of XVN
 XVH H H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode of the sense mirror
 XVHM G H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; returns the sensed current into G
 XVI G NB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; 40 uA, 4 NB units
-XVG G G VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode at G, 24 uA at balance
-XVP VMID G VDD VDD sg13_hv_pmos w=40u l=0.45u ng=10 m=1 ; ten XVG: 240 uA at balance, 0.4 mA with XVN off
+XVG G G VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode at G, 25 uA at balance
+XVP VMID G VDD VDD sg13_hv_pmos w=44u l=0.45u ng=11 m=1 ; eleven XVG: 270 uA at balance, 0.44 mA with XVN off, 0.32 mA of it into the load
 * VMID power-down: every node at a rail
 XVD1 VS ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; divider top to VSS
 XVD2 VH ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; VH to VSS
