@@ -1,12 +1,5 @@
-* pelad_bias: B5, bias distribution from the 10 uA IBIAS, class-AB replica stacks, power-down
-* devices and level shifters from the 1.2 V logic.
-* Hand-written source of the leaf cell; cells/pelad_bias.sch and .sym are generated from it by
-* tools/spice2sch.py. Sizes: the architecture, Blocks (B5); review R2 (replicas) and R6 (IBIAS
-* opens in off). Bias lines: NB and PB are the gates of the unit mirror devices (NMOS 2u/1u,
-* PMOS 8u/1u at 10 uA); NC and PC are cascode gates about 0.5 V above the mirrors' Vgs.
-* The level shifters need no 1.2 V supply because the sequencer gives both polarities; VDDL is
-* a port of the macro's bias block only for the pin list, and nothing inside connects to it.
-.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC ABN ABP EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
+* pelad_bias: B5, bias lines, VMID and level shifters
+.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
 * --- IBIAS input: series switch opens the path in off (R6), then the NB diode
 XMSW IBIAS EN_H NB VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; series switch, a few mV at 10 uA
 XMNB NB NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; unit NMOS diode: NB
@@ -39,6 +32,36 @@ XMDPB PB EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PB to VDD
 XMDPC PC EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PC to VDD
 XMDAP ABP ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; ABP to VSS, not VDD: at VDD the drain of the
 * ABP replica XMR6 forward-biases into its own well at Y2 and 70 uA runs down the stack (notes)
+* VMID reference: two equal PMOS diodes, each in its own well, halve VDD
+XVRS VS ENB_H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; opens the divider in off
+XVR1 VH VH VS VS sg13_hv_pmos w=4u l=2u ng=2 m=1 ; about 40 uA: XCVRP charges through it at enable
+XVR2 VSS VSS VH VH sg13_hv_pmos w=4u l=2u ng=2 m=1 ; equal to XVR1, so VH = VDD/2
+* VMID follower gate: VH less the Vgs of a replica of XVF1
+XVRP VRP VRP VH VH sg13_hv_pmos w=5u l=0.45u ng=1 m=1 ; two thirds of an XVF1 finger at 10 uA: XVF1's density, own well as XVF1's
+XVRN VRP NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; 10 uA out of the replica
+XVRC VH PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; returns the 10 uA into VH
+XCVRP VRP VSS cap_cmim w=25.8u l=25.8u m=1 ; 1 pF: holds XVF1's gate while VMID moves, which would otherwise cut its gm above a few MHz
+* VMID flipped-voltage follower: XVF1 senses, XVN sinks
+XVF1 Y VRP VMID VMID sg13_hv_pmos w=60u l=0.45u ng=8 m=1 ; 120 uA, gm about 1.1 mS, also VMID's damping conductance
+XVFB Y NB VSS VSS sg13_hv_nmos w=24u l=1u ng=12 m=1 ; 120 uA, 12 NB units
+XVN VMID Y VSS VSS sg13_hv_nmos w=30u l=0.45u ng=10 m=1 ; shunt, 150 uA at balance, sinks 0.5 mA on demand; NMOS for its gm over gate capacitance
+* VMID class-AB source: XVP carries eleven times 40 uA less a tenth of XVN
+XVS H Y VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 m=1 ; a tenth of XVN
+XVH H H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode of the sense mirror
+XVHM G H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; returns the sensed current into G
+XVI G NB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; 40 uA, 4 NB units
+XVG G G VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode at G, 25 uA at balance
+XVP VMID G VDD VDD sg13_hv_pmos w=44u l=0.45u ng=11 m=1 ; eleven XVG: 270 uA at balance, 0.44 mA with XVN off, 0.32 mA of it into the load
+* VMID power-down: every node at a rail
+XVD1 VS ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; divider top to VSS
+XVD2 VH ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; VH to VSS
+XVD3 VRP ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; VRP starts from VSS, so that the replica charges XCVRP quickly at enable
+XVD4 H EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; sense mirror off
+XVD5 G EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; XVP off
+XVD6 Y ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; XVN off
+XVD7 VMID ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; VMID to VSS, with FB1 and FB2 through RB
+* The sequencer gives both polarities, so the level shifters need no 1.2 V supply and VDDL is
+* connected to nothing inside; it is a port for the pin list only.
 * --- level shifter EN/EN_N -> EN_H/ENB_H: cross-coupled PMOS, wide NMOS pull-downs driven at 1.08 V
 XLE1 LEN LENB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS
 XLE2 LENB LEN VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS
