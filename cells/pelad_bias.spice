@@ -1,37 +1,37 @@
 * pelad_bias: B5, bias lines, VMID and level shifters
-.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
-* --- IBIAS input: series switch opens the path in off (R6), then the NB diode
+.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC ABN ABP VMID XNQ XPQ EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
+* IBIAS input, opened in off
 XMSW IBIAS EN_H NB VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; series switch, a few mV at 10 uA
 XMNB NB NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; unit NMOS diode: NB
-* --- PB: 10 uA from an NB unit; not cascoded at NC, since NC is made from PB (no start-up loop)
+* PB from an NB unit; NC is made from PB, so PB is not cascoded (no start-up loop)
 XMPB PB PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; unit PMOS diode: PB
 XMP1 PB NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit, 10 uA
-* --- NC: 10 uA from a PB unit into a long, narrow NMOS diode (Vgs 1.44 V)
+* NC diode
 XMNC NC NC VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1 ; NC diode: cascode sources 0.5 V above VSS
 XMNCS NC PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; PB unit, 10 uA
-* --- PC: 10 uA from an NB unit out of a long, narrow PMOS diode (|Vgs| 1.49 V)
+* PC diode
 XMPC PC PC VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1 ; PC diode
 XMPCS PC NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit, 10 uA
-* --- ABN replica stack: ABN = VDD - |Vgs(out P)| - |Vgs(FVF1 follower)| + Vgs(floating N)
+* ABN replica stack: VDD - |Vgs(out P)| - |Vgs(FVF1 follower)| + Vgs(floating N)
 XMR1 Z1 Z1 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=1 m=1 ; replica of the output PMOS at 1/100 width
-XMR2 Z2 Z2 Z1 Z1 sg13_hv_pmos w=2.67u l=0.5u ng=1 m=1 ; replica of FVF1's follower at 1/30 width
-XMR3 ABN ABN Z2 VSS sg13_hv_nmos w=4.44u l=0.5u ng=1 m=1 ; replica of the floating NMOS at 1/9 width
+XMR2 XPQ XPQ Z1 Z1 sg13_hv_pmos w=1.6u l=0.5u ng=1 m=1 ; replica of FVF1's follower at 1/30 width; XPQ is XGP's quiescent level
+XMR3 ABN ABN XPQ VSS sg13_hv_nmos w=4.44u l=0.5u ng=1 m=1 ; replica of the floating NMOS at 1/9 width
 XMR3S ABN PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; PB unit feeds the floating-N replica
-XMZ2 Z2 NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units: 10 uA from each branch
-* --- ABP replica stack: ABP = Vgs(out N) + Vgs(FVF2 follower) - |Vgs(floating P)|
+XMZ2 XPQ NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units: 10 uA from each branch
+* ABP replica stack: Vgs(out N) + Vgs(FVF2 follower) - |Vgs(floating P)|
 XMR4 Y1 Y1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; replica of the output NMOS at 1/100 width
-XMR5 Y2 Y2 Y1 VSS sg13_hv_nmos w=0.8u l=0.5u ng=1 m=1 ; replica of FVF2's follower at 1/30 width
-XMR6 ABP ABP Y2 Y2 sg13_hv_pmos w=13.3u l=0.5u ng=1 m=1 ; replica of the floating PMOS at 1/9 width
+XMR5 XNQ XNQ Y1 VSS sg13_hv_nmos w=0.47u l=0.5u ng=1 m=1 ; replica of FVF2's follower at 1/30 width; XNQ is XGN's quiescent level
+XMR6 ABP ABP XNQ XNQ sg13_hv_pmos w=13.3u l=0.5u ng=1 m=1 ; replica of the floating PMOS at 1/9 width
 XMR6S ABP NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit sinks the floating-P replica
-XMY2 Y2 PB VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 ; two PB units
-* --- power-down: every bias line at its rail when EN_H is low
+XMY2 XNQ PB VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 ; two PB units
+* power-down: every bias line at its rail
 XMDNB NB ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; NB to VSS
 XMDNC NC ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; NC to VSS
 XMDAN ABN ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; ABN to VSS: floating N off
 XMDPB PB EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PB to VDD
 XMDPC PC EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PC to VDD
 XMDAP ABP ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; ABP to VSS, not VDD: at VDD the drain of the
-* ABP replica XMR6 forward-biases into its own well at Y2 and 70 uA runs down the stack (notes)
+* ABP replica XMR6 forward-biases into its own well at XNQ and 70 uA runs down the stack (notes)
 * VMID reference: two equal PMOS diodes, each in its own well, halve VDD
 XVRS VS ENB_H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; opens the divider in off
 XVR1 VH VH VS VS sg13_hv_pmos w=4u l=2u ng=2 m=1 ; about 40 uA: XCVRP charges through it at enable
@@ -62,7 +62,7 @@ XVD6 Y ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; XVN off
 XVD7 VMID ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; VMID to VSS, with FB1 and FB2 through RB
 * The sequencer gives both polarities, so the level shifters need no 1.2 V supply and VDDL is
 * connected to nothing inside; it is a port for the pin list only.
-* --- level shifter EN/EN_N -> EN_H/ENB_H: cross-coupled PMOS, wide NMOS pull-downs driven at 1.08 V
+* level shifter EN to EN_H, driven at 1.08 V
 XLE1 LEN LENB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS
 XLE2 LENB LEN VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS
 XLE3 LENB EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 ; pull-down, 1.2 V gate
@@ -71,7 +71,7 @@ XLE5 EN_H LENB VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 m=1 ; output inverter: EN_
 XLE6 EN_H LENB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 ; output inverter
 XLE7 ENB_H LEN VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1 m=1 ; output inverter
 XLE8 ENB_H LEN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 ; output inverter
-* --- level shifter HOLD/HOLD_N -> HOLD_H/HOLDB_H, the same
+* level shifter HOLD to HOLD_H
 XLH1 LHD LHDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS
 XLH2 LHDB LHD VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 ; weak latch PMOS
 XLH3 LHDB HOLD VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 ; pull-down, 1.2 V gate

@@ -15,8 +15,10 @@ SUPPLIES = {"0", "vdd", "vddl"}
 # Devices of the buffer (instance xamp of pelad_amp) that the network's transconductances come
 # from, by role. MOS roles read gm, gmb, gds; the rest read what their line says.
 MOS = {
-    "in_n": "xamp.xin.xmn1",        # nMOS input pair, INP side
-    "in_p": "xamp.xin.xmp1",        # pMOS input pair, INP side
+    "in_n1": "xamp.xin.xmn1",       # input pairs: 1 on INP, 2 on INN
+    "in_n2": "xamp.xin.xmn2",
+    "in_p1": "xamp.xin.xmp1",
+    "in_p2": "xamp.xin.xmp2",
     "src_tm": "xamp.xin.xmp3",      # top folding sources
     "src_to": "xamp.xin.xmp4",
     "cas_tm": "xamp.xin.xmp5",      # top cascodes
@@ -35,9 +37,12 @@ MOS = {
     "fvf1_b": "xamp.xcore.xfvf.xmb1",
     "out_n": "xamp.xcore.xout.xmno",
     "out_p": "xamp.xcore.xout.xmpo",
-    "gma1": "xamp.xcore.xgma.xm1a",
-    "gma2": "xamp.xcore.xgma.xm2a",
+    "gma2a": "xamp.xcore.xgma.xm2a",  # gma pairs: a on FB, b on VMID
+    "gma2b": "xamp.xcore.xgma.xm2b",
+    "gma1a": "xamp.xcore.xgma.xm1a",
+    "gma1b": "xamp.xcore.xgma.xm1b",
 }
+PAIRS = ("in_n1", "in_n2", "in_p1", "in_p2", "gma2a", "gma2b", "gma1a", "gma1b")
 MOS_PARAMS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd", "cjs", "cdb",
               "csb")
 
@@ -47,6 +52,8 @@ NETS = {
     "MIR": "xamp.xin.mir", "CCS": "xamp.ccs", "FBO": "xamp.fbo", "D2": "xamp.xcore.xfvf.d2",
     "GN": "xamp.xcore.gn", "D1": "xamp.xcore.xfvf.d1", "GP": "xamp.xcore.gp",
     "RM": "xamp.xcore.rmc", "OUT": "out", "FB1": "xamp.xcore.fb1", "FB2": "xamp.xcore.fb2",
+    "TN": "xamp.xin.tn", "TP": "xamp.xin.tp", "T2": "xamp.xcore.xgma.t2", "T1": "xamp.xcore.xgma.t1",
+    "INN": "inn", "INP": "src",
 }
 # Capacitors and resistors of the compensation network, by instance in pelad_core
 NETWORK_C = {"Cc_F": "xcc", "CXN_F": "xcxn", "CXP_F": "xcxp", "Cm_F": "xcm", "Ca1_F": "xca1",
@@ -59,6 +66,17 @@ COUPLED = {frozenset(("XGN", "GN")), frozenset(("XGP", "GP")), frozenset(("GN", 
 
 class FitError(RuntimeError):
     """A simulation failed, or its output lacks a value that the fit needs."""
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (50f, 1.5p, 2meg)."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not m:
+        raise FitError(f"not a number: {text!r}")
+    return float(m.group(1)) * SCALE.get(m.group(2), 1.0)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -106,7 +124,10 @@ def flatten(subckts, top, nets, prefix):
         name = words[0]
         pos = [w for w in words[1:] if "=" not in w]
         params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-        kind, conns = pos[-1], pos[:-1]
+        if name[0] == "c":
+            kind, conns, params = "capacitor", pos[:2], {"value": pos[2]}
+        else:
+            kind, conns = pos[-1], pos[:-1]
         mapped = [n if n in SUPPLIES else local.get(n, f"{prefix}.{n}") for n in conns]
         path = f"{prefix}.{name}"
         if kind in subckts:
@@ -135,6 +156,8 @@ def write_deck(folder, header, netlist, devices):
     """One operating point of the buffer at each level; every device's figures printed."""
     vectors = []
     for path, kind, _, _ in devices:
+        if kind == "capacitor":
+            continue
         name = ngspice_name(path, kind)
         if kind.startswith("sg13_hv_"):
             vectors += [f"@{name}[{p}]" for p in MOS_PARAMS]
@@ -162,7 +185,8 @@ VENN en_n 0 0
 VH hold 0 0
 VHN hold_n 0 {{vddl}}
 VSRC src 0 {{lev}}
-xamp vdd 0 vddl src out out ibias en en_n hold hold_n pelad_amp
+VINN out inn 0
+xamp vdd 0 vddl src inn out ibias en en_n hold hold_n pelad_amp
 
 .control
 set num_threads=1
@@ -195,7 +219,8 @@ def parse_log(text, devices):
             found[level][m.group(1).lower()] = float(m.group(2))
     need = 0
     for _, kind, _, _ in devices:
-        need += len(MOS_PARAMS) if kind.startswith("sg13_hv_") else (3 if kind == "rsil" else 1)
+        if kind != "capacitor":
+            need += len(MOS_PARAMS) if kind.startswith("sg13_hv_") else (3 if kind == "rsil" else 1)
     for lev in LEVELS:
         got = found.get(lev, {})
         if len(got) < need:
@@ -225,12 +250,14 @@ def elements(op, devices):
             raise FitError(f"no device {path} ({role}) in the buffer")
 
     def mos(role, p):
-        kind, _ = by_path[MOS[role]]
+        kind, conns = by_path[MOS[role]]
+        if p == "gmb" and conns[3] == conns[2]:
+            return 0.0
         return op[f"@{ngspice_name(MOS[role], kind)}[{p}]"]
 
     # node capacitances to AC ground, and couplings between model nodes
     ground = {node: 0.0 for node in NETS}
-    coupling, lumped = {}, []
+    coupling, others = {}, {}
     for path, kind, conns, _ in devices:
         if not kind.startswith("sg13_hv_"):
             continue
@@ -240,8 +267,10 @@ def elements(op, devices):
                 pair = frozenset((na, nb))
                 if pair in COUPLED:
                     coupling[pair] = coupling.get(pair, 0.0) + c
-                    continue
-                lumped.append(f"{path} {na}-{nb} {c*1e15:.1f} fF")
+                else:
+                    key = "-".join(sorted(pair))
+                    others[key] = others.get(key, 0.0) + c
+                continue
             for node in (na, nb):
                 if node and not (na and nb and na == nb):
                     ground[node] += c
@@ -271,21 +300,44 @@ def elements(op, devices):
                 ground[node] += c_body / 2
     net["C_rm_F"] = ground["RM"]
 
-    # other capacitors at model nodes (the FVFs' CD1 and CD2)
+    # other capacitors at model nodes: the FVFs' CD1 and CD2, estimated wire loads
     network_paths = {f"xamp.xcore.{inst}" for inst in NETWORK_C.values()}
-    for path, kind, conns, _ in devices:
-        if kind == "cap_cmim" and path not in network_paths:
+    for path, kind, conns, params in devices:
+        if kind == "capacitor":
+            c = spice_number(params["value"])
+        elif kind == "cap_cmim" and path not in network_paths:
             c = op[f"@{ngspice_name(path, kind)}[capacitance]"]
-            for n in conns[:2]:
-                if model_net.get(n):
-                    ground[model_net[n]] += c
+        else:
+            continue
+        for n in conns[:2]:
+            if model_net.get(n):
+                ground[model_net[n]] += c
 
     g = lambda role: mos(role, "gm") + mos(role, "gmb")
+    pair_paths = {MOS[role] for role in PAIRS}
+
+    def to_ground(node):
+        """Conductance into a tail node from every device there but the pair's: a source there
+        gives gm + gmb + gds, a drain gds (their other terminals taken as AC ground)."""
+        total = 0.0
+        for path, kind, conns, _ in devices:
+            if not kind.startswith("sg13_hv_") or path in pair_paths:
+                continue
+            d, _, src = conns[:3]
+            name = ngspice_name(path, kind)
+            q = lambda p: op[f"@{name}[{p}]"]
+            if src == NETS[node]:
+                total += q("gm") + q("gmb") + q("gds")
+            elif d == NETS[node]:
+                total += q("gds")
+        return total
+
     lev = {
-        "stage1": {"gmN_S": mos("in_n", "gm"), "gmP_S": mos("in_p", "gm"),
-                   "gm_fn_S": g("float_n"), "gm_fp_S": mos("float_p", "gm"),
+        "stage1": {"gm_fn_S": g("float_n"), "gm_fp_S": mos("float_p", "gm"),
                    "gds_f_S": mos("float_n", "gds") + mos("float_p", "gds"),
                    "C_XGN_F": ground["XGN"], "C_XGP_F": ground["XGP"]},
+        "tails": {f"{key}_{node}_{unit}": value for node in ("TN", "TP", "T2", "T1")
+                  for key, unit, value in (("g", "S", to_ground(node)), ("C", "F", ground[node]))},
         "folding": {"g_stm_S": mos("src_tm", "gds"), "g_sto_S": mos("src_to", "gds"),
                     "g_ctm_S": g("cas_tm"), "gds_ctm_S": mos("cas_tm", "gds"),
                     "g_cto_S": g("cas_to"), "gds_cto_S": mos("cas_to", "gds"),
@@ -309,11 +361,13 @@ def elements(op, devices):
                    "Cgd_n_F": coupling.get(frozenset(("GN", "OUT")), 0.0),
                    "Cgd_p_F": coupling.get(frozenset(("GP", "OUT")), 0.0),
                    "Cout_F": ground["OUT"]},
-        "gma": {"gma1_S": mos("gma1", "gm"), "gma2_S": mos("gma2", "gm"),
-                "C_fb1_F": ground["FB1"], "C_fb2_F": ground["FB2"]},
+        "gma": {"C_fb1_F": ground["FB1"], "C_fb2_F": ground["FB2"]},
         "network": net,
+        "couplings": others,
     }
-    return lev, lumped
+    for role in PAIRS:
+        lev[role] = {"gm_S": mos(role, "gm"), "gmb_S": mos(role, "gmb"), "gds_S": mos(role, "gds")}
+    return lev
 
 
 # ---------------------------------------------------------------------------------------------
@@ -324,7 +378,7 @@ def _toml_value(x):
     return repr(float(x)) if not isinstance(x, list) else "[" + ", ".join(map(repr, x)) + "]"
 
 
-def write_fit(path, corner, levels, lumped):
+def write_fit(path, corner, levels):
     lines = [f"# Generated by model/fit.py at corner {corner} (make fit CORNER={corner}); do not edit.",
              "# Each value is read from the buffer's operating point at that level.",
              "",
@@ -345,10 +399,7 @@ def write_fit(path, corner, levels, lumped):
         lines += ["", "[[level]]", f"vin_V = {vin!r}"]
         for sec, values in lev.items():
             lines.append(f"[level.{sec}]")
-            lines += [f"{k} = {_toml_value(v)}" for k, v in values.items()]
-    if lumped:
-        lines += ["", "# couplings between model nodes lumped to ground (at 1.65 V):"]
-        lines += [f"#   {text}" for text in lumped]
+            lines += [f'"{k}" = {_toml_value(v)}' for k, v in values.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -364,7 +415,7 @@ def main(argv=None):
 
     subckts = read_subckts([netlist, ROOT / "spice/pelad_core.spice", ROOT / "spice/pelad_amp.spice"])
     amp_ports = subckts["pelad_amp"][0]
-    top = ["vdd", "0", "vddl", "src", "out", "out", "ibias", "en", "en_n", "hold", "hold_n"]
+    top = ["vdd", "0", "vddl", "src", "inn", "out", "ibias", "en", "en_n", "hold", "hold_n"]
     if len(amp_ports) != len(top):
         raise FitError(f"pelad_amp has {len(amp_ports)} ports, the fit deck drives {len(top)}")
     devices = flatten(subckts, "pelad_amp", top, "xamp")
@@ -379,18 +430,16 @@ def main(argv=None):
         raise FitError(f"ngspice failed (exit {run.returncode}); see {folder}/fit.log")
     ops = parse_log(log, devices)
 
-    levels, lumped = [], []
+    levels = []
     for vin in LEVELS:
-        lev, lump = elements(ops[vin], devices)
+        lev = elements(ops[vin], devices)
         levels.append((vin, lev))
-        if vin == 1.65:
-            lumped = lump
         tag = f"{vin:.2f}".replace(".", "p")
-        gm1 = lev["stage1"]["gmN_S"] + lev["stage1"]["gmP_S"]
+        gm1 = lev["in_n1"]["gm_S"] + lev["in_p1"]["gm_S"]
         print(f"fit_gm1_{tag}_ms = {gm1*1e3:.6g}")
-        print(f"fit_gma2_{tag}_ms = {lev['gma']['gma2_S']*1e3:.6g}")
+        print(f"fit_gma2_{tag}_ms = {lev['gma2a']['gm_S']*1e3:.6g}")
         print(f"fit_cxgn_{tag}_pf = {(lev['stage1']['C_XGN_F'] + lev['network']['CXN_F'])*1e12:.6g}")
-    write_fit(Path(folder) / args.out, corner, levels, lumped)
+    write_fit(Path(folder) / args.out, corner, levels)
     print(f"fit: wrote {Path(folder) / args.out}", flush=True)
     return 0
 

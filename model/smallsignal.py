@@ -18,24 +18,32 @@ RHP_TOL = 1e-9
 
 # Keys of one input level, by section; nothing is defaulted.
 REQUIRED = {
-    "stage1": ["gmN_S", "gmP_S", "gm_fn_S", "gm_fp_S", "gds_f_S", "C_XGN_F", "C_XGP_F"],
+    "stage1": ["gm_fn_S", "gm_fp_S", "gds_f_S", "C_XGN_F", "C_XGP_F"],
     "folding": ["g_stm_S", "g_sto_S", "g_ctm_S", "gds_ctm_S", "g_cto_S", "gds_cto_S",
                 "g_cbm_S", "gds_cbm_S", "g_cbo_S", "gds_cbo_S", "gm_mir_S", "gds_mim_S",
                 "gds_mio_S", "C_FTM_F", "C_FTO_F", "C_CCS_F", "C_FBO_F", "C_MIR_F"],
+    "tails": ["g_TN_S", "C_TN_F", "g_TP_S", "C_TP_F", "g_T2_S", "C_T2_F", "g_T1_S", "C_T1_F"],
     "fvf2": ["gm_f_S", "gmb_f_S", "gds_f_S", "gm_s_S", "gds_s_S", "g_b_S", "C_D_F", "Cgs_f_F"],
     "fvf1": ["gm_f_S", "gmb_f_S", "gds_f_S", "gm_s_S", "gds_s_S", "g_b_S", "C_D_F", "Cgs_f_F"],
     "output": ["gmn_S", "gmp_S", "gds_S", "Cgn_F", "Cgp_F", "Cgd_n_F", "Cgd_p_F", "Cout_F"],
-    "gma": ["gma1_S", "gma2_S", "C_fb1_F", "C_fb2_F"],
+    "gma": ["C_fb1_F", "C_fb2_F"],
     "network": ["Cc_F", "CXN_F", "CXP_F", "Rm_ohm", "Cm_F", "C_rm_F", "Ca1_F", "CB1_F",
                 "RB1_ohm", "Ca2_F", "CB2_F", "RB2_ohm"],
 }
+# the pair devices, each with gm_S, gmb_S and gds_S: input pairs (1 on INP, 2 on INN), gma pairs
+# (a on FB, b on VMID)
+PAIRS = ("in_n1", "in_n2", "in_p1", "in_p2", "gma2a", "gma2b", "gma1a", "gma1b")
+for _dev in PAIRS:
+    REQUIRED[_dev] = ["gm_S", "gmb_S", "gds_S"]
 GLOBAL = {
     "sweep": ["loads_F", "local_loads_F"],
     "targets": ["pm_min_deg", "ugb_min_Hz", "ugb_load_F", "zeta_min", "zeta_fmax_Hz"],
 }
 
 NODES = ["XGN", "XGP", "FTM", "FTO", "MIR", "CCS", "FBO", "D2", "GN", "D1", "GP", "RM", "OUT",
-         "FB1", "FB2"]
+         "FB1", "FB2", "TN", "TP", "T2", "T1", "INN", "INP"]
+G_TIE = 1e3            # S: ties the input nodes to their drive
+C_TIE = 1e-18          # F: keeps the input nodes' capacitance matrix regular
 MODES = ("open", "closed", "local1", "local2", "local1a", "local2a")
 
 
@@ -81,7 +89,11 @@ def with_values(lev, **changes):
 
 
 def gm1(lev):
-    return lev["stage1"]["gmN_S"] + lev["stage1"]["gmP_S"]
+    return lev["in_n1"]["gm_S"] + lev["in_p1"]["gm_S"]
+
+
+def gma(lev, which):
+    return lev[f"gma{which}a"]["gm_S"]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -98,22 +110,30 @@ def _kcl(lev, CL, mode, lin):
     """
     v, dv, u, zero = lin.v, lin.dv, lin.u, lin.zero
     s1, fo, net, out, g = lev["stage1"], lev["folding"], lev["network"], lev["output"], lev["gma"]
+    tl = lev["tails"]
     f2, f1 = lev["fvf2"], lev["fvf1"]
     if net["Rm_ohm"] <= 0 or net["RB1_ohm"] <= 0 or net["RB2_ohm"] <= 0:
         raise ParamError("Rm, RB1 and RB2 must be > 0")
 
-    # stage-1 and gma drives; each pair puts half its current on each side
-    vinp = u if mode == "closed" else zero
-    vinn = {"open": u, "closed": v("OUT")}.get(mode, zero)
-    d = vinp - vinn
+    # stage-1 and gma pairs: NMOS drain-to-source and PMOS source-to-drain currents
+    vinp, vinn = v("INP"), v("INN")
     e1 = {"local1": u, "local1a": u, "local2a": zero}.get(mode, v("FB1"))
     e2 = {"local2": u, "local2a": u, "local1a": zero}.get(mode, v("FB2"))
-    inj = {
-        "FTO": s1["gmN_S"] * d / 2 - g["gma2_S"] * e2 / 2,
-        "FTM": -s1["gmN_S"] * d / 2 + g["gma2_S"] * e2 / 2,
-        "FBO": s1["gmP_S"] * d / 2 - g["gma1_S"] * e1 / 2,
-        "CCS": -s1["gmP_S"] * d / 2 + g["gma1_S"] * e1 / 2,
-    }
+
+    def nmos(dev, d, gate, src):
+        q = lev[dev]
+        return (q["gm_S"] * (gate - v(src)) - q["gmb_S"] * v(src)
+                + q["gds_S"] * (v(d) - v(src)))
+
+    def pmos(dev, d, gate, src):
+        q = lev[dev]
+        return q["gm_S"] * (v(src) - gate) + q["gds_S"] * (v(src) - v(d))
+
+    i_n1, i_n2 = nmos("in_n1", "FTO", vinp, "TN"), nmos("in_n2", "FTM", vinn, "TN")
+    i_p1, i_p2 = pmos("in_p1", "FBO", vinp, "TP"), pmos("in_p2", "CCS", vinn, "TP")
+    i_2a, i_2b = nmos("gma2a", "FTM", e2, "T2"), nmos("gma2b", "FTO", zero, "T2")
+    i_1a, i_1b = pmos("gma1a", "CCS", e1, "T1"), pmos("gma1b", "FBO", zero, "T1")
+    inj = {"FTO": i_n1 + i_2b, "FTM": i_n2 + i_2a, "FBO": -i_p1 - i_1b, "CCS": -i_p2 - i_1a}
 
     # device currents
     i_ctm = fo["g_ctm_S"] * v("FTM") + fo["gds_ctm_S"] * (v("FTM") - v("MIR"))    # FTM to MIR
@@ -167,6 +187,29 @@ def _kcl(lev, CL, mode, lin):
                 + cap(net["Ca1_F"], "FB1", "OUT"))
     k["FB2"] = (v("FB2") / net["RB2_ohm"] + cap(net["CB2_F"] + g["C_fb2_F"], "FB2")
                 + cap(net["Ca2_F"], "FB2", "OUT"))
+
+    # the inputs: INP driven in the buffer, INN driven in the open loop, else tied to OUT
+    k["INP"] = G_TIE * (v("INP") - (u if mode == "closed" else zero)) + cap(C_TIE, "INP")
+    if mode == "open":
+        k["INN"] = G_TIE * (v("INN") - u)
+    elif mode == "closed":
+        k["INN"] = G_TIE * (v("INN") - v("OUT"))
+        k["OUT"] = k["OUT"] + G_TIE * (v("OUT") - v("INN"))
+    else:
+        k["INN"] = G_TIE * v("INN")
+    k["INN"] = k["INN"] + cap(C_TIE, "INN")
+
+    # tails of the four pairs
+    k["TN"] = -i_n1 - i_n2 + tl["g_TN_S"] * v("TN") + cap(tl["C_TN_F"], "TN")
+    k["TP"] = i_p1 + i_p2 + tl["g_TP_S"] * v("TP") + cap(tl["C_TP_F"], "TP")
+    k["T2"] = -i_2a - i_2b + tl["g_T2_S"] * v("T2") + cap(tl["C_T2_F"], "T2")
+    k["T1"] = i_1a + i_1b + tl["g_T1_S"] * v("T1") + cap(tl["C_T1_F"], "T1")
+
+    # capacitances between model nodes that no element above carries
+    for pair, c in lev.get("couplings", {}).items():
+        a, b = pair.split("-")
+        k[a] = k[a] + cap(c, a, b)
+        k[b] = k[b] + cap(c, b, a)
 
     y = {"open": -v("OUT"), "closed": v("OUT"), "local1": -v("FB1"), "local2": -v("FB2"),
          "local1a": -v("FB1"), "local2a": -v("FB2")}[mode]
@@ -394,8 +437,8 @@ def compensation_figures(lev):
     f1 = lev["fvf1"]
     r_f1 = 1.0 / (f1["gm_f_S"] * (1.0 + f1["gm_s_S"] / f1["g_b_S"]))
     z2 = -1.0 / ((net["Rm_ohm"] + r_f1) * net["Cm_F"]) if net["Cm_F"] > 0 else complex("nan")
-    c_eff = (g["gma1_S"] * net["RB1_ohm"] * net["Ca1_F"]
-             + g["gma2_S"] * net["RB2_ohm"] * net["Ca2_F"])
+    c_eff = (gma(lev, 1) * net["RB1_ohm"] * net["Ca1_F"]
+             + gma(lev, 2) * net["RB2_ohm"] * net["Ca2_F"])
     gbw = gm1(lev) / (TWO_PI * c_eff) if c_eff > 0 else float("nan")
     return dict(z1=z1, z2=z2, z3=z3, gbw=gbw, c_eff=c_eff)
 
@@ -493,9 +536,9 @@ def report(p, out=print, pz_level=1.65):
     for lev in p["level"]:
         cf = compensation_figures(lev)
         hz = lambda z: f"{abs(z)/TWO_PI/1e6:.0f} MHz"
-        out(f"  {lev['vin_V']:.2f} V: gm1 {gm1(lev)*1e3:.3f} mS (n {lev['stage1']['gmN_S']*1e3:.3f},"
-            f" p {lev['stage1']['gmP_S']*1e3:.3f}), gma1 {lev['gma']['gma1_S']*1e3:.3f} mS,"
-            f" gma2 {lev['gma']['gma2_S']*1e3:.3f} mS, gm3 "
+        out(f"  {lev['vin_V']:.2f} V: gm1 {gm1(lev)*1e3:.3f} mS (n {lev['in_n1']['gm_S']*1e3:.3f},"
+            f" p {lev['in_p1']['gm_S']*1e3:.3f}), gma1 {gma(lev, 1)*1e3:.3f} mS,"
+            f" gma2 {gma(lev, 2)*1e3:.3f} mS, gm3 "
             f"{(lev['output']['gmn_S'] + lev['output']['gmp_S'])*1e3:.2f} mS; z1 {hz(cf['z1'])},"
             f" z3 {hz(cf['z3'])}, z2 {hz(cf['z2'])}, GBW formula {cf['gbw']/1e6:.1f} MHz")
 

@@ -27,7 +27,7 @@ def hand_two_pole(lev, CL):
     g_bot = fo["g_cbo_S"] + fo["gds_cbo_S"] + fo["gds_mio_S"]
     r_x = g_bot / (fo["gds_cbo_S"] * fo["gds_mio_S"])
     f_b = (fo["g_cbo_S"] + fo["gds_cbo_S"]) / g_bot
-    gm_x = s1["gmN_S"] * (1 + f_b) / 2 + s1["gmP_S"] * f_b
+    gm_x = lev["in_n1"]["gm_S"] * (1 + f_b) / 2 + lev["in_p1"]["gm_S"] * f_b
     a0 = gm_x * r_x * (o["gmn_S"] + o["gmp_S"]) / o["gds_S"]
     p1 = 1 / (r_x * (s1["C_XGN_F"] + s1["C_XGP_F"]))
     p2 = o["gds_S"] / CL
@@ -87,8 +87,8 @@ def test_gbw_formula_in_mid_band(two_pole):
     """Strong local loops: mid-band f|L| = gm1/(2 pi (gma1 RB1 Ca1 + gma2 RB2 Ca2)), the
     summing-node capacitance adding C_X/A3 (A3 = gm3/gds = 10 here)."""
     lev = ss.with_values(two_pole, network__Ca1_F=1e-12, network__Ca2_F=1e-12,
-                         network__RB1_ohm=1e3, network__RB2_ohm=1e3, gma__gma1_S=20e-3,
-                         gma__gma2_S=20e-3)
+                         network__RB1_ohm=1e3, network__RB2_ohm=1e3, gma1a__gm_S=20e-3,
+                         gma1b__gm_S=20e-3, gma2a__gm_S=20e-3, gma2b__gm_S=20e-3)
     cf = ss.compensation_figures(lev)
     assert cf["c_eff"] == pytest.approx(40e-12, rel=1e-12)
     net = ss.Network(lev, 5e-12, "open")
@@ -103,7 +103,7 @@ def test_gbw_formula_in_mid_band(two_pole):
 def hand_gm_x(lev):
     fo, s1 = lev["folding"], lev["stage1"]
     f_b = (fo["g_cbo_S"] + fo["gds_cbo_S"]) / (fo["g_cbo_S"] + fo["gds_cbo_S"] + fo["gds_mio_S"])
-    return s1["gmN_S"] * (1 + f_b) / 2 + s1["gmP_S"] * f_b
+    return lev["in_n1"]["gm_S"] * (1 + f_b) / 2 + lev["in_p1"]["gm_S"] * f_b
 
 
 def test_sign_convention(two_pole):
@@ -132,7 +132,8 @@ def test_closed_loop_equals_l_over_one_plus_l(two_pole):
     f = np.logspace(2, 9.5, 40)
     L = ss.Network(lev, 5e-12, "open").freq(f)
     H = ss.Network(lev, 5e-12, "closed").freq(f)
-    assert np.allclose(H, L / (1 + L), rtol=1e-8)
+    # the 1 kS ties of the input nodes leave about 1e-7 of rounding near 1 GHz
+    assert np.allclose(H, L / (1 + L), rtol=1e-6)
 
 
 def test_state_space_matches_descriptor(two_pole):
@@ -145,20 +146,21 @@ def test_state_space_matches_descriptor(two_pole):
 def test_rhp_detection_on_positive_local_feedback(two_pole):
     """gma2 of the wrong sign makes its local loop positive feedback: the open loop has an RHP
     pole, PM counts 0, and the free response grows."""
-    lev = ss.with_values(two_pole, gma__gma2_S=-6e-3, network__Ca2_F=3e-12)
+    lev = ss.with_values(two_pole, gma2a__gm_S=-6e-3, gma2b__gm_S=-6e-3, network__Ca2_F=3e-12)
     ol = ss.analyse_open_loop(lev, 10e-12)
     assert ol["rhp_poles"] >= 1
     assert ol["pm"] == 0.0
     rhp = [r for r in ol["poles"] if ss.is_rhp(r)]
     t = 50.0 / max(r.real for r in rhp)
     assert np.linalg.norm(sla.expm(ol["net"].ss().A * t), 2) > 1e10
-    assert ss.analyse_open_loop(ss.with_values(lev, gma__gma2_S=6e-3), 10e-12)["rhp_poles"] == 0
+    assert ss.analyse_open_loop(ss.with_values(lev, gma2a__gm_S=6e-3, gma2b__gm_S=6e-3),
+                                10e-12)["rhp_poles"] == 0
 
 
 def test_missing_key_is_refused(tmp_path):
     bad = tmp_path / "bad.toml"
-    bad.write_text(CASE.read_text().replace("gmP_S = 0.5e-3\n", ""))
-    with pytest.raises(ss.ParamError, match="stage1.gmP_S"):
+    bad.write_text(CASE.read_text().replace("g_TP_S = 0.0\n", ""))
+    with pytest.raises(ss.ParamError, match="tails.g_TP_S"):
         ss.load_params(bad)
 
 

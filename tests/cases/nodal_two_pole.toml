@@ -3,7 +3,7 @@
 # output cascode alone sets R_X, the FVFs follow with gain 1, and Ca1 = Ca2 = Cc = Cm = 0.
 #   R_X = (g_cbo + gds_cbo + gds_mio)/(gds_cbo gds_mio)
 #   f_b = (g_cbo + gds_cbo)/(g_cbo + gds_cbo + gds_mio), the share that passes the bottom cascode
-#   gm_X = gmN (1 + f_b)/2 + gmP f_b,  A0 = gm_X R_X (gmn + gmp)/gds
+#   gm_X = gm(in_n1) (1 + f_b)/2 + gm(in_p1) f_b, the pairs' tails floating,  A0 = gm_X R_X (gmn + gmp)/gds
 #   p1 = 1/(R_X C_X), C_X = C_XGN + C_XGP;  p2 = gds/CL
 [meta]
 source = "tests/cases/nodal_two_pole.toml"
@@ -22,13 +22,52 @@ zeta_fmax_Hz = 1e12
 [[level]]
 vin_V = 1.65
 [level.stage1]
-gmN_S = 0.5e-3
-gmP_S = 0.5e-3
 gm_fn_S = 0.0
 gm_fp_S = 0.0
 gds_f_S = 1.0
 C_XGN_F = 0.5e-12
 C_XGP_F = 0.5e-12
+[level.in_n1]
+gm_S = 0.0005
+gmb_S = 0.0
+gds_S = 0.0
+[level.in_n2]
+gm_S = 0.0005
+gmb_S = 0.0
+gds_S = 0.0
+[level.in_p1]
+gm_S = 0.0005
+gmb_S = 0.0
+gds_S = 0.0
+[level.in_p2]
+gm_S = 0.0005
+gmb_S = 0.0
+gds_S = 0.0
+[level.gma2a]
+gm_S = 0.006
+gmb_S = 0.0
+gds_S = 0.0
+[level.gma2b]
+gm_S = 0.006
+gmb_S = 0.0
+gds_S = 0.0
+[level.gma1a]
+gm_S = 0.001
+gmb_S = 0.0
+gds_S = 0.0
+[level.gma1b]
+gm_S = 0.001
+gmb_S = 0.0
+gds_S = 0.0
+[level.tails]
+g_TN_S = 0.0
+C_TN_F = 1e-18
+g_TP_S = 0.0
+C_TP_F = 1e-18
+g_T2_S = 0.0
+C_T2_F = 1e-18
+g_T1_S = 0.0
+C_T1_F = 1e-18
 [level.folding]
 g_stm_S = 1e-12
 g_sto_S = 1e-12
@@ -76,8 +115,6 @@ Cgd_n_F = 0.0
 Cgd_p_F = 0.0
 Cout_F = 0.0
 [level.gma]
-gma1_S = 1e-3
-gma2_S = 6e-3
 C_fb1_F = 1e-18
 C_fb2_F = 1e-18
 [level.network]
