@@ -8,6 +8,8 @@ SHELL        := bash
 VENV    := .venv
 PYTHON  ?= $(VENV)/bin/python
 XSCHEM  ?= xschem
+# the klayout module: the venv's if it has one, else the one that the EDA tools bring
+LAYOUT_PYTHON ?= $(shell $(PYTHON) -c 'import klayout' 2>/dev/null && echo $(PYTHON) || echo $${PYTHON_EXE:-python3})
 SIGNOFF ?= signoff
 export PDK := ihp-sg13g2
 
@@ -27,7 +29,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 include rtl/seq.mk
 
-.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots $(MAIN_BENCHES:%=sim-%)
+.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots layout core-netlist layout-rules $(MAIN_BENCHES:%=sim-%)
 
 all: main
 
@@ -62,6 +64,35 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	rm -f $@
 	$(XSCHEM) -n -s -q -x --rcfile '$(XSCHEMRC)' --tcl '$(XSCHEM_TCL)' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
+
+# --- drawn core ----------------------------------------------------------------------------------
+
+MAGIC    ?= magic
+MAGICRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/pelad_core.gds
+# The gma cell's source can be pointed elsewhere while its new design is finished.
+CORE_CELLS ?= cells/pelad_fvf.spice cells/pelad_out.spice cells/pelad_gma.spice
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/pelad_core.tcl
+	@test -f '$(MAGICRC)' || { echo "no kit magicrc at '$(MAGICRC)': set PDK_ROOT" >&2; exit 1; }
+	mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile '$(MAGICRC)' $(abspath layout/pelad_core.tcl) < /dev/null > magic.log 2>&1
+	@test -s $@ || { cat $(@D)/magic.log; echo "magic wrote no $@" >&2; exit 1; }
+
+# the core and the cells it holds, without the estimated wire loads
+core-netlist: build/cells/pelad_core.spice
+
+build/cells/pelad_core.spice: spice/pelad_core.spice $(CORE_CELLS)
+	mkdir -p $(@D)
+	{ echo "* pelad_core with its cells, for LVS"; \
+	  grep -v '^CW' spice/pelad_core.spice | sed 's/ *;.*//'; \
+	  for cell in $(CORE_CELLS); do sed 's/ *;.*//' $$cell; done; } > $@
+
+# the kit's latch-up and wide-metal spacing rules, measured on the drawn core
+layout-rules: $(CORE_GDS) | $(VENV)
+	$(LAYOUT_PYTHON) tools/layout_rules.py $(CORE_GDS)
 
 # --- main job at typical -------------------------------------------------------------------------
 

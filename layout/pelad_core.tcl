@@ -1,0 +1,443 @@
+# PELAD core layout
+
+# Sizes, one line a device: total width, length and the drawn fingers (um)
+array set size {
+    MPO {600 0.5 60}   MNO {200 0.5 20}
+    M2A {600 0.6 60}   M2B {600 0.6 60}  M2T {140 1 14}
+    M1A {300 0.45 30}  M1B {300 0.45 30}  M1T {80 1 8}
+    H2N {1 0.45 1}     H2P {2 0.45 1}     H1N {1 0.45 1}    H1P {2 0.45 1}
+    MFN {40 0.5 4}     MFP {120 0.5 12}
+    M21 {14 0.5 2}     M22 {8 1 1}        MB2 {240 1 30}
+    M11 {48 0.5 4}     M12 {30 1 3}       MB1 {60 1 6}
+    MKN1 {8 0.5 1}     MKN2 {8 0.5 1}     MKP1 {12 0.5 1}   MKP2 {12 0.5 1}
+    MQN1 {4 0.45 1}    MQN2 {8 0.45 1}    MQP1 {4 0.45 1}   MQP2 {8 0.45 1}
+}
+
+# MIM sides (w l, um) and rsil bodies (w l, um)
+array set mim {
+    CD1 {18 18}  CD2 {18 18}  Cm {18.2 18.2}  CXP {51.6 51.6}  CXN {44.7 44.7}
+    Cc {36.5 36.5}  Ca1 {18.2 18.2}  CB1 {25.6 25.6}  Ca2 {45 45}
+}
+array set rsil {Rm {1 70} RB1 {1 140} RB2 {4 93}}
+
+set ports {VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC ABN ABP VMID XNQ XPQ EN_H ENB_H HOLD_H HOLDB_H}
+set wide {VDD 2.0 VSS 2.0 OUT 2.0}
+
+# Geometry helpers, in um on the 5 nm grid
+proc snap {v} { return [expr {round($v * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    global plan ext row
+    foreach v {x1 y1 x2 y2} { set $v [snap [set $v]] }
+    if {$y1 < $ext($row,lo)} { set ext($row,lo) $y1 }
+    if {$y2 > $ext($row,hi)} { set ext($row,hi) $y2 }
+    if {$plan} return
+    global base
+    set b $base($row)
+    box values ${x1}um [expr {$y1 + $b}]um ${x2}um [expr {$y2 + $b}]um
+    paint $layer
+}
+
+proc pad {layer x y {h 0.195}} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+
+# stack of pads and single cuts from metal $from up to metal4
+proc stack {x y from} {
+    for {set m $from} {$m <= 4} {incr m} { pad metal$m $x $y }
+    for {set m $from} {$m < 4} {incr m} { pad via$m $x $y 0.1 }
+}
+
+# a metal4 stub from (x, y) into the channel above or below this row
+proc stub {net x y dir} {
+    global stubs row
+    lappend stubs [list $row $net [snap $x] [snap $y] $dir]
+}
+
+# place a generated cell with its origin at (x, y) of this row
+proc place {name gencell params x y {orient 0}} {
+    global plan base row cells
+    if {$plan} return
+    set key "$gencell $params"
+    if {![info exists cells($key)]} {
+        set cells($key) [magic::gencell_makecell sg13g2::$gencell {*}$params]
+    }
+    load pelad_core
+    set y [snap [expr {$y + $base($row)}]]
+    box values 0 0 0 0
+    if {$orient == 0} {
+        getcell $cells($key) child 0 0 parent [snap $x]um ${y}um
+    } else {
+        getcell $cells($key) $orient child 0 0 parent [snap $x]um ${y}um
+    }
+    identify $name
+}
+
+# MOS fingers: column k of nf + 1 at x0 + (k - nf/2) * pitch; the diffusion spans y 0 to w
+proc mos {name type x w l nf} {
+    global dev top
+    set top [expr {max($top, $w + 1.0)}]
+    set pitch [expr {$l + 0.38}]
+    set params [list w $w l $l nf $nf guard 0 viagate 0 botc 0 doports 0]
+    set x0 [snap [expr {$x + $nf * $pitch / 2.0 + 0.3}]]
+    place $name sg13_hv_$type $params $x0 [expr {$w / 2.0 + 0.095}]
+    set dev($name) [list $x0 $pitch $nf $w $l]
+    return [snap [expr {$x + $nf * $pitch + 0.6}]]
+}
+
+proc col {name k} {
+    global dev
+    lassign $dev($name) x0 pitch nf
+    return [snap [expr {$x0 + ($k - $nf / 2.0) * $pitch}]]
+}
+
+# strips of the given columns to a metal2 bar above the gate (up) or below the device (down)
+proc bar {name cols dir} {
+    global dev
+    lassign $dev($name) x0 pitch nf w
+    set xs [lmap k $cols {col $name $k}]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]
+    if {$dir eq "up"} {
+        foreach x $xs { rect metal2 [expr {$x - 0.1}] [expr {$w - 0.03}] [expr {$x + 0.1}] [expr {$w + 0.9}] }
+        rect metal2 $left [expr {$w + 0.9}] $right [expr {$w + 1.3}]
+        return [expr {$w + 1.1}]
+    }
+    foreach x $xs { rect metal2 [expr {$x - 0.1}] -0.9 [expr {$x + 0.1}] 0.03 }
+    rect metal2 $left -0.9 $right -0.5
+    return -0.7
+}
+
+# metal1 over the gate contacts of fingers first..last
+proc gates {name first last {inset 0.19}} {
+    global dev
+    lassign $dev($name) x0 pitch nf w l
+    set left [expr {[col $name $first] + $inset}]
+    set right [expr {[col $name [expr {$last + 1}]] - $inset}]
+    rect metal1 $left [expr {$w + 0.14}] $right [expr {$w + 0.30}]
+}
+
+# gate contact to metal4 above drain column k
+proc gatetap {name k net} {
+    global dev
+    lassign $dev($name) x0 pitch nf w
+    set x [col $name $k]
+    rect metal1 [expr {$x - 0.18}] [expr {$w + 0.14}] [expr {$x + 0.18}] [expr {$w + 0.58}]
+    stack $x [expr {$w + 0.40}] 1
+    stub $net $x [expr {$w + 0.40}] up
+}
+
+# tie a dummy finger's gate to its outer column
+proc dummy {name finger outer} {
+    global dev
+    lassign $dev($name) x0 pitch nf w l
+    set x [col $name $outer]
+    set xg [expr {[col $name $finger] + $pitch / 2.0}]
+    set xa [expr {min($x - 0.15, $xg - $l / 2.0)}]
+    set xb [expr {max($x + 0.15, $xg + $l / 2.0)}]
+    rect metal1 $xa [expr {$w + 0.14}] $xb [expr {$w + 0.30}]
+    rect metal1 [expr {$x - 0.15}] [expr {$w - 0.2}] [expr {$x + 0.15}] [expr {$w + 0.30}]
+}
+
+# one device: drains down, sources up, gates tapped at the middle drain column
+proc fet {name type x d g s {dummies 0} {taps 1}} {
+    global size
+    lassign $size($name) wt l nf
+    set w [snap [expr {double($wt) / $nf}]]
+    set n [expr {$nf + 2 * $dummies}]
+    set next [mos $name $type $x $w $l $n]
+    set drains {}; set sources {}
+    for {set k 0} {$k <= $n} {incr k} {
+        if {$k % 2 == $dummies % 2 || ($dummies && ($k == 0 || $k == $n))} {
+            lappend sources $k
+        } else {
+            lappend drains $k
+        }
+    }
+    set yd [bar $name $drains down]
+    set ys [bar $name $sources up]
+    gates $name $dummies [expr {$n - 1 - $dummies}] [expr {$dummies ? 0.19 : 0}]
+    if {$dummies} { dummy $name 0 0; dummy $name [expr {$n - 1}] $n }
+    set step [expr {max(1, [llength $drains] / $taps)}]
+    for {set i [expr {$step / 2}]} {$i < [llength $drains]} {incr i $step} {
+        set k [lindex $drains $i]
+        gatetap $name $k $g
+        set xd [col $name $k]
+        stack $xd $yd 2
+        stub $d $xd $yd down
+    }
+    set step [expr {max(1, [llength $sources] / $taps)}]
+    for {set i [expr {$step / 2}]} {$i < [llength $sources]} {incr i $step} {
+        set xs [col $name [lindex $sources $i]]
+        stack $xs $ys 2
+        stub $s $xs $ys up
+    }
+    gap $next
+    return $next
+}
+
+# note the middle of the space after a device, for ties
+proc gap {x} {
+    global gaps row
+    lappend gaps($row) [snap [expr {$x + 0.75}]]
+}
+
+# interdigitated pair, units of two fingers about a shared drain in ABBA order, a dummy at each end
+proc pair {a b type x da ga db gb s} {
+    global size dev
+    lassign $size($a) wt l nf
+    set w [snap [expr {double($wt) / $nf}]]
+    set n [expr {2 * $nf + 2}]
+    set name $a$b
+    set next [mos $name $type $x $w $l $n]
+    set sources {0}
+    for {set k 1} {$k <= $n} {incr k 2} { lappend sources $k }
+    lappend sources $n
+    set ys [bar $name $sources up]
+    dummy $name 0 0; dummy $name [expr {$n - 1}] $n
+    for {set u 0} {$u < $nf} {incr u} {
+        set k [expr {2 * $u + 2}]
+        set x [col $name $k]
+        if {($u % 4) == 0 || ($u % 4) == 3} { set d $da; set g $ga } else { set d $db; set g $gb }
+        gates $name [expr {$k - 1}] $k
+        gatetap $name $k $g
+        rect metal2 [expr {$x - 0.1}] -0.5 [expr {$x + 0.1}] 0.03
+        stack $x -0.32 2
+        stub $d $x -0.32 down
+    }
+    foreach i {1 3} {
+        set xs [col $name [lindex $sources [expr {[llength $sources] * $i / 4}]]]
+        stack $xs $ys 2
+        stub $s $xs $ys up
+    }
+    gap $next
+    return $next
+}
+
+# substrate or well tie along a row, tapped to metal4 at the given x
+proc tie {kind x1 x2 y net taps {dir down}} {
+    rect hv${kind}subdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect hv${kind}subdiffcont [expr {$x1 + 0.2}] [expr {$y - 0.1}] [expr {$x2 - 0.2}] [expr {$y + 0.1}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    foreach x $taps {
+        stack $x $y 1
+        stub $net $x $y $dir
+    }
+}
+
+# rows ------------------------------------------------------------------------------------------
+
+proc row_res {} {
+    global rsil
+    set x 8
+    foreach {name a b} {Rm XGP RMC RB1 FB1 VMID RB2 FB2 VMID} {
+        lassign $rsil($name) w l
+        set half [expr {$l / 2.0 + 0.2}]
+        set xc [expr {$x + $half + 1.5}]
+        place X$name rsil [list w $w l $l bar 0 guard 0 doports 0] $xc 0 90
+        foreach {net xt} [list $a [expr {$xc - $half}] $b [expr {$xc + $half}]] {
+            stack $xt 0 2
+            stub $net $xt 0 up
+        }
+        set x [expr {$xc + $half + 4}]
+    }
+}
+
+proc row_n {} {
+    global gaps
+    set x 8
+    set x [fet MB1 nmos $x D1 NB VSS]
+    set x [fet M22 nmos [expr {$x + 1.5}] GN D2 VSS]
+    set x [fet M21 nmos [expr {$x + 1.5}] D2 XGN GN]
+    set x [fet MKN1 nmos [expr {$x + 1.5}] GN ENB_H VSS]
+    set x [fet MKN2 nmos [expr {$x + 1.5}] GN HOLD_H VSS]
+    set x [fet MFN nmos [expr {$x + 1.5}] XGN ABN XGP]
+    set x [fet MQN1 nmos [expr {$x + 1.5}] XGN HOLD_H XNQ]
+    set x [fet MQP1 nmos [expr {$x + 1.5}] XGP HOLD_H XPQ]
+    set x [fet H2N nmos [expr {$x + 1.5}] FB2 HOLD_H VMID]
+    set x [fet H1N nmos [expr {$x + 1.5}] FB1 HOLD_H VMID]
+    set x [fet M2T nmos [expr {$x + 1.5}] T2 NB VSS 0 2]
+    set x [pair M2A M2B nmos [expr {$x + 1.5}] FTM FB2 FTO VMID T2]
+    set x [fet MNO nmos [expr {$x + 1.5}] OUT GN VSS 1 4]
+    tie p 7 [expr {$x + 1}] -2.0 VSS $gaps(1)
+}
+
+# one nwell about the devices placed by script, tied to net
+proc well {net x1 script} {
+    global gaps row top
+    upvar 1 x x
+    set x $x1
+    set gaps($row) {}
+    set top 0
+    set x2 [uplevel 1 $script]
+    tie n [expr {$x1 - 0.2}] [expr {$x2 + 1.0}] -2.0 $net $gaps($row)
+    rect nwell [expr {$x1 - 1.2}] -3.2 [expr {$x2 + 2.0}] $top
+    return $x2
+}
+
+proc row_p {} {
+    set x 8
+    set x [well VDD $x {
+        set x [fet MB2 pmos $x D2 PB VDD 0 2]
+        set x [fet M12 pmos [expr {$x + 1.5}] GP D1 VDD]
+        set x [fet MKP1 pmos [expr {$x + 1.5}] GP EN_H VDD]
+        set x [fet MKP2 pmos [expr {$x + 1.5}] GP HOLDB_H VDD]
+        set x [fet MQN2 pmos [expr {$x + 1.5}] XGN HOLDB_H XNQ]
+        set x [fet MQP2 pmos [expr {$x + 1.5}] XGP HOLDB_H XPQ]
+        set x [fet H2P pmos [expr {$x + 1.5}] FB2 HOLDB_H VMID]
+        set x [fet H1P pmos [expr {$x + 1.5}] FB1 HOLDB_H VMID]
+        set x [fet M1T pmos [expr {$x + 1.5}] T1 PB VDD]
+        fet MPO pmos [expr {$x + 1.5}] OUT GP VDD 1 6
+    }]
+    set x [well XGN [expr {$x + 6}] {fet MFP pmos $x XGP ABP XGN}]
+    set x [well GP [expr {$x + 6}] {fet M11 pmos $x D1 XGP GP}]
+    well T1 [expr {$x + 6}] {
+        pair M1A M1B pmos $x CCS FB1 FBO VMID T1
+    }
+}
+
+# MIM capacitors in a row, bottom plates (metal5) and top plates (TopMetal1) tapped below
+proc row_caps {} {
+    global mim
+    set x 8
+    foreach {name top bottom} {CD1 D1 VDD CD2 D2 VSS Cm RMC GP CXP XGP VSS CXN XGN VSS
+                               Cc GN CCS Ca1 OUT FB1 CB1 FB1 VSS Ca2 OUT FB2} {
+        lassign $mim($name) w l
+        set xc [expr {$x + $w / 2.0 + 0.6}]
+        set yc [expr {5.6 + $l / 2.0}]
+        place X$name cap_cmim [list w $w l $l wmax 0 lmax 0 doports 0] $xc $yc
+        set xl [expr {$xc - $w / 2.0 - 0.6}]
+        rect metal5 $xl 1.5 [expr {$xl + 2}] 5.2
+        stack4 [expr {$xl + 1}] 2.0
+        stub $bottom [expr {$xl + 1}] 2.0 down
+        set xr [expr {$xc + $w / 2.0 - 2.2}]
+        rect metal6 [expr {$xr - 1}] 0 [expr {$xr + 1}] $yc
+        rect metal5 [expr {$xr - 0.5}] -0.5 [expr {$xr + 0.5}] 1.3
+        pad via5 $xr 0.8 0.31
+        stack4 $xr -0.1
+        stub $top $xr -0.1 down
+        set x [expr {$xc + $w / 2.0 + 3.6}]
+    }
+}
+
+# metal4 pad and one via4 under metal5
+proc stack4 {x y} {
+    pad metal4 $x $y
+    pad via4 $x $y 0.1
+}
+
+# channels ---------------------------------------------------------------------------------------
+
+# tracks: the row below reaches the lower ones, the row above the upper ones
+proc channels {} {
+    global stubs track width wide base ext nrows tracks
+    array unset track
+    set tracks {}
+    set y [expr {$base(0) + $ext(0,hi) + 1.0}]
+    for {set c 1} {$c < $nrows} {incr c} {
+        foreach half {lower upper} {
+            set nets {}
+            foreach s $stubs {
+                lassign $s r net x y0 dir
+                if {($half eq "lower" && $dir eq "up" && $r == $c - 1) ||
+                    ($half eq "upper" && $dir eq "down" && $r == $c)} {
+                    if {$net ni $nets} { lappend nets $net }
+                }
+            }
+            foreach net [lsort $nets] {
+                set w [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.4}]
+                set track($c,$half,$net) [expr {$y + $w / 2.0}]
+                set width($net) $w
+                lappend tracks [list $net [expr {$y + $w / 2.0}] $c $half]
+                set y [expr {$y + $w + 0.5}]
+            }
+            set y [expr {$y + 1.0}]
+        }
+        set base($c) [expr {$y - $ext($c,lo)}]
+        set y [expr {$base($c) + $ext($c,hi) + 1.0}]
+    }
+}
+
+proc m {layer x1 y1 x2 y2} {
+    foreach v {x1 y1 x2 y2} { set $v [snap [set $v]] }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# stubs into their tracks, tracks to the trunks on the left, trunks labelled
+proc wires {} {
+    global stubs track width base tracks ports trunk
+    foreach s $stubs {
+        lassign $s r net x y0 dir
+        set y0 [expr {$y0 + $base($r)}]
+        set c [expr {$dir eq "up" ? $r + 1 : $r}]
+        set yt $track($c,[expr {$dir eq "up" ? "lower" : "upper"}],$net)
+        m metal4 [expr {$x - 0.18}] [expr {min($y0, $yt) - 0.18}] [expr {$x + 0.18}] [expr {max($y0, $yt) + 0.18}]
+        m via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+        lappend reach($net) $x $yt
+    }
+    set nets [lsort -unique [concat [lmap t $tracks {lindex $t 0}] $ports]]
+    set xt -1.0
+    foreach net $nets {
+        set w [expr {[info exists width($net)] ? max($width($net), 0.6) : 0.6}]
+        set trunk($net) [expr {$xt - $w / 2.0}]
+        set xt [expr {$xt - $w - 0.8}]
+    }
+    foreach t $tracks {
+        lassign $t net yt
+        set xs [lmap {x y} $reach($net) {if {$y == $yt} {set x} else continue}]
+        set h [expr {$width($net) / 2.0}]
+        set xr [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        m metal3 [expr {$trunk($net) - 0.3}] [expr {$yt - $h}] $xr [expr {$yt + $h}]
+        lappend span($net) $yt
+    }
+    foreach net $nets {
+        set x $trunk($net)
+        set w [expr {[info exists width($net)] ? max($width($net), 0.6) : 0.6}]
+        set ys [expr {[info exists span($net)] ? $span($net) : {0 2}}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $w / 2.0}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $w / 2.0}]
+        if {$y2 - $y1 < 2} { set y2 [expr {$y1 + 2}] }
+        m metal4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+        if {[info exists span($net)]} {
+            foreach yt $span($net) {
+                set h [expr {$width($net) / 2.0 - 0.1}]
+                set v [expr {$w / 2.0 - 0.1}]
+                m via3 [expr {$x - $v}] [expr {$yt - $h}] [expr {$x + $v}] [expr {$yt + $h}]
+            }
+        }
+        if {$net in $ports} {
+            m metal4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] [expr {$y1 + 1}]
+            label $net c metal4
+            port make
+        }
+    }
+}
+
+# build ------------------------------------------------------------------------------------------
+
+set rows {row_res row_n row_p row_caps}
+set nrows [llength $rows]
+set stubs {}
+set top 0
+set plan 1
+for {set row 0} {$row < $nrows} {incr row} {
+    set ext($row,lo) 0; set ext($row,hi) 0; set gaps($row) {}
+    [lindex $rows $row]
+}
+set base(0) 0
+channels
+
+set plan 0
+set stubs {}
+cellname create pelad_core
+load pelad_core
+for {set row 0} {$row < $nrows} {incr row} {
+    set gaps($row) {}
+    [lindex $rows $row]
+}
+load pelad_core
+wires
+
+select top cell
+puts "pelad_core: [box values] (internal units)"
+gds write pelad_core.gds
+quit -noprompt
