@@ -228,7 +228,7 @@ proc tie {kind x1 x2 y net taps {dir down}} {
 proc row_res {} {
     global rsil
     set x 8
-    foreach {name a b} {Rm XGP RMC RB1 FB1 VMID RB2 FB2 VMID} {
+    foreach {name a b} {RB1 FB1 VMID RB2 FB2 VMID Rm XGP RMC} {
         lassign $rsil($name) w l
         set half [expr {$l / 2.0 + 0.2}]
         set xc [expr {$x + $half + 1.5}]
@@ -244,19 +244,19 @@ proc row_res {} {
 proc row_n {} {
     global gaps
     set x 8
-    set x [fet MB1 nmos $x D1 NB VSS]
-    set x [fet M22 nmos [expr {$x + 1.5}] GN D2 VSS]
-    set x [fet M21 nmos [expr {$x + 1.5}] D2 XGN GN]
-    set x [fet MKN1 nmos [expr {$x + 1.5}] GN ENB_H VSS]
-    set x [fet MKN2 nmos [expr {$x + 1.5}] GN HOLD_H VSS]
-    set x [fet MFN nmos [expr {$x + 1.5}] XGN ABN XGP]
+    set x [fet H2N nmos $x FB2 HOLD_H VMID]
+    set x [fet H1N nmos [expr {$x + 1.5}] FB1 HOLD_H VMID]
+    set x [pair M2A M2B nmos [expr {$x + 1.5}] FTM FB2 FTO VMID T2]
+    set x [fet M2T nmos [expr {$x + 1.5}] T2 NB VSS 0 2]
     set x [fet MQN1 nmos [expr {$x + 1.5}] XGN HOLD_H XNQ]
     set x [fet MQP1 nmos [expr {$x + 1.5}] XGP HOLD_H XPQ]
-    set x [fet H2N nmos [expr {$x + 1.5}] FB2 HOLD_H VMID]
-    set x [fet H1N nmos [expr {$x + 1.5}] FB1 HOLD_H VMID]
-    set x [fet M2T nmos [expr {$x + 1.5}] T2 NB VSS 0 2]
-    set x [pair M2A M2B nmos [expr {$x + 1.5}] FTM FB2 FTO VMID T2]
+    set x [fet MFN nmos [expr {$x + 1.5}] XGN ABN XGP]
+    set x [fet M21 nmos [expr {$x + 1.5}] D2 XGN GN]
+    set x [fet M22 nmos [expr {$x + 1.5}] GN D2 VSS]
+    set x [fet MKN1 nmos [expr {$x + 1.5}] GN ENB_H VSS]
+    set x [fet MKN2 nmos [expr {$x + 1.5}] GN HOLD_H VSS]
     set x [fet MNO nmos [expr {$x + 1.5}] OUT GN VSS 1 4]
+    set x [fet MB1 nmos [expr {$x + 1.5}] D1 NB VSS]
     tie p 7 [expr {$x + 1}] -2.0 VSS $gaps(1)
 }
 
@@ -274,32 +274,31 @@ proc well {net x1 script} {
 }
 
 proc row_p {} {
-    set x 8
-    set x [well VDD $x {
-        set x [fet MB2 pmos $x D2 PB VDD 0 2]
-        set x [fet M12 pmos [expr {$x + 1.5}] GP D1 VDD]
-        set x [fet MKP1 pmos [expr {$x + 1.5}] GP EN_H VDD]
-        set x [fet MKP2 pmos [expr {$x + 1.5}] GP HOLDB_H VDD]
+    set x [well T1 8 {
+        pair M1A M1B pmos $x CCS FB1 FBO VMID T1
+    }]
+    set x [well VDD [expr {$x + 6}] {
+        set x [fet M1T pmos $x T1 PB VDD]
+        set x [fet H1P pmos [expr {$x + 1.5}] FB1 HOLDB_H VMID]
+        set x [fet H2P pmos [expr {$x + 1.5}] FB2 HOLDB_H VMID]
         set x [fet MQN2 pmos [expr {$x + 1.5}] XGN HOLDB_H XNQ]
         set x [fet MQP2 pmos [expr {$x + 1.5}] XGP HOLDB_H XPQ]
-        set x [fet H2P pmos [expr {$x + 1.5}] FB2 HOLDB_H VMID]
-        set x [fet H1P pmos [expr {$x + 1.5}] FB1 HOLDB_H VMID]
-        set x [fet M1T pmos [expr {$x + 1.5}] T1 PB VDD]
+        set x [fet MKP1 pmos [expr {$x + 1.5}] GP EN_H VDD]
+        set x [fet MKP2 pmos [expr {$x + 1.5}] GP HOLDB_H VDD]
+        set x [fet M12 pmos [expr {$x + 1.5}] GP D1 VDD]
         fet MPO pmos [expr {$x + 1.5}] OUT GP VDD 1 6
     }]
     set x [well XGN [expr {$x + 6}] {fet MFP pmos $x XGP ABP XGN}]
     set x [well GP [expr {$x + 6}] {fet M11 pmos $x D1 XGP GP}]
-    well T1 [expr {$x + 6}] {
-        pair M1A M1B pmos $x CCS FB1 FBO VMID T1
-    }
+    well VDD [expr {$x + 6}] {fet MB2 pmos $x D2 PB VDD 0 2}
 }
 
 # MIM capacitors in a row, bottom plates (metal5) and top plates (TopMetal1) tapped below
 proc row_caps {} {
     global mim
     set x 8
-    foreach {name top bottom} {CD1 D1 VDD CD2 D2 VSS Cm RMC GP CXP XGP VSS CXN XGN VSS
-                               Cc GN CCS Ca1 OUT FB1 CB1 FB1 VSS Ca2 OUT FB2} {
+    foreach {name top bottom} {Ca1 OUT FB1 CB1 FB1 VSS Ca2 OUT FB2 Cc GN CCS CXN XGN VSS
+                               CXP XGP VSS Cm RMC GP CD1 D1 VDD CD2 D2 VSS} {
         lassign $mim($name) w l
         set xc [expr {$x + $w / 2.0 + 0.6}]
         set yc [expr {5.6 + $l / 2.0}]
@@ -347,7 +346,7 @@ proc channels {} {
                 set track($c,$half,$net) [expr {$y + $w / 2.0}]
                 set width($net) $w
                 lappend tracks [list $net [expr {$y + $w / 2.0}] $c $half]
-                set y [expr {$y + $w + 0.5}]
+                set y [expr {$y + $w + 0.8}]
             }
             set y [expr {$y + 1.0}]
         }
@@ -362,53 +361,103 @@ proc m {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# stubs into their tracks, tracks to the trunks on the left, trunks labelled
+# the first x from x0 outward that keeps clear of every interval in blocked
+proc clear_x {x0 blocked} {
+    for {set i 0} {$i < 4000} {incr i} {
+        set x [snap [expr {$x0 + ($i % 2 ? 1 : -1) * ($i / 2) * 0.05}]]
+        set free 1
+        foreach b $blocked {
+            if {$x > [lindex $b 0] && $x < [lindex $b 1]} { set free 0; break }
+        }
+        if {$free} { return $x }
+    }
+    error "no room for a trunk near $x0"
+}
+
+# stubs into their tracks; a net on several tracks gets a metal5 trunk across them
 proc wires {} {
-    global stubs track width base tracks ports trunk
+    global stubs track width base tracks ports
+    set risers {}
     foreach s $stubs {
         lassign $s r net x y0 dir
         set y0 [expr {$y0 + $base($r)}]
         set c [expr {$dir eq "up" ? $r + 1 : $r}]
         set yt $track($c,[expr {$dir eq "up" ? "lower" : "upper"}],$net)
-        m metal4 [expr {$x - 0.18}] [expr {min($y0, $yt) - 0.18}] [expr {$x + 0.18}] [expr {max($y0, $yt) + 0.18}]
+        set y1 [expr {min($y0, $yt) - 0.195}]
+        set y2 [expr {max($y0, $yt) + 0.195}]
+        m metal4 [expr {$x - 0.195}] $y1 [expr {$x + 0.195}] $y2
         m via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
-        lappend reach($net) $x $yt
+        lappend reach($net,$yt) $x
+        lappend risers [list $x $y1 $y2]
     }
-    set nets [lsort -unique [concat [lmap t $tracks {lindex $t 0}] $ports]]
-    set xt -1.0
-    foreach net $nets {
-        set w [expr {[info exists width($net)] ? max($width($net), 0.6) : 0.6}]
-        set trunk($net) [expr {$xt - $w / 2.0}]
-        set xt [expr {$xt - $w - 0.8}]
-    }
+
+    set placed {}
     foreach t $tracks {
         lassign $t net yt
-        set xs [lmap {x y} $reach($net) {if {$y == $yt} {set x} else continue}]
-        set h [expr {$width($net) / 2.0}]
-        set xr [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        m metal3 [expr {$trunk($net) - 0.3}] [expr {$yt - $h}] $xr [expr {$yt + $h}]
-        lappend span($net) $yt
+        lappend ys($net) $yt
     }
-    foreach net $nets {
-        set x $trunk($net)
-        set w [expr {[info exists width($net)] ? max($width($net), 0.6) : 0.6}]
-        set ys [expr {[info exists span($net)] ? $span($net) : {0 2}}]
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $w / 2.0}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $w / 2.0}]
-        if {$y2 - $y1 < 2} { set y2 [expr {$y1 + 2}] }
-        m metal4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
-        if {[info exists span($net)]} {
-            foreach yt $span($net) {
-                set h [expr {$width($net) / 2.0 - 0.1}]
-                set v [expr {$w / 2.0 - 0.1}]
-                m via3 [expr {$x - $v}] [expr {$yt - $h}] [expr {$x + $v}] [expr {$yt + $h}]
+    foreach net [lsort [array names ys]] {
+        if {[llength $ys($net)] < 2} continue
+        set w [expr {max($width($net), 0.6)}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys($net)] - $width($net) / 2.0}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys($net)] + $width($net) / 2.0}]
+        set xs {}
+        foreach yt $ys($net) { lappend xs {*}$reach($net,$yt) }
+        set x0 [expr {[tcl::mathfunc::round [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 0.1}]] * 0.05}]
+        set blocked {}
+        foreach r $risers {
+            lassign $r xr ra rb
+            if {$rb > $y1 - 1 && $ra < $y2 + 1} {
+                lappend blocked [list [expr {$xr - 1.0 - $w / 2.0}] [expr {$xr + 1.0 + $w / 2.0}]]
             }
         }
+        foreach p $placed {
+            lassign $p xp wp pa pb
+            if {$pb > $y1 - 1 && $pa < $y2 + 1} {
+                lappend blocked [list [expr {$xp - ($w + $wp) / 2.0 - 1.0}] [expr {$xp + ($w + $wp) / 2.0 + 1.0}]]
+            }
+        }
+        set x [clear_x $x0 $blocked]
+        lappend placed [list $x $w $y1 $y2]
+        set trunk($net) $x
+        m metal5 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+        foreach yt $ys($net) {
+            set h [expr {$width($net) / 2.0}]
+            m metal4 [expr {$x - $w / 2.0}] [expr {$yt - $h}] [expr {$x + $w / 2.0}] [expr {$yt + $h}]
+            set a [expr {$w / 2.0 - 0.1}]
+            set b [expr {$h - 0.1}]
+            m via3 [expr {$x - $a}] [expr {$yt - $b}] [expr {$x + $a}] [expr {$yt + $b}]
+            m via4 [expr {$x - $a}] [expr {$yt - $b}] [expr {$x + $a}] [expr {$yt + $b}]
+            lappend reach($net,$yt) $x
+        }
         if {$net in $ports} {
-            m metal4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] [expr {$y1 + 1}]
-            label $net c metal4
+            box values [snap [expr {$x - 0.2}]]um [snap [expr {$y1 + 0.5}]]um [snap [expr {$x + 0.2}]]um [snap [expr {$y1 + 0.9}]]um
+            label $net c metal5
             port make
         }
+    }
+
+    foreach t $tracks {
+        lassign $t net yt
+        set h [expr {$width($net) / 2.0}]
+        set x1 [expr {[tcl::mathfunc::min {*}$reach($net,$yt)] - 1.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$reach($net,$yt)] + 1.2}]
+        m metal3 $x1 [expr {$yt - $h}] $x2 [expr {$yt + $h}]
+        if {$net in $ports && ![info exists trunk($net)]} {
+            box values [snap [expr {$x1 + 0.1}]]um [snap [expr {$yt - 0.1}]]um [snap [expr {$x1 + 0.5}]]um [snap [expr {$yt + 0.1}]]um
+            label $net c metal3
+            port make
+        }
+    }
+
+    # ports that nothing inside uses
+    set y [expr {$base(1) - 8}]
+    foreach net $ports {
+        if {[info exists ys($net)]} continue
+        m metal3 2 $y 4 [expr {$y + 0.4}]
+        label $net c metal3
+        port make
+        set y [expr {$y + 1.2}]
     }
 }
 
