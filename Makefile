@@ -29,7 +29,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 include rtl/seq.mk
 
-.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots layout core-netlist layout-rules $(MAIN_BENCHES:%=sim-%)
+.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots layout layout-png core-netlist layout-rules $(MAIN_BENCHES:%=sim-%)
 
 all: main
 
@@ -80,6 +80,10 @@ $(CORE_GDS): layout/pelad_core.tcl
 	mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile '$(MAGICRC)' $(abspath layout/pelad_core.tcl) < /dev/null > magic.log 2>&1
 	@test -s $@ || { cat $(@D)/magic.log; echo "magic wrote no $@" >&2; exit 1; }
+
+# the picture of the core in the README
+layout-png: $(CORE_GDS) | $(VENV)
+	$(LAYOUT_PYTHON) layout/render.py $(CORE_GDS) doc/layout.png
 
 # the core and the cells it holds, without the estimated wire loads
 core-netlist: build/cells/pelad_core.spice

@@ -242,7 +242,7 @@ proc row_res {} {
 }
 
 proc row_n {} {
-    global gaps
+    global gaps align
     set x 8
     set x [fet H2N nmos $x FB2 HOLD_H VMID]
     set x [fet H1N nmos [expr {$x + 1.5}] FB1 HOLD_H VMID]
@@ -256,6 +256,7 @@ proc row_n {} {
     set x [fet MKN1 nmos [expr {$x + 1.5}] GN ENB_H VSS]
     set x [fet MKN2 nmos [expr {$x + 1.5}] GN HOLD_H VSS]
     set x [fet MNO nmos [expr {$x + 1.5}] OUT GN VSS 1 4]
+    if {[info exists align(MB2)]} { set x [expr {max($x, $align(MB2) - 1.5)}] }
     set x [fet MB1 nmos [expr {$x + 1.5}] D1 NB VSS]
     tie p 7 [expr {$x + 1}] -2.0 VSS $gaps(1)
 }
@@ -274,6 +275,7 @@ proc well {net x1 script} {
 }
 
 proc row_p {} {
+    global align
     set x [well T1 8 {
         pair M1A M1B pmos $x CCS FB1 FBO VMID T1
     }]
@@ -290,7 +292,11 @@ proc row_p {} {
     }]
     set x [well XGN [expr {$x + 6}] {fet MFP pmos $x XGP ABP XGN}]
     set x [well GP [expr {$x + 6}] {fet M11 pmos $x D1 XGP GP}]
-    well VDD [expr {$x + 6}] {fet MB2 pmos $x D2 PB VDD 0 2}
+    # the FVF current sources one above the other
+    well VDD [expr {$x + 6}] {
+        set align(MB2) $x
+        fet MB2 pmos $x D2 PB VDD 0 2
+    }
 }
 
 # MIM capacitors in a row, bottom plates (metal5) and top plates (TopMetal1) tapped below
@@ -487,6 +493,6 @@ load pelad_core
 wires
 
 select top cell
-puts "pelad_core: [box values] (internal units)"
+puts "pelad_core: [box values] um"
 gds write pelad_core.gds
 quit -noprompt
