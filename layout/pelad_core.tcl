@@ -184,6 +184,7 @@ proc gap {x} {
 proc pair {a b type x da ga db gb s} {
     global size dev
     lassign $size($a) wt l nf
+    if {$nf % 2 || $size($a) ne $size($b)} { error "$a and $b must be equal, in pairs of fingers" }
     set w [snap [expr {double($wt) / $nf}]]
     set n [expr {2 * $nf + 2}]
     set name $a$b
