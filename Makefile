@@ -169,7 +169,7 @@ check:
 	@echo "== signoff/pending: open items, still run and printed"
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi
 	$(MAKE) test
-	$(MAKE) netlists seq
+	$(MAKE) netlists seq layout core-netlist layout-rules
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build/check
 	@failed=0; verdicts=""; for config in $(CONFIGS); do \
