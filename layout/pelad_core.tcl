@@ -1,14 +1,14 @@
 # PELAD core layout
 
-# Sizes, one line a device: total width, length and the drawn fingers (um)
+# Sizes, one line a device: total width and length (um), fingers as in the schematic
 array set size {
     MPO {600 0.5 60}   MNO {200 0.5 20}
-    M2A {600 0.6 60}   M2B {600 0.6 60}  M2T {140 1 14}
-    M1A {300 0.45 30}  M1B {300 0.45 30}  M1T {80 1 8}
+    M2A {600 0.6 60}   M2B {600 0.6 60}  M2T {140 1 70}
+    M1A {300 0.45 30}  M1B {300 0.45 30}  M1T {80 1 10}
     H2N {1 0.45 1}     H2P {2 0.45 1}     H1N {1 0.45 1}    H1P {2 0.45 1}
     MFN {40 0.5 4}     MFP {120 0.5 12}
     M21 {14 0.5 2}     M22 {8 1 1}        MB2 {240 1 30}
-    M11 {48 0.5 4}     M12 {30 1 3}       MB1 {60 1 6}
+    M11 {48 0.5 4}     M12 {30 1 2}       MB1 {60 1 3}
     MKN1 {8 0.5 1}     MKN2 {8 0.5 1}     MKP1 {12 0.5 1}   MKP2 {12 0.5 1}
     MQN1 {4 0.45 1}    MQN2 {8 0.45 1}    MQP1 {4 0.45 1}   MQP2 {8 0.45 1}
 }
@@ -243,7 +243,8 @@ proc row_res {} {
 }
 
 proc row_n {} {
-    global gaps align
+    global gaps align top
+    set top 0
     set x 8
     set x [fet H2N nmos $x FB2 HOLD_H VMID]
     set x [fet H1N nmos [expr {$x + 1.5}] FB1 HOLD_H VMID]
@@ -259,7 +260,10 @@ proc row_n {} {
     set x [fet MNO nmos [expr {$x + 1.5}] OUT GN VSS 1 4]
     if {[info exists align(MB2)]} { set x [expr {max($x, $align(MB2) - 1.5)}] }
     set x [fet MB1 nmos [expr {$x + 1.5}] D1 NB VSS]
+
+    # MB1's 20 um fingers reach past 20 um from the lower tie, so the row gets one above too
     tie p 7 [expr {$x + 1}] -2.0 VSS $gaps(1)
+    tie p 7 [expr {$x + 1}] [expr {$top + 1.5}] VSS $gaps(1) up
 }
 
 # one nwell about the devices placed by script, tied to net
