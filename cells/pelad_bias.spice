@@ -1,5 +1,5 @@
 * pelad_bias: B5, bias lines, VMID and level shifters
-.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC ABN ABP VMID XNQ XPQ EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
+.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
 * IBIAS input, opened in off
 XMSW IBIAS EN_H NB VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; series switch, a few mV at 10 uA
 XMNB NB NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; unit NMOS diode: NB
@@ -14,16 +14,16 @@ XMPC PC PC VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1 ; PC diode
 XMPCS PC NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit, 10 uA
 * ABN replica stack: VDD - |Vgs(out P)| - |Vgs(FVF1 follower)| + Vgs(floating N)
 XMR1 Z1 Z1 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=1 m=1 ; replica of the output PMOS at 1/100 width
-XMR2 XPQ XPQ Z1 Z1 sg13_hv_pmos w=1.6u l=0.5u ng=1 m=1 ; replica of FVF1's follower at 1/30 width; XPQ is XGP's quiescent level
-XMR3 ABN ABN XPQ VSS sg13_hv_nmos w=4.44u l=0.5u ng=1 m=1 ; replica of the floating NMOS at 1/9 width
+XMR2 Z2 Z2 Z1 Z1 sg13_hv_pmos w=2.67u l=0.5u ng=1 m=1 ; replica of FVF1's follower at 1/30 width
+XMR3 ABN ABN Z2 VSS sg13_hv_nmos w=4.44u l=0.5u ng=1 m=1 ; replica of the floating NMOS at 1/9 width
 XMR3S ABN PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; PB unit feeds the floating-N replica
-XMZ2 XPQ NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units: 10 uA from each branch
+XMZ2 Z2 NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units: 10 uA from each branch
 * ABP replica stack: Vgs(out N) + Vgs(FVF2 follower) - |Vgs(floating P)|
 XMR4 Y1 Y1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; replica of the output NMOS at 1/100 width
-XMR5 XNQ XNQ Y1 VSS sg13_hv_nmos w=0.47u l=0.5u ng=1 m=1 ; replica of FVF2's follower at 1/30 width; XNQ is XGN's quiescent level
-XMR6 ABP ABP XNQ XNQ sg13_hv_pmos w=13.3u l=0.5u ng=1 m=1 ; replica of the floating PMOS at 1/9 width
+XMR5 Y2 Y2 Y1 VSS sg13_hv_nmos w=0.8u l=0.5u ng=1 m=1 ; replica of FVF2's follower at 1/30 width
+XMR6 ABP ABP Y2 Y2 sg13_hv_pmos w=13.3u l=0.5u ng=1 m=1 ; replica of the floating PMOS at 1/9 width
 XMR6S ABP NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit sinks the floating-P replica
-XMY2 XNQ PB VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 ; two PB units
+XMY2 Y2 PB VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 ; two PB units
 * power-down: every bias line at its rail
 XMDNB NB ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; NB to VSS
 XMDNC NC ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; NC to VSS
@@ -31,34 +31,24 @@ XMDAN ABN ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; ABN to VSS: floating
 XMDPB PB EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PB to VDD
 XMDPC PC EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PC to VDD
 XMDAP ABP ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; ABP to VSS, not VDD: at VDD the drain of the
-* ABP replica XMR6 forward-biases into its own well at XNQ and 70 uA runs down the stack (notes)
+* ABP replica XMR6 forward-biases into its own well at Y2 and 70 uA runs down the stack (notes)
 * VMID reference: two equal PMOS diodes, each in its own well, halve VDD
 XVRS VS ENB_H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; opens the divider in off
 XVR1 VH VH VS VS sg13_hv_pmos w=4u l=2u ng=2 m=1 ; about 40 uA: XCVRP charges through it at enable
 XVR2 VSS VSS VH VH sg13_hv_pmos w=4u l=2u ng=2 m=1 ; equal to XVR1, so VH = VDD/2
-* VMID follower gate: VH less the Vgs of a replica of XVF1
-XVRP VRP VRP VH VH sg13_hv_pmos w=5u l=0.45u ng=1 m=1 ; two thirds of an XVF1 finger at 10 uA: XVF1's density, own well as XVF1's
-XVRN VRP NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; 10 uA out of the replica
-XVRC VH PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; returns the 10 uA into VH
-XCVRP VRP VSS cap_cmim w=25.8u l=25.8u m=1 ; 1 pF: holds XVF1's gate while VMID moves, which would otherwise cut its gm above a few MHz
-* VMID flipped-voltage follower: XVF1 senses, XVN sinks
-XVF1 Y VRP VMID VMID sg13_hv_pmos w=60u l=0.45u ng=8 m=1 ; 120 uA, gm about 1.1 mS, also VMID's damping conductance
-XVFB Y NB VSS VSS sg13_hv_nmos w=24u l=1u ng=12 m=1 ; 120 uA, 12 NB units
-XVN VMID Y VSS VSS sg13_hv_nmos w=30u l=0.45u ng=10 m=1 ; shunt, 150 uA at balance, sinks 0.5 mA on demand; NMOS for its gm over gate capacitance
-* VMID class-AB source: XVP carries eleven times 40 uA less a tenth of XVN
-XVS H Y VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 m=1 ; a tenth of XVN
-XVH H H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode of the sense mirror
-XVHM G H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; returns the sensed current into G
-XVI G NB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; 40 uA, 4 NB units
-XVG G G VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; diode at G, 25 uA at balance
-XVP VMID G VDD VDD sg13_hv_pmos w=44u l=0.45u ng=11 m=1 ; eleven XVG: 270 uA at balance, 0.44 mA with XVN off, 0.32 mA of it into the load
+* VMID diamond follower: no loop of its own, so the Ca load through RB has nothing to ring with
+XVA VSS VH VA VA sg13_hv_pmos w=8u l=0.45u ng=1 m=1 ; input follower, 20 uA: VA = VH + |Vgs|
+XVAS VA PB VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 ; two PB units
+XVB VDD VH VB VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 ; input follower, 20 uA: VB = VH - Vgs
+XVBS VB NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units
+XVON VDD VA VMID VSS sg13_hv_nmos w=100u l=0.45u ng=25 m=1 ; 25 fingers of XVB, less its body effect: about 0.4 mA
+XVOP VSS VB VMID VMID sg13_hv_pmos w=160u l=0.45u ng=20 m=1 ; 20 fingers of XVA, own well
+XCVM VMID VSS cap_cmim w=81.6u l=81.6u m=1 ; 10 pF: VMID below 1/(gm) of the pair above 100 MHz
 * VMID power-down: every node at a rail
 XVD1 VS ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; divider top to VSS
 XVD2 VH ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; VH to VSS
-XVD3 VRP ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; VRP starts from VSS, so that the replica charges XCVRP quickly at enable
-XVD4 H EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; sense mirror off
-XVD5 G EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; XVP off
-XVD6 Y ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; XVN off
+XVDA VA ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; XVON off
+XVDB VB EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; XVOP off
 XVD7 VMID ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; VMID to VSS, with FB1 and FB2 through RB
 * The sequencer gives both polarities, so the level shifters need no 1.2 V supply and VDDL is
 * connected to nothing inside; it is a port for the pin list only.

@@ -1,56 +1,40 @@
-* pelad_input
-.subckt pelad_input VDD VSS INP INN NB NC PB PC XGN XGP CCS FTM FTO FBO HOLD_H HOLDB_H
+* pelad_input: complementary input pairs, steered tails, folded-cascode summing
+.subckt pelad_input VDD VSS INP INN NB NC PB PC XGN XGP CCS FTM FTO FBO
 * nMOS pair
-XMN1 FTO INP TN VSS sg13_hv_nmos w=168u l=6u ng=12 m=1 ; 1000 um2 for sigma(Vos) 0.31 mV a pair, gm/Id 8
-XMN2 FTM INN TN VSS sg13_hv_nmos w=168u l=6u ng=12 m=1 ; INN side folds into the mirror branch
-XMNT TN NBT VSS VSS sg13_hv_nmos w=24u l=1u ng=12 m=1 ; tail 120 uA, 12 bias units
+XMN1 FTO INP TN VSS sg13_hv_nmos w=16u l=2u ng=2 m=1 ; 60 uA a side, gm/Id about 5 for slew; INP side folds into the output branch
+XMN2 FTM INN TN VSS sg13_hv_nmos w=16u l=2u ng=2 m=1 ; INN side folds into the mirror branch
+XMNT TN NB VSS VSS sg13_hv_nmos w=24u l=1u ng=12 m=1 ; tail 120 uA, 12 bias units
 
 * pMOS pair
-XMP1 FBO INP TP TP sg13_hv_pmos w=240u l=2.5u ng=16 m=1 ; 600 um2 for sigma(Vos) 0.26 mV a pair; own well, no body effect
-XMP2 CCS INN TP TP sg13_hv_pmos w=240u l=2.5u ng=16 m=1 ; INN side folds into the mirror branch
-XMPT TP PBT VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 ; tail 120 uA, 12 bias units
+XMP1 FBO INP TP VDD sg13_hv_pmos w=60u l=2u ng=6 m=1 ; about 4x the nMOS width for equal gm
+XMP2 CCS INN TP VDD sg13_hv_pmos w=60u l=2u ng=6 m=1 ; INN side folds into the mirror branch (CCS)
+XMPT TP PB VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 ; tail 120 uA, 12 bias units
 
-* high steering: pMOS tail into the nMOS tail
-XMSH SDH VRH TP TP sg13_hv_pmos w=480u l=1u ng=12 m=1 ; wide, weak inversion at 10 uA a finger: a sharp window
-XMSH1 SDH SDH VSS VSS sg13_hv_nmos w=24u l=1u ng=12 m=1 ; mirror input
-XMSH2 TN SDH VSS VSS sg13_hv_nmos w=48u l=1u ng=24 m=1 ; 1:2 into the nMOS tail
+* high steering: the pMOS tail into the nMOS pair above about 2.1 V
+XMSP SDH VRH TP VDD sg13_hv_pmos w=40u l=1u ng=4 m=1 ; steering switch, wide for a sharp handover
+XMSH1 SDH SDH VSS VSS sg13_hv_nmos w=8u l=1u ng=2 m=1 ; mirror input
+XMSH2 TN SDH VSS VSS sg13_hv_nmos w=24u l=1u ng=6 m=1 ; 1:3: four times the current gives twice the gm
 
-* low steering: nMOS tail into the pMOS tail
-XMSL SDL VRL TN VSS sg13_hv_nmos w=396u l=1u ng=12 m=1 ; wide, weak inversion at 10 uA a finger: a sharp window
-XMSL1 SDL SDL VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 ; mirror input
-XMSL2 TP SDL VDD VDD sg13_hv_pmos w=192u l=1u ng=24 m=1 ; 1:2 into the pMOS tail
+* low steering: the nMOS tail into the pMOS pair below about 1.2 V
+XMSN SDL VRL TN VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 ; steering switch
+XMSL1 SDL SDL VDD VDD sg13_hv_pmos w=32u l=1u ng=4 m=1 ; mirror input
+XMSL2 TP SDL VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 ; 1:3 into the pMOS tail
 
-* VRH: VDD less a switch finger's Vgs and a tail margin
-XMRHX SRH VRH VDD VDD sg13_hv_pmos w=8u l=1.5u ng=1 m=1 ; triode, drops about the tail's Vdsat
-XMRHS VRH VRH SRH SRH sg13_hv_pmos w=40u l=1u ng=1 m=1 ; replica of one switch finger
-XMRHB VRH NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; 10 uA, one bias unit
+* steering references, 10 uA each
+XMRH1 VRH VRH VDD VDD sg13_hv_pmos w=3u l=2u ng=1 m=1 ; high overdrive sets VDD - VRH near 1.3 V
+XMRH2 VRH NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMRL1 VRL VRL VSS VSS sg13_hv_nmos w=0.8u l=2u ng=1 m=1 ; VRL near 1.2 V
+XMRL2 VRL PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1
 
-* VRL: a switch finger's Vgs and a tail margin above VSS
-XMRLB VRL PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; 10 uA, one bias unit
-XMRLS VRL VRL SRL VSS sg13_hv_nmos w=33u l=1u ng=1 m=1 ; replica of one switch finger
-XMRLX SRL VRL VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1 ; triode, drops about the tail's Vdsat
+* top folding sources and cascodes
+XMP3 FTM PB VDD VDD sg13_hv_pmos w=536u l=1u ng=67 m=1 ; 670 uA: the steered nMOS pair (up to 240 uA a side) and gma2 (350 uA a side) leave the cascode about 100 uA
+XMP4 FTO PB VDD VDD sg13_hv_pmos w=536u l=1u ng=67 m=1 ; as XMP3
+XMP5 MIR PC FTM VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; cascode, mirror side
+XMP6 XGN PC FTO VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; cascode, output side: R1 at XGN
 
-* top folding sources
-XMPF PF PF VDD VDD sg13_hv_pmos w=4u l=1u ng=1 m=1 ; local reference for the sources, one finger of theirs
-XMPFB PF NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; 10 uA, one bias unit
-XMPCD PCL PCL VDD VDD sg13_hv_pmos w=2u l=3u ng=1 m=1 ; cascode gate, lower than PC for the sources' Vds
-XMPCB PCL NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; 10 uA, one bias unit
-XMP3 FTM PF VDD VDD sg13_hv_pmos w=256u l=1u ng=32 m=1 ; 630 uA; 1 um long for less drain junction at FTM
-XMP4 FTO PF VDD VDD sg13_hv_pmos w=256u l=1u ng=32 m=1 ; 630 uA
-XMP5 MIR PCL FTM VDD sg13_hv_pmos w=96u l=0.5u ng=8 m=1 ; cascode, mirror side; short, so that FTM's pole stays far above the PMP loop
-XMP6 XGN PCL FTO VDD sg13_hv_pmos w=96u l=0.5u ng=8 m=1 ; cascode, output side, short as XMP5
-
-* bottom mirror
-XMNCD NCL NCL VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1 m=1 ; cascode gate, higher than NC for the mirror's Vds
-XMNCB NCL PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; 10 uA, one bias unit
-XMN3 CCS MIR VSS VSS sg13_hv_nmos w=72u l=0.75u ng=6 m=1 ; mirror input; short, so that MIR's pole stays far above the PMP loop
-XMN4 FBO MIR VSS VSS sg13_hv_nmos w=72u l=0.75u ng=6 m=1 ; mirror output
-XMN5 MIR NCL CCS VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; cascode, mirror side; short for CCS's pole
-XMN6 XGP NCL FBO VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; cascode, output side, short as XMN5
-
-* tails off during the hold, so that stage 1 drives nothing into the held summing nodes
-XMHN1 NBT HOLDB_H NB VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 ; passes NB when running
-XMHN2 NBT HOLD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMHP1 PBT HOLD_H PB VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; passes PB when running
-XMHP2 PBT HOLDB_H VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* bottom low-voltage cascode mirror, its gate at the mirror-side drain
+XMN3 CCS MIR VSS VSS sg13_hv_nmos w=128u l=1u ng=16 m=1 ; mirror input, about 600 uA
+XMN4 FBO MIR VSS VSS sg13_hv_nmos w=128u l=1u ng=16 m=1 ; mirror output
+XMN5 MIR NC CCS VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; cascode, mirror side; Cc enters at its source CCS
+XMN6 XGP NC FBO VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; cascode, output side: R1 at XGP
 .ends pelad_input

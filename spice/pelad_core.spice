@@ -1,15 +1,15 @@
 * PELAD core
-.subckt pelad_core VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC ABN ABP VMID XNQ XPQ EN_H ENB_H HOLD_H HOLDB_H
-xfvf VDD VSS XGN XGP GN GP NB NC PB PC ABN ABP XNQ XPQ EN_H ENB_H HOLD_H HOLDB_H pelad_fvf
+.subckt pelad_core VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC ABN ABP VMID EN_H ENB_H HOLD_H HOLDB_H
+xfvf VDD VSS XGN XGP GN GP NB NC PB PC ABN ABP EN_H ENB_H HOLD_H HOLDB_H pelad_fvf
 xout VDD VSS GP GN OUT pelad_out
 
 * active-feedback transconductors, folded into stage 1
 xgma VDD VSS FB1 FB2 VMID FTM FTO CCS FBO NB PB HOLD_H HOLDB_H pelad_gma
 
 * current buffer and damping of the summing nodes
-XCc GN CCS cap_cmim w=36.5u l=36.5u m=1 ; Cc 2 pF
-XCXN XGN VSS cap_cmim w=44.7u l=44.7u m=1 ; CXN 3 pF
-XCXP XGP VSS cap_cmim w=51.6u l=51.6u m=1 ; CXP 4 pF
+XCc GN CCS cap_cmim w=18.3u l=18.3u m=1 ; Cc 0.5 pF
+XCXN XGN VSS cap_cmim w=63.2u l=63.2u m=1 ; CXN 6 pF
+XCXP XGP VSS cap_cmim w=63.2u l=63.2u m=1 ; CXP 6 pF
 
 * Rm-Cm across FVF1
 XRm XGP RMC VSS rsil w=1u l=70u m=1 b=0 ; Rm 500 Ohm
@@ -17,7 +17,7 @@ XCm RMC GP cap_cmim w=18.2u l=18.2u m=1 ; Cm 0.5 pF
 
 * PMB: Ca1 into gma1, RB1 to VMID
 XCa1 OUT FB1 cap_cmim w=18.3u l=18.3u m=1 ; Ca1 0.5 pF
-XCB1 FB1 VSS cap_cmim w=25.8u l=25.8u m=1 ; CB1 1 pF
+XCB1 FB1 VMID cap_cmim w=25.8u l=25.8u m=1 ; CB1 1 pF
 XRB1 FB1 VMID VSS rsil w=1u l=142.9u m=1 b=0 ; RB1 1000 Ohm
 
 * PMP: Ca2 into gma2, RB2 to VMID
