@@ -3,7 +3,7 @@
 
 module pelad_seq #(
     parameter int HOLD_CYCLES  = 40,          // FB1 and FB2 held at VMID
-    parameter int READY_CYCLES = 6            // output settling after the release
+    parameter int READY_CYCLES = 9            // output settling after the release
 ) (
     input  logic PD,                          // power-down, high = off, asynchronous
     input  logic CLK,                         // 50 MHz bench clock

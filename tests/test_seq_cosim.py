@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "seq_cosim.sp"
 HOLD_CYCLES = 40
-READY_CYCLES = 6          # after HOLD falls
+READY_CYCLES = 9          # after HOLD falls
 RESET_WITHIN = 5e-9       # after PD rises
 # d_cosim's load failures are only warnings to ngspice, so the log is searched for them.
 BAD = re.compile(r"error|unable to open|cannot open|mismatched|failed|fatal|no such|undefined", re.I)
@@ -128,7 +128,7 @@ def test_hold_lasts_40_cycles_then_ready(events):
     assert abs((t_ready - t_fall) - READY_CYCLES * tck) < 0.5e-9, (
         f"READY rose {(t_ready - t_fall) * 1e9:.1f} ns after HOLD fell, not {READY_CYCLES} cycles")
     assert not np.any((events["ready_r"] > 0) & (events["ready_r"] < t_ready - 0.5e-9))
-    # check the whole wake, 48 cycles
+    # check the whole wake, 51 cycles
     assert abs((t_ready - rel) - (HOLD_CYCLES + READY_CYCLES + 2) * tck) < tck
 
 

@@ -4,7 +4,7 @@
 *
 *   0 ns      PD high, CLK running (50 MHz, rising edges at 10 ns + k 20 ns)
 *   105 ns    PD falls between two edges: EN and HOLD rise at the second edge after it (130 ns),
-*             HOLD falls 40 cycles later (930 ns), READY six cycles after that (1050 ns)
+*             HOLD falls 40 cycles later (930 ns), READY nine cycles after that (1110 ns)
 *   1205 ns   PD rises with the clock running: reset
 *   1305 ns   PD falls again: a second hold from 1330 ns
 *   1690 ns   the last clock edge: CLK stops low (85 pulses)
