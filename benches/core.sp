@@ -15,12 +15,12 @@ XMPC pc pc vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 * Summing nodes from replica stacks, one finger of each device at its own current density, so
 * that the output devices should carry 1 mA. Narrower replicas read low: a 0.47 um copy of M21 put
 * GN 46 mV under its own gate at typical.
-IRY vdd xgn 150u
-XMR5 xgn xgn y1 0 sg13_hv_nmos w=7u l=0.5u ng=1 m=1 ; M21 finger at 150 uA
-IRY1 y1 0 100u
+IRY vdd xgn 75u
+XMR5 xgn xgn y1 0 sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; M21 finger at 75 uA
+IRY1 y1 0 25u
 XMR4 y1 y1 0 0 sg13_hv_nmos w=10u l=0.5u ng=1 m=1 ; MNO finger at 50 uA
 IRZ xgp 0 75u
-XMR2 xgp xgp z1 z1 sg13_hv_pmos w=12u l=0.5u ng=1 m=1 ; M11 finger at 75 uA
+XMR2 xgp xgp z1 z1 sg13_hv_pmos w=20u l=0.5u ng=1 m=1 ; M11 finger at 75 uA
 IRZ1 vdd z1 58.33u
 XMR1 z1 z1 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=1 m=1 ; MPO finger at 16.7 uA
 
@@ -34,15 +34,13 @@ VFTO fto vdd -0.6
 VCCS ccs 0 0.6
 VFBO fbo 0 0.6
 VMID vmid 0 {vdd/2}
-VXNQ xnq 0 {vdd/2}
-VXPQ xpq 0 {vdd/2}
 VENH en_h 0 {vdd}
 VENBH enb_h 0 0
 VHOLDH hold_h 0 0
 VHOLDBH holdb_h 0 {vdd}
 VOUT out 0 {vdd/2}
 
-xcore vdd 0 xgn xgp ccs ftm fto fbo out nb nc pb pc abn abp vmid xnq xpq en_h enb_h hold_h holdb_h pelad_core
+xcore vdd 0 xgn xgp ccs ftm fto fbo out nb nc pb pc abn abp vmid en_h enb_h hold_h holdb_h pelad_core
 
 .option method=gear reltol=1e-4
 

@@ -7,20 +7,19 @@ array set size {
     M1A {300 0.45 30}  M1B {300 0.45 30}  M1T {80 1 10}
     H2N {1 0.45 1}     H2P {2 0.45 1}     H1N {1 0.45 1}    H1P {2 0.45 1}
     MFN {40 0.5 4}     MFP {120 0.5 12}
-    M21 {14 0.5 2}     M22 {8 1 1}        MB2 {240 1 30}
-    M11 {48 0.5 4}     M12 {30 1 2}       MB1 {60 1 3}
+    M21 {24 0.5 4}     M22 {8 1 1}        MB2 {240 1 30}
+    M11 {80 0.5 4}     M12 {30 1 2}       MB1 {60 1 3}
     MKN1 {8 0.5 1}     MKN2 {8 0.5 1}     MKP1 {12 0.5 1}   MKP2 {12 0.5 1}
-    MQN1 {4 0.45 1}    MQN2 {8 0.45 1}    MQP1 {4 0.45 1}   MQP2 {8 0.45 1}
 }
 
 # MIM sides (w l, um) and rsil bodies (w l, um)
 array set mim {
-    CD1 {18 18}  CD2 {18 18}  Cm {18.2 18.2}  CXP {51.6 51.6}  CXN {44.7 44.7}
-    Cc {36.5 36.5}  Ca1 {18.2 18.2}  CB1 {25.6 25.6}  Ca2 {45 45}
+    CD1 {18 18}  CD2 {18 18}  Cm {18.2 18.2}  CXP {63.2 63.2}  CXN {63.2 63.2}
+    Cc {18.3 18.3}  Ca1 {18.3 18.3}  CB1 {25.8 25.8}  Ca2 {44.7 44.7}
 }
-array set rsil {Rm {1 70} RB1 {1 140} RB2 {4 93}}
+array set rsil {Rm {1 70} RB1 {1 142.9} RB2 {4 95.4}}
 
-set ports {VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC ABN ABP VMID XNQ XPQ EN_H ENB_H HOLD_H HOLDB_H}
+set ports {VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC ABN ABP VMID EN_H ENB_H HOLD_H HOLDB_H}
 set wide {VDD 2.0 VSS 2.0 OUT 2.0}
 
 # Geometry helpers, in um on the 5 nm grid
@@ -250,8 +249,6 @@ proc row_n {} {
     set x [fet H1N nmos [expr {$x + 1.5}] FB1 HOLD_H VMID]
     set x [pair M2A M2B nmos [expr {$x + 1.5}] FTM FB2 FTO VMID T2]
     set x [fet M2T nmos [expr {$x + 1.5}] T2 NB VSS 0 2]
-    set x [fet MQN1 nmos [expr {$x + 1.5}] XGN HOLD_H XNQ]
-    set x [fet MQP1 nmos [expr {$x + 1.5}] XGP HOLD_H XPQ]
     set x [fet MFN nmos [expr {$x + 1.5}] XGN ABN XGP]
     set x [fet M21 nmos [expr {$x + 1.5}] D2 XGN GN]
     set x [fet M22 nmos [expr {$x + 1.5}] GN D2 VSS]
@@ -266,8 +263,8 @@ proc row_n {} {
     tie p 7 [expr {$x + 1}] [expr {$top + 1.5}] VSS $gaps(1) up
 }
 
-# one nwell about the devices placed by script, tied to net
-proc well {net x1 script} {
+# one nwell about the devices placed by script, tied to net below and, for tall fingers, above
+proc well {net x1 script {above 0}} {
     global gaps row top
     upvar 1 x x
     set x $x1
@@ -275,7 +272,12 @@ proc well {net x1 script} {
     set top 0
     set x2 [uplevel 1 $script]
     tie n [expr {$x1 - 0.2}] [expr {$x2 + 1.0}] -2.0 $net $gaps($row)
-    rect nwell [expr {$x1 - 1.2}] -3.2 [expr {$x2 + 2.0}] $top
+    set y2 $top
+    if {$above} {
+        tie n [expr {$x1 - 0.2}] [expr {$x2 + 1.0}] [expr {$top + 1.5}] $net $gaps($row) up
+        set y2 [expr {$top + 2.7}]
+    }
+    rect nwell [expr {$x1 - 1.2}] -3.2 [expr {$x2 + 2.0}] $y2
     return $x2
 }
 
@@ -288,15 +290,14 @@ proc row_p {} {
         set x [fet M1T pmos $x T1 PB VDD]
         set x [fet H1P pmos [expr {$x + 1.5}] FB1 HOLDB_H VMID]
         set x [fet H2P pmos [expr {$x + 1.5}] FB2 HOLDB_H VMID]
-        set x [fet MQN2 pmos [expr {$x + 1.5}] XGN HOLDB_H XNQ]
-        set x [fet MQP2 pmos [expr {$x + 1.5}] XGP HOLDB_H XPQ]
         set x [fet MKP1 pmos [expr {$x + 1.5}] GP EN_H VDD]
         set x [fet MKP2 pmos [expr {$x + 1.5}] GP HOLDB_H VDD]
         set x [fet M12 pmos [expr {$x + 1.5}] GP D1 VDD]
         fet MPO pmos [expr {$x + 1.5}] OUT GP VDD 1 6
     }]
     set x [well XGN [expr {$x + 6}] {fet MFP pmos $x XGP ABP XGN}]
-    set x [well GP [expr {$x + 6}] {fet M11 pmos $x D1 XGP GP}]
+    # M11's 20 um fingers reach past 20 um from the lower tie (LU.a), so its well gets one above too
+    set x [well GP [expr {$x + 6}] {fet M11 pmos $x D1 XGP GP} 1]
     # the FVF current sources one above the other
     well VDD [expr {$x + 6}] {
         set align(MB2) $x
@@ -308,7 +309,7 @@ proc row_p {} {
 proc row_caps {} {
     global mim
     set x 8
-    foreach {name top bottom} {Ca1 OUT FB1 CB1 FB1 VSS Ca2 OUT FB2 Cc GN CCS CXN XGN VSS
+    foreach {name top bottom} {Ca1 OUT FB1 CB1 FB1 VMID Ca2 OUT FB2 Cc GN CCS CXN XGN VSS
                                CXP XGP VSS Cm RMC GP CD1 D1 VDD CD2 D2 VSS} {
         lassign $mim($name) w l
         set xc [expr {$x + $w / 2.0 + 0.6}]
