@@ -1,17 +1,4 @@
-* gmcm: the input stage's transconductance gm1 over the input common mode, 0.65 to 2.65 V
-* (review R1: the steered tails hold gm1 within +-15 % at every corner)
-* The pelad_input cell alone (xdut) with its own pelad_bias (xb, enabled), its two outputs XGN and
-* XGP held by sources at the voltages they take in the whole buffer at 1.65 V: a reference buffer
-* xref, solved first, gives them. gm1 is the short-circuit transconductance into both summing
-* nodes together (they move in phase, joined by the floating pair), from two dc sweeps of the
-* common mode at a differential input of +0.5 mV and -0.5 mV:
-*     gm1(vcm) = [ (i(VXGN) + i(VXGP))(+0.5 mV) - (i(VXGN) + i(VXGP))(-0.5 mV) ] / 1 mV
-* CCS is left as it is in the amplifier at DC: the mirror's own input node, joined outside the
-* cell only by Cc, an open at DC. A source there would take the pMOS pair's mirror-side current
-* out of the mirror and halve that pair's share of gm1.
-*   gm1_mid_ms at 1.65 V, gm1_min_ms, gm1_max_ms over the sweep, and
-*   gm1_var_pct = max |gm1 - gm1_mid| / gm1_mid over the sweep, in %; gm1_xgn_mid_ms and
-*   gm1_xgp_mid_ms are each node's share at 1.65 V (the same sign: in phase).
+* gmcm: input-stage gm over the common mode
 
 .param cload=10p
 .param vddl=1.2
@@ -39,11 +26,16 @@ xref vdd 0 vddl rin rout rout ibias1 en en_n hold hold_n pelad_amp
 XCL rout 0 cap_cmim w={wload} l={wload} m=4
 
 * the input stage under test, its own bias block
-xb vdd 0 vddl ibias2 nb nc pb pc abn abp en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
+xb vdd 0 vddl ibias2 nb nc pb pc abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
 VCM cm 0 1.65
 VDP inp cm 0.25m
 VDN cm inn 0.25m
-xdut vdd 0 inp inn nb nc pb pc xgn xgp ccs pelad_input
+xdut vdd 0 inp inn nb nc pb pc xgn xgp ccs ftm fto fbo pelad_input
+* the gma pairs' currents at balance, into the folding nodes
+I2M ftm 0 350u
+I2O fto 0 350u
+I1C vdd ccs 50u
+I1F vdd fbo 50u
 VXGN xgn 0 1.6
 VXGP xgp 0 1.6
 
