@@ -175,8 +175,9 @@ model-vs-ac: netlists seq $(VENV)
 	$(PYTHON) tools/model_vs_ac.py model/fit/typ.toml --run 2p=$(AC_RUNS)/typ_cload_2p \
 	  --run 10p=$(AC_RUNS)/typ_cload_10p --run 20p=$(AC_RUNS)/typ_cload_20p > doc/model_vs_ac.md
 
-# record each block's shortest bench at the crossings of the specification's ranges
-CROSS_BENCHES := gmcm outstage gma vmid settle
+# record each block's shortest bench at the crossings of the specification's ranges; the gma
+# bench has no row, so its figures stay in build/crossings.gma.log
+CROSS_BENCHES := gmcm outstage vmid settle
 crossings: netlists seq $(VENV)
 	for bench in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim tools/crossings.toml $$bench --samples 0 -j 2 > build/crossings.$$bench.log 2>&1 || true; \
