@@ -579,7 +579,27 @@ def report(p, out=print, pz_level=1.65):
             ll = analyse_local_loop(lev, CL, which, alone=True)
             out(f"    {name} CL {CL*1e12:4g} pF: peak |T| {20*math.log10(ll['peak_gain']):6.1f} dB,"
                 f" last falling 0 dB at {ll['f_c']/1e6:6.0f} MHz, PM {ll['pm']:6.1f} deg")
+
+    out("\nPoles of the gma paths against the PMP loop's crossing at 2 pF (three times above it)")
+    for lev in p["level"]:
+        ll = analyse_local_loop(lev, 2e-12, 2, alone=True) if lev["network"]["Ca2_F"] > 0 else None
+        f_c = ll["f_c"] if ll else float("nan")
+        for name, f in path_poles(lev).items():
+            ok = "yes" if f >= 3 * f_c else "no"
+            out(f"  {lev['vin_V']:.2f} V: {name:<5s} {f/1e6:7.0f} MHz against 3 x {f_c/1e6:.0f} MHz: {ok}")
     return ev
+
+
+def path_poles(lev):
+    """z1, z3 and the folding nodes' poles (the cascode's conductance over the node's
+    capacitance) that the gma currents pass."""
+    cf, fo = compensation_figures(lev), lev["folding"]
+    return {"z1": abs(cf["z1"]) / TWO_PI, "z3": abs(cf["z3"]) / TWO_PI,
+            "FTM": fo["g_ctm_S"] / (TWO_PI * fo["C_FTM_F"]),
+            "FTO": fo["g_cto_S"] / (TWO_PI * fo["C_FTO_F"]),
+            "CCS": fo["g_cbm_S"] / (TWO_PI * (fo["C_CCS_F"] + lev["network"]["Cc_F"])),
+            "FBO": fo["g_cbo_S"] / (TWO_PI * fo["C_FBO_F"]),
+            "MIR": fo["gm_mir_S"] / (TWO_PI * fo["C_MIR_F"])}
 
 
 def main(argv=None):
