@@ -15,3 +15,8 @@ divider drive a complementary output pair), which has no loop, with 10 pF of cap
 CB1 returns to VMID instead of VSS, so that a move of VMID reaches both inputs of gma1 alike.
 Cost: VMID's impedance at 100 MHz is about 110 Ohm at typical against the 50 Ohm aimed at, and
 stays listed.
+
+A diamond with twice the output fingers (about 0.6 mA in the bias block) gave the same
+113 Ohm at 100 MHz and 84 Ohm at 1 MHz at typical: the output NMOS follows from VDD with its
+body on VSS, so its threshold rises with VMID, it carries little of the current, and VMID sits
+about 0.1 V below VDD/2 on the PMOS side's conductance alone. The first sizing was kept.
