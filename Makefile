@@ -102,7 +102,7 @@ layout-rules: $(CORE_GDS) | $(VENV)
 # --- main job at typical -------------------------------------------------------------------------
 
 # Keep each bench's log and exit code, so that the table is printed even after a failed run.
-$(MAIN_BENCHES:%=sim-%): sim-%: netlists seq $(VENV)
+$(MAIN_BENCHES:%=sim-%): sim-%: netlists seq layout core-netlist $(VENV)
 	@mkdir -p build/main
 	@echo "$(SIGNOFF) sim $(CONFIG) $* $(SIM_FLAGS)"
 	@status=0; $(SIGNOFF) sim $(CONFIG) $* $(SIM_FLAGS) > build/main/$*.log 2>&1 || status=$$?; \
@@ -143,25 +143,25 @@ main: $(MAIN_BENCHES:%=sim-%)
 # --- recorded runs -------------------------------------------------------------------------------
 
 # draw the datasheet curves
-plots: netlists seq $(VENV)
+plots: netlists seq layout core-netlist $(VENV)
 	$(SIGNOFF) sim $(CONFIG) settle --corner typ --samples 0 > /dev/null 2>&1 || true
 	$(SIGNOFF) sim $(CONFIG) wake --corner typ > /dev/null 2>&1 || true
 	$(PYTHON) tools/plot_waves.py
 
-# record one gma unit's current under mismatch
+# record the gma pairs' currents under mismatch
 gma-mismatch: $(VENV)
 	$(PYTHON) tools/gma_mismatch.py 20 > doc/gma_mismatch.txt
 
 # record the open loop without each compensation element
-comp-removed: netlists $(VENV)
+comp-removed: netlists layout core-netlist $(VENV)
 	@mkdir -p build/main
 	$(SIGNOFF) sim $(CONFIG) ac_comp_removed --corner typ > build/main/ac_comp_removed.log 2>&1 || true
 	@grep -q '^ac_comp_removed typ' build/main/ac_comp_removed.log || { cat build/main/ac_comp_removed.log; exit 1; }
-	$(PYTHON) tools/comp_removed_table.py build/signoff/pelad.sim.ac_comp_removed/spec/ac_comp_removed/typ/run.log > doc/ac_comp_removed.md
+	$(PYTHON) tools/comp_removed_table.py build/signoff/pelad.sim.ac_comp_removed/spec/ac_comp_removed/typ/command.log > doc/ac_comp_removed.md
 
 # fit the nodal model at one corner: make fit CORNER=slow
 CORNER ?= typ
-fit: netlists seq $(VENV)
+fit: netlists seq layout core-netlist $(VENV)
 	$(SIGNOFF) sim $(CONFIG) fit --corner $(CORNER) --samples 0
 	mkdir -p model/fit
 	cp build/signoff/pelad.sim.fit/spec/fit/$(CORNER)/fit.toml model/fit/$(CORNER).toml
@@ -169,7 +169,7 @@ fit: netlists seq $(VENV)
 
 # record the fitted model beside ngspice ac at typical, 2, 10 and 20 pF
 AC_RUNS := build/signoff/pelad.sim.ac/spec/ac
-model-vs-ac: netlists seq $(VENV)
+model-vs-ac: netlists seq layout core-netlist $(VENV)
 	$(MAKE) fit CORNER=typ
 	$(SIGNOFF) sim $(CONFIG) ac --corner typ --at cload=2p,10p,20p || true
 	$(PYTHON) tools/model_vs_ac.py model/fit/typ.toml --run 2p=$(AC_RUNS)/typ_cload_2p \
@@ -177,7 +177,7 @@ model-vs-ac: netlists seq $(VENV)
 
 # record each block's shortest bench at the crossings of the specification's ranges
 CROSS_BENCHES := gmcm outstage gma vmid settle
-crossings: netlists seq $(VENV)
+crossings: netlists seq layout core-netlist $(VENV)
 	for bench in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim tools/crossings.toml $$bench --samples 0 -j 2 > build/crossings.$$bench.log 2>&1 || true; \
 	done

@@ -1,11 +1,11 @@
 * PELAD open loop without each compensation element
+* written out by benches/run_deck.py, which names each device role by its nets (model/netlist.py)
 
 .param cload=10p
 .param vddl=1.2
 * size the load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
-.include spice/pelad_core.spice
 .include spice/pelad_amp.spice
 
 VDD vdd 0 {vdd}
@@ -36,27 +36,31 @@ foreach k 0 1 2 3 4 5 6 7
   set e = none
   if $k = 1
     set e = cc
+    alter {{cc}} capacitance = 1e-18
   end
   if $k = 2
     set e = cm
+    alter {{cm}} capacitance = 1e-18
   end
   if $k = 3
     set e = ca1
+    alter {{ca1}} capacitance = 1e-18
   end
   if $k = 4
     set e = cb1
+    alter {{cb1}} capacitance = 1e-18
   end
   if $k = 5
     set e = ca2
+    alter {{ca2}} capacitance = 1e-18
   end
   if $k = 6
     set e = cxn
+    alter {{cxn}} capacitance = 1e-18
   end
   if $k = 7
     set e = cxp
-  end
-  if $k > 0
-    alter c.xamp.xcore.x{$e}.c1 capacitance = 1e-18
+    alter {{cxp}} capacitance = 1e-18
   end
 
   ac dec 100 0.01 10G

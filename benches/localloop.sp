@@ -1,4 +1,5 @@
 * PELAD local active loops
+* written out by benches/run_deck.py, which names each device role by its nets (model/netlist.py)
 
 .param cload=10p
 .param vddl=1.2
@@ -6,7 +7,6 @@
 * size the load capacitor
 .param cq_ff={cload*1e15/4}
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
-.include spice/pelad_core.spice
 .include spice/pelad_amp.spice
 
 VDD vdd 0 {vdd}
@@ -53,8 +53,8 @@ foreach l 0.65 1.65 2.65
 
   * read Ca at this level
   op
-  let cav1 = @c.xamp.xcore.xca1.c1[capacitance]
-  let cav2 = @c.xamp.xcore.xca2.c1[capacitance]
+  let cav1 = @{{ca1}}[capacitance]
+  let cav2 = @{{ca2}}[capacitance]
   set cav1s = $&cav1
   set cav2s = $&cav2
   echo "level $l: Ca1 $cav1s F, Ca2 $cav2s F"
@@ -62,12 +62,12 @@ foreach l 0.65 1.65 2.65
   * move Ca k to its bench copy
   foreach k 1 2
     if $k = 1
-      alter c.xamp.xcore.xca1.c1 capacitance = 1e-18
+      alter {{ca1}} capacitance = 1e-18
       alter CX1 capacitance = $cav1s
     else
-      alter c.xamp.xcore.xca1.c1 capacitance = $cav1s
+      alter {{ca1}} capacitance = $cav1s
       alter CX1 capacitance = 1e-18
-      alter c.xamp.xcore.xca2.c1 capacitance = 1e-18
+      alter {{ca2}} capacitance = 1e-18
       alter CX2 capacitance = $cav2s
     end
 

@@ -1,64 +1,42 @@
 """PELAD model fit"""
 
 import argparse
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from model import netlist
+
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = (0.65, 1.65, 2.65)
-SUPPLIES = {"0", "vdd", "vddl"}
+# the fit deck's nets on pelad_amp's ports, in their order
+TOP = ["vdd", "0", "vddl", "src", "inn", "out", "ibias", "en", "en_n", "hold", "hold_n"]
 
-# Devices of the buffer (instance xamp of pelad_amp) that the network's transconductances come
-# from, by role. MOS roles read gm, gmb, gds; the rest read what their line says.
-MOS = {
-    "in_n1": "xamp.xin.xmn1",       # input pairs: 1 on INP, 2 on INN
-    "in_n2": "xamp.xin.xmn2",
-    "in_p1": "xamp.xin.xmp1",
-    "in_p2": "xamp.xin.xmp2",
-    "src_tm": "xamp.xin.xmp3",      # top folding sources
-    "src_to": "xamp.xin.xmp4",
-    "cas_tm": "xamp.xin.xmp5",      # top cascodes
-    "cas_to": "xamp.xin.xmp6",
-    "mir_m": "xamp.xin.xmn3",       # bottom mirror
-    "mir_o": "xamp.xin.xmn4",
-    "cas_bm": "xamp.xin.xmn5",      # bottom cascodes
-    "cas_bo": "xamp.xin.xmn6",
-    "float_n": "xamp.xcore.xfvf.xmfn",
-    "float_p": "xamp.xcore.xfvf.xmfp",
-    "fvf2_f": "xamp.xcore.xfvf.xm21",
-    "fvf2_s": "xamp.xcore.xfvf.xm22",
-    "fvf2_b": "xamp.xcore.xfvf.xmb2",
-    "fvf1_f": "xamp.xcore.xfvf.xm11",
-    "fvf1_s": "xamp.xcore.xfvf.xm12",
-    "fvf1_b": "xamp.xcore.xfvf.xmb1",
-    "out_n": "xamp.xcore.xout.xmno",
-    "out_p": "xamp.xcore.xout.xmpo",
-    "gma2a": "xamp.xcore.xgma.xm2a",  # gma pairs: a on FB, b on VMID
-    "gma2b": "xamp.xcore.xgma.xm2b",
-    "gma1a": "xamp.xcore.xgma.xm1a",
-    "gma1b": "xamp.xcore.xgma.xm1b",
-}
+# Device roles (model/netlist.py ROLES) that the network's transconductances come from. MOS
+# roles read gm, gmb, gds, summed over their fingers; the rest read what their line says.
+MOS = ("in_n1", "in_n2", "in_p1", "in_p2", "src_tm", "src_to", "cas_tm", "cas_to", "mir_m",
+       "mir_o", "cas_bm", "cas_bo", "float_n", "float_p", "fvf2_f", "fvf2_s", "fvf2_b", "fvf1_f",
+       "fvf1_s", "fvf1_b", "out_n", "out_p", "gma2a", "gma2b", "gma1a", "gma1b")
 PAIRS = ("in_n1", "in_n2", "in_p1", "in_p2", "gma2a", "gma2b", "gma1a", "gma1b")
 MOS_PARAMS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd", "cjs", "cdb",
               "csb")
 
-# The model's nodes as nets of the flattened buffer
+# The model's nodes as nets of the buffer, in pelad_amp's own nets; an extracted core's inner
+# nets (xamp.xcore.xfvf_d2) compare equal to the schematic's (xamp.xcore.xfvf.d2).
 NETS = {
     "XGN": "xamp.xgn", "XGP": "xamp.xgp", "FTM": "xamp.ftm", "FTO": "xamp.fto",
     "MIR": "xamp.xin.mir", "CCS": "xamp.ccs", "FBO": "xamp.fbo", "D2": "xamp.xcore.xfvf.d2",
     "GN": "xamp.xcore.gn", "D1": "xamp.xcore.xfvf.d1", "GP": "xamp.xcore.gp",
     "RM": "xamp.xcore.rmc", "OUT": "out", "FB1": "xamp.xcore.fb1", "FB2": "xamp.xcore.fb2",
     "TN": "xamp.xin.tn", "TP": "xamp.xin.tp", "T2": "xamp.xcore.xgma.t2", "T1": "xamp.xcore.xgma.t1",
-    "INN": "inn", "INP": "src",
+    "INN": "inn", "INP": "inp",
 }
-# Capacitors and resistors of the compensation network, by instance in pelad_core
-NETWORK_C = {"Cc_F": "xcc", "CXN_F": "xcxn", "CXP_F": "xcxp", "Cm_F": "xcm", "Ca1_F": "xca1",
-             "CB1_F": "xcb1", "Ca2_F": "xca2", "CB2_F": "xcb2"}
-NETWORK_R = {"Rm_ohm": "xrm", "RB1_ohm": "xrb1", "RB2_ohm": "xrb2"}
+# Capacitors and resistors of the compensation network, by role. The core has no CB2.
+NETWORK_C = {"Cc_F": "cc", "CXN_F": "cxn", "CXP_F": "cxp", "Cm_F": "cm", "Ca1_F": "ca1",
+             "CB1_F": "cb1", "Ca2_F": "ca2"}
+NETWORK_R = {"Rm_ohm": "rm", "RB1_ohm": "rb1", "RB2_ohm": "rb2"}
 # Couplings between model nodes that the network carries as elements of their own
 COUPLED = {frozenset(("XGN", "GN")), frozenset(("XGP", "GP")), frozenset(("GN", "OUT")),
            frozenset(("GP", "OUT"))}
@@ -83,80 +61,46 @@ def spice_number(text):
 # the flattened buffer
 # ---------------------------------------------------------------------------------------------
 
-def _cards(text):
-    """SPICE cards with continuations joined and comments dropped, lower case."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.strip())
-    return [c.lower() for c in out]
-
-
-def read_subckts(paths):
-    """name -> (ports, instance cards) of every .subckt in the files."""
-    subckts, current = {}, None
-    for path in paths:
-        for card in _cards(Path(path).read_text()):
-            words = card.split()
-            if words[0] == ".subckt":
-                current = words[1]
-                ports = [w for w in words[2:] if "=" not in w]
-                subckts[current] = (ports, [])
-            elif words[0] == ".ends":
-                current = None
-            elif current and words[0][0] in "xcrm":
-                subckts[current][1].append(words)
-    return subckts
-
-
-def flatten(subckts, top, nets, prefix):
-    """Kit devices under instance `prefix` of subckt `top`, ports joined to `nets`:
-    list of (path, kind, [nets], {param: text})."""
-    ports, cards = subckts[top]
-    local = dict(zip(ports, nets))
-    devices = []
-    for words in cards:
-        name = words[0]
-        pos = [w for w in words[1:] if "=" not in w]
-        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-        if name[0] == "c":
-            kind, conns, params = "capacitor", pos[:2], {"value": pos[2]}
-        else:
-            kind, conns = pos[-1], pos[:-1]
-        mapped = [n if n in SUPPLIES else local.get(n, f"{prefix}.{n}") for n in conns]
-        path = f"{prefix}.{name}"
-        if kind in subckts:
-            devices += flatten(subckts, kind, mapped, path)
-        else:
-            devices.append((path, kind, mapped, params))
-    return devices
+read_subckts = netlist.read_subckts
+flatten = netlist.flatten
 
 
 def ngspice_name(path, kind):
     """ngspice's name of a kit device's inner element."""
-    if kind.startswith("sg13_hv_"):
-        return f"n.{path}.n{kind}"
-    if kind == "rsil":
-        return f"n.{path}.nr1"
-    if kind == "cap_cmim":
-        return f"c.{path}.c1"
-    raise FitError(f"no rule for a {kind} ({path})")
+    try:
+        return netlist.ngspice_name(path, kind)
+    except netlist.NetlistError as err:
+        raise FitError(str(err)) from None
+
+
+def find_roles(devices, names):
+    """role -> [(path, kind, swapped)] of each role's fingers."""
+    try:
+        return {name: netlist.role(devices, name) for name in names}
+    except netlist.NetlistError as err:
+        raise FitError(str(err)) from None
+
+
+def terminal_nets(devices):
+    """The nets on a MOS drain or source, whose voltages orient the devices."""
+    nets = []
+    for _, kind, conns, _ in devices:
+        if kind in netlist.MOS:
+            nets += [conns[0], conns[2]]
+    return list(dict.fromkeys(nets))
 
 
 # ---------------------------------------------------------------------------------------------
 # the deck and its output
 # ---------------------------------------------------------------------------------------------
 
-def write_deck(folder, header, netlist, devices):
-    """One operating point of the buffer at each level; every device's figures printed."""
-    vectors = []
+def write_deck(folder, header, netlist_path, devices, deck_net):
+    """One operating point of the buffer at each level; every device's figures and the MOS
+    terminals' voltages printed."""
+    vectors = [f"v({deck_net.get(n, n)})" for n in terminal_nets(devices)
+               if deck_net.get(n, n) != "0"]
     for path, kind, _, _ in devices:
-        if kind == "capacitor":
+        if kind in ("capacitor", "resistor"):
             continue
         name = ngspice_name(path, kind)
         if kind.startswith("sg13_hv_"):
@@ -169,8 +113,7 @@ def write_deck(folder, header, netlist, devices):
     levels = " ".join(f"{v:g}" for v in LEVELS)
     deck = f"""* fit: operating point of the buffer
 .include {header}
-.include {netlist}
-.include {ROOT}/spice/pelad_core.spice
+.include {netlist_path}
 .include {ROOT}/spice/pelad_amp.spice
 .param lev=1.65
 .param vddl=1.2
@@ -186,7 +129,7 @@ VH hold 0 0
 VHN hold_n 0 {{vddl}}
 VSRC src 0 {{lev}}
 VINN out inn 0
-xamp vdd 0 vddl src inn out ibias en en_n hold hold_n pelad_amp
+xamp {" ".join(TOP)} pelad_amp
 
 .control
 set num_threads=1
@@ -214,15 +157,15 @@ def parse_log(text, devices):
             level = float(m.group(1))
             found[level] = {}
             continue
-        m = re.match(r"\s*(@\S+)\s*=\s*(\S+)", line)
+        m = re.match(r"\s*((?:@|v\()\S+)\s*=\s*(\S+)", line)
         if m and level is not None:
             found[level][m.group(1).lower()] = float(m.group(2))
     need = 0
     for _, kind, _, _ in devices:
-        if kind != "capacitor":
+        if kind not in ("capacitor", "resistor"):
             need += len(MOS_PARAMS) if kind.startswith("sg13_hv_") else (3 if kind == "rsil" else 1)
     for lev in LEVELS:
-        got = found.get(lev, {})
+        got = [key for key in found.get(lev, {}) if key.startswith("@")]
         if len(got) < need:
             raise FitError(f"level {lev}: {len(got)} of {need} figures in the output")
     return found
@@ -241,67 +184,96 @@ def _mos_caps(op, name, conns):
             (s, b, q("cjs") + max(q("csb"), 0.0))]
 
 
-def elements(op, devices):
+def oriented(op, kind, conns, deck_net=None):
+    """A MOS's terminals with drain and source as it conducts: the kit's PSP reports every
+    figure so, whichever way round the device is written, and an extracted finger often is
+    written the other way round."""
+    deck_net = deck_net or {}
+
+    def volts(net):
+        name = deck_net.get(net, net)
+        if name == "0":
+            return 0.0
+        try:
+            return op[f"v({name.lower()})"]
+        except KeyError:
+            raise FitError(f"no voltage of {name} in the output") from None
+
+    d, g, s, b = conns[:4]
+    if d == s:
+        return conns
+    vd, vs = volts(d), volts(s)
+    backward = vd < vs if kind == "sg13_hv_nmos" else vd > vs
+    return [s, g, d, b] if backward else list(conns)
+
+
+def elements(op, devices, deck_net=None):
     """Every value of one level of the nodal network from the operating point."""
-    by_path = {path: (kind, conns) for path, kind, conns, _ in devices}
-    model_net = {net: node for node, net in NETS.items()}
-    for role, path in MOS.items():
-        if path not in by_path:
-            raise FitError(f"no device {path} ({role}) in the buffer")
+    roles = find_roles(devices, MOS + tuple(NETWORK_C.values()) + tuple(NETWORK_R.values()))
+    model_net = {netlist.canonical(net): node for node, net in NETS.items()}
+    node_of = lambda net: model_net.get(netlist.canonical(net))
+    mos_nets = {path: oriented(op, kind, conns, deck_net) for path, kind, conns, _ in devices
+                if kind in netlist.MOS}
 
     def mos(role, p):
-        kind, conns = by_path[MOS[role]]
-        if p == "gmb" and conns[3] == conns[2]:
-            return 0.0
-        return op[f"@{ngspice_name(MOS[role], kind)}[{p}]"]
+        total = 0.0
+        for path, kind, _ in roles[role]:
+            d, _, s, b = mos_nets[path]
+            if p == "gmb" and b == s:
+                continue
+            total += op[f"@{ngspice_name(path, kind)}[{p}]"]
+        return total
 
     # node capacitances to AC ground, and couplings between model nodes
     ground = {node: 0.0 for node in NETS}
     coupling, others = {}, {}
+
+    def add(a, b, c):
+        na, nb = node_of(a), node_of(b)
+        if na and nb and na != nb:
+            pair = frozenset((na, nb))
+            if pair in COUPLED:
+                coupling[pair] = coupling.get(pair, 0.0) + c
+            else:
+                key = "-".join(sorted(pair))
+                others[key] = others.get(key, 0.0) + c
+            return
+        for node in (na, nb):
+            if node and not (na and nb and na == nb):
+                ground[node] += c
+
     for path, kind, conns, _ in devices:
-        if not kind.startswith("sg13_hv_"):
-            continue
-        for a, b, c in _mos_caps(op, ngspice_name(path, kind), conns):
-            na, nb = model_net.get(a), model_net.get(b)
-            if na and nb and na != nb:
-                pair = frozenset((na, nb))
-                if pair in COUPLED:
-                    coupling[pair] = coupling.get(pair, 0.0) + c
-                else:
-                    key = "-".join(sorted(pair))
-                    others[key] = others.get(key, 0.0) + c
-                continue
-            for node in (na, nb):
-                if node and not (na and nb and na == nb):
-                    ground[node] += c
+        if kind in netlist.MOS:
+            for a, b, c in _mos_caps(op, ngspice_name(path, kind), mos_nets[path]):
+                add(a, b, c)
 
     # rsil bodies: area and perimeter capacitance to the substrate, at both ends
     def rsil(key):
-        path = f"xamp.xcore.{NETWORK_R[key]}"
-        if path not in by_path:
-            raise FitError(f"no resistor {path} ({key})")
-        name = ngspice_name(path, "rsil")
+        found = roles[NETWORK_R[key]]
+        if len(found) != 1:
+            raise FitError(f"{len(found)} resistors for {key}, one expected")
+        path, kind, _ = found[0]
+        conns = next(c for p, _, c, _ in devices if p == path)
+        name = ngspice_name(path, kind)
         c_body = 2 * (op[f"@{name}[a1]"] * 90e-6 + op[f"@{name}[p1]"] * 25e-12)
-        return op[f"@{name}[r_ac]"], by_path[path][1], c_body
+        return op[f"@{name}[r_ac]"], conns, c_body
 
     def cap(key):
-        path = f"xamp.xcore.{NETWORK_C[key]}"
-        if path not in by_path:
-            return 0.0
-        return op[f"@{ngspice_name(path, 'cap_cmim')}[capacitance]"]
+        return sum(op[f"@{ngspice_name(path, kind)}[capacitance]"]
+                   for path, kind, _ in roles[NETWORK_C[key]])
 
     net = {key: cap(key) for key in NETWORK_C}
+    net["CB2_F"] = 0.0
     for key in NETWORK_R:
         r, conns, c_body = rsil(key)
         net[key] = r
         for n in conns[:2]:
-            node = model_net.get(n)
+            node = node_of(n)
             if node:
                 ground[node] += c_body / 2
-    net["C_rm_F"] = ground["RM"]
 
-    # other capacitors at model nodes: the FVFs' CD1 and CD2, estimated wire loads
-    network_paths = {f"xamp.xcore.{inst}" for inst in NETWORK_C.values()}
+    # other capacitors at model nodes: the FVFs' CD1 and CD2, the wiring of a drawn core
+    network_paths = {path for key in NETWORK_C for path, _, _ in roles[NETWORK_C[key]]}
     for path, kind, conns, params in devices:
         if kind == "capacitor":
             c = spice_number(params["value"])
@@ -309,26 +281,25 @@ def elements(op, devices):
             c = op[f"@{ngspice_name(path, kind)}[capacitance]"]
         else:
             continue
-        for n in conns[:2]:
-            if model_net.get(n):
-                ground[model_net[n]] += c
+        add(conns[0], conns[1], c)
+    net["C_rm_F"] = ground["RM"]
 
     g = lambda role: mos(role, "gm") + mos(role, "gmb")
-    pair_paths = {MOS[role] for role in PAIRS}
+    pair_paths = {path for role in PAIRS for path, _, _ in roles[role]}
 
     def to_ground(node):
         """Conductance into a tail node from every device there but the pair's: a source there
         gives gm + gmb + gds, a drain gds (their other terminals taken as AC ground)."""
-        total = 0.0
-        for path, kind, conns, _ in devices:
-            if not kind.startswith("sg13_hv_") or path in pair_paths:
+        total, here = 0.0, netlist.canonical(NETS[node])
+        for path, kind, _, _ in devices:
+            if kind not in netlist.MOS or path in pair_paths:
                 continue
-            d, _, src = conns[:3]
+            d, _, src, _ = (netlist.canonical(n) for n in mos_nets[path])
             name = ngspice_name(path, kind)
             q = lambda p: op[f"@{name}[{p}]"]
-            if src == NETS[node]:
+            if src == here:
                 total += q("gm") + q("gmb") + q("gds")
-            elif d == NETS[node]:
+            elif d == here:
                 total += q("gds")
         return total
 
@@ -407,21 +378,23 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="fit the nodal model to the buffer at one corner")
     ap.add_argument("--out", default="fit.toml", help="fit file to write (in the run folder)")
     args = ap.parse_args(argv)
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    header, netlist_path = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    if not header or not netlist:
+    if not header or not netlist_path:
         raise FitError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run through signoff sim")
 
-    subckts = read_subckts([netlist, ROOT / "spice/pelad_core.spice", ROOT / "spice/pelad_amp.spice"])
+    subckts = read_subckts([netlist_path, ROOT / "spice/pelad_amp.spice"])
+    if "pelad_amp" not in subckts or "pelad_core" not in subckts:
+        raise FitError("the netlist holds no pelad_core: list it in the bench's cells")
     amp_ports = subckts["pelad_amp"][0]
-    top = ["vdd", "0", "vddl", "src", "inn", "out", "ibias", "en", "en_n", "hold", "hold_n"]
-    if len(amp_ports) != len(top):
-        raise FitError(f"pelad_amp has {len(amp_ports)} ports, the fit deck drives {len(top)}")
-    devices = flatten(subckts, "pelad_amp", top, "xamp")
+    if len(amp_ports) != len(TOP):
+        raise FitError(f"pelad_amp has {len(amp_ports)} ports, the fit deck drives {len(TOP)}")
+    devices = flatten(subckts, "pelad_amp", amp_ports, "xamp")
+    deck_net = dict(zip(amp_ports, TOP))
     print(f"fit: {len(devices)} devices in the buffer, corner {corner}", flush=True)
 
-    deck = write_deck(folder, header, netlist, devices)
+    deck = write_deck(folder, header, netlist_path, devices, deck_net)
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                          timeout=1200)
     log = run.stdout + run.stderr
@@ -432,7 +405,7 @@ def main(argv=None):
 
     levels = []
     for vin in LEVELS:
-        lev = elements(ops[vin], devices)
+        lev = elements(ops[vin], devices, deck_net)
         levels.append((vin, lev))
         tag = f"{vin:.2f}".replace(".", "p")
         gm1 = lev["in_n1"]["gm_S"] + lev["in_p1"]["gm_S"]
@@ -447,6 +420,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except FitError as err:
+    except (FitError, netlist.NetlistError) as err:
         print(f"fit: {err}", file=sys.stderr)
         sys.exit(1)

@@ -24,10 +24,4 @@ XRB1 FB1 VMID VSS rsil w=1u l=142.9u m=1 b=0 ; RB1 1000 Ohm
 XCa2 OUT FB2 cap_cmim w=44.7u l=44.7u m=1 ; Ca2 3 pF
 XRB2 FB2 VMID VSS rsil w=4u l=95.4u m=1 b=0 ; RB2 167 Ohm
 
-* estimated wire loads until the core is drawn
-CWXGN XGN VSS 50f
-CWXGP XGP VSS 50f
-CWGN GN VSS 50f
-CWGP GP VSS 50f
-CWOUT OUT VSS 100f
 .ends pelad_core

@@ -242,6 +242,36 @@ def test_post_noise_refuses_bad_groups_and_a_missing_device(noise_dir, tmp_path)
     assert r.returncode != 0 and "add up" in r.stdout
 
 
+def test_post_noise_groups_by_kind_and_net(noise_dir):
+    deck = os.path.join(CASES, "post_noise_names.sp")
+    args = ["--deck", deck, "--group", "m1=xamp kinds=sg13_hv_nmos nets=out",
+            "--group", "m2=xamp kinds=sg13_hv_nmos", "--group", "res=xamp kinds=rsil"]
+    fig = figures(run_post("post_noise.py", noise_dir, args))
+    (plot,) = read_ascii_raw(noise_dir / "noise.raw")
+    vec = dict(plot.vectors)
+    i = int(np.argmin(np.abs(plot.scale - 1e6)))
+    H = vec["onoise_spectrum"][i] / vec["inoise_spectrum"][i]
+    print("XM1's drain is on OUT, so m1 takes it and m2 the other")
+    assert fig["vn_m1_nv"] == pytest.approx(vec["onoise_n.xamp.xin.xm1.nsg13_hv_nmos"][i] / H
+                                            * 1e9, rel=1e-5)
+    assert fig["vn_m2_nv"] == pytest.approx(vec["onoise_n.xamp.xin.xm2.nsg13_hv_nmos"][i] / H
+                                            * 1e9, rel=1e-5)
+    assert fig["vn_res_nv"] > 0
+
+    print("the other order: m2 comes first, takes both, and leaves m1 empty")
+    r = run_post("post_noise.py", noise_dir, [args[0], args[1], args[4], args[5], args[2], args[3]])
+    assert r.returncode != 0 and "m1" in r.stdout and "hold no device" in r.stdout
+
+
+def test_post_noise_refuses_a_garbled_filter(noise_dir):
+    deck = os.path.join(CASES, "post_noise_names.sp")
+    r = run_post("post_noise.py", noise_dir, ["--deck", deck, "--group", "m1=xamp colour=red"])
+    assert r.returncode != 0 and "kinds=" in r.stdout
+    r = run_post("post_noise.py", noise_dir, ["--deck", os.path.join(CASES, "none.sp"),
+                                              "--group", "m1=xamp nets=out"])
+    assert r.returncode != 0 and "can't read" in r.stdout
+
+
 def test_rsil_makes_thermal_noise(tmp_path):
     out = ngspice("post_noise_rsil.sp", tmp_path, pdk=True)
     rdc = float(re.search(r"^rdc = (\S+)", out, re.M).group(1))

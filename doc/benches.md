@@ -1,16 +1,18 @@
 # Benches
 
 PELAD is checked as a unity-gain buffer in plain ngspice decks under `benches/`. Each deck
-includes the SPICE levels above the leaf cells (`pelad_core`, then `pelad_amp`) and instantiates
-the whole amplifier with its bias, compensation and power-down devices as transistors. signoff
-supplies the models, the corner, the mismatch seed and the parameters, and judges every figure that
-a deck or its post script prints as `name = value`.
+includes the SPICE level above the cells (`pelad_amp`) and instantiates the whole amplifier with
+its bias, compensation and power-down devices as transistors. The input stage and the bias block
+are simulated as schematics, and the drawn core (`pelad_core`) as extracted from its layout with
+its wiring capacitance. signoff supplies the models, the corner, the mismatch seed and the
+parameters, and judges every figure that a deck or its post script prints as `name = value`.
 
 You run one bench at one corner while you design:
 
     signoff sim signoff/pelad.toml BENCH --corner typ
 
-Add `--samples 0` to leave out the mismatch samples of rows that ask for them. `make` runs the
+Add `--samples 0` to leave out the mismatch samples of rows that ask for them, and `--schematic`
+to simulate the core's schematic instead of its layout. `make` runs the
 settle, ac and iq benches at typical and prints a table of their figures, and `make check` runs
 the whole sign-off. Each run leaves its deck, its log and the files it writes in
 `build/signoff/pelad.sim.BENCH/`.
@@ -31,6 +33,29 @@ A deck gives every parameter it uses a default, because a row without `at` leave
 ngspice stops on an undefined parameter. In settle, thd, wake and outstage the input comes from an
 ideal source behind 50 Ohm, and every step has 1 ns edges.
 
+## Devices named by role
+
+The extracted core is one flat subcircuit. Its devices are renumbered and each finger is a device
+of its own, often with drain and source written the other way round. Its nets keep their names,
+and an inner net of a cell is joined by an underscore (`xamp.xcore.xfvf_d2` for the schematic's
+`xamp.xcore.xfvf.d2`). A deck that probes or alters a device of the core therefore names it by its
+role, and `benches/run_deck.py` finds the role's devices by their kind and terminal nets in the
+netlist that signoff hands it. The roles are listed in `model/netlist.py` (`ROLES`). Drain and
+source are matched either way round, and capacitor plates in either order. The same deck runs on
+the schematic and on the extracted core.
+
+| in the deck | becomes |
+|---|---|
+| `{{ca1}}` | the inner element of one device of the role (`c.xamp.xcore.x146.c1`) |
+| `{{out_n[ids]}}` | the sum of `ids` over the role's fingers, in parentheses |
+| `{{each out_n[ids]}}` | the fingers' vectors one after another, for a `save` line |
+
+The kit's PSP reports every operating-point figure (ids, vds, vdsat, the capacitances) for the
+device as it conducts, whichever way round it is written, so a sum over fingers needs no signs.
+`run_deck.py` writes the deck into the run's folder with signoff's header and netlist, drops the
+deck's own default of a parameter that the header sets, runs ngspice and prints the figures. A
+role with no device, an ngspice error or a failed measure fails the run.
+
 ## Table of benches
 
 | bench | measures | how | figures | rows |
@@ -44,9 +69,9 @@ ideal source behind 50 Ohm, and every step has 1 ns edges.
 | noise | input-referred noise and each block's share | `.noise` from 1 kHz to 100 MHz, every device's noise kept | `vn_1mhz_nv`, `vn_<group>_nv`, `vn_rest_nv` | input_noise |
 | offset | untrimmed offset at three input levels | one dc sweep of the input over 0.65, 1.65 and 2.65 V | `vos_mv`, `vos_lo_mv`, `vos_hi_mv`, `dvos_np_mv`, `dvos_swing_mv` | input_offset, offset_swing |
 | gmcm | gm1 of the input stage over the common mode | pelad_input alone, its outputs held at the buffer's levels, two dc sweeps at +-0.5 mV | `gm1_mid_ms`, `gm1_min_ms`, `gm1_max_ms`, `gm1_var_pct`, `gm1_xgn_mid_ms`, `gm1_xgp_mid_ms` | gm1_flatness |
-| outstage | the class-AB output stage | a dc sweep of VDD from 3.0 to 3.6 V, then 1 V steps at the corner's supply | `iq_out_min_ma`, `iq_out_max_ma`, `ipeak_src_ma`, `ipeak_snk_ma`, margins in V, `ioff_min_ua` | out_iq_low, out_iq_high, out_peak_source, out_peak_sink |
-| localloop | margin of the two local active loops | main loop open, each loop broken at its Ca by double injection, `.ac` at three levels | `ll_pm_deg`, `ll1_pm_deg`, `ll2_pm_deg`, `ll1_peak_db`, `ll2_peak_db` | local_loop_pm |
-| ac_comp_removed | what each compensation element does | the ac bench's open loop at 10 pF and 1.65 V with one element removed at a time | `ugb_mhz_<case>`, `pm_deg_<case>`, `ncross_<case>`, `a0_db_<case>` | none (a recorded run) |
+| outstage | the class-AB output stage | a dc sweep of VDD from 3.0 to 3.6 V, then 1 V steps at the corner's supply, then each way at full drive (`run_deck.py`) | `iq_out_min_ma`, `iq_out_max_ma`, `ipeak_src_ma`, `ipeak_snk_ma`, margins in V, `ioff_min_ua` | out_iq_low, out_iq_high, out_peak_source, out_peak_sink |
+| localloop | margin of the two local active loops | main loop open, each loop broken at its Ca by double injection, `.ac` at three levels (`run_deck.py`) | `ll_pm_deg`, `ll1_pm_deg`, `ll2_pm_deg`, `ll1_peak_db`, `ll2_peak_db` | local_loop_pm |
+| ac_comp_removed | what each compensation element does | the ac bench's open loop at 10 pF and 1.65 V with one element removed at a time (`run_deck.py`) | `ugb_mhz_<case>`, `pm_deg_<case>`, `ncross_<case>`, `a0_db_<case>` | none (a recorded run) |
 
 The model bench (`model`) and the sequencer's command benches (`seq_sim`, `seq_flow`) are not
 built yet, so the rows model_settling and sequencer_bench, sequencer_setup, sequencer_hold and
@@ -138,12 +163,27 @@ device's own output noise. The noise plot is written as an ascii rawfile rather 
 because OSDI noise sources have names with spaces (`nr1_body thermal noise`). The default solver is
 kept, because KLU breaks `.noise`.
 
-`benches/post_noise.py` groups the devices by instance-path prefix (`--group NAME=PREFIX` in the
-configuration) and refers each group's power sum to the input at 1 MHz. In ngspice 45 a device's total is named `onoise_<letter>.<instance path>` (such as
-`onoise_n.xamp.xin.xm1.nsg13_hv_nmos`), and its sources follow as `onoise_<device>_<source>`. The groups and
-`vn_rest_nv` add up in power to the total. The script fails when the devices do not add up to the
-output noise within 1 %, when a group holds no device, or when prefixes nest. Each of gma2's six
-units is a group of its own, so a unit that the core drops makes the script fail.
+`benches/post_noise.py` groups the devices and refers each group's power sum to the input at
+1 MHz. In ngspice 45 a device's total is named `onoise_<letter>.<instance path>` (such as
+`onoise_n.xamp.xin.xm1.nsg13_hv_nmos`), and its sources follow as `onoise_<device>_<source>`. A
+group is an instance-path prefix (`--group b1=xamp.xin`), and it can be narrowed to some kinds of
+device and to devices with a terminal on some nets, read from the deck as run (`run.sp` in the run
+folder). A device falls into the first group that takes it. The core is grouped so, because the
+extracted core renumbers its devices:
+
+| group | devices |
+|---|---|
+| b1 | everything under `xamp.xin` |
+| out | the core's MOS with a terminal on OUT |
+| gma1 | the core's MOS on gma1's tail or FB1 (pair, tail and hold switches) |
+| gma2 | the core's MOS on gma2's tail or FB2 |
+| rb | the core's rsil on FB1 or FB2 (RB1, RB2) |
+| fvf | the rest of the core's MOS (FVFs, floating pair, park and hold clamps) |
+| bias | everything under `xamp.xbias` |
+
+The groups and `vn_rest_nv` (Rm and the bench's own devices) add up in power to the total. The
+script fails when the devices do not add up to the output noise within 1 %, when a group holds no
+device, or when two plain prefixes nest.
 
 ## offset
 
@@ -174,13 +214,22 @@ Part one sweeps VDD from 3.0 to 3.6 V at 1.65 V and reads the output NMOS curren
 pair's voltage and saturation margin, and the cascode margins at the top (VDD - XGN) and bottom
 (XGP) summing nodes. A margin is |Vds| - |Vdsat| from the PSP model. Part two, at the corner's
 supply, steps the input 1.15, 2.15, 1.15 V and reads the peak load current each way and the least
-current of either output device, since the off side of the crossed pairing may cut off.
+current of either output device, since the off side of the crossed pairing may cut off. Part
+three drives a second, open-loop copy of the amplifier to full drive each way with OUT 0.3 V
+from the rail and reads its output current.
+
+The output currents are summed over the output devices' fingers (`out_n`, `out_p`). The floating
+pair's margins are read from one finger of each device (`float_n`, `float_p`) and the cascodes'
+from MP6 and MN6 of pelad_input (`cas_to`, `cas_bo`). Every finger of a device carries the same
+voltages.
 
 ## localloop
 
 The main loop is open as in the ac bench, so only the core's own loops remain. Each local loop is
-broken at its Ca. The core's Ca is altered to 1 aF and a bench copy of its value joins the break
-node to the same FB node (the cap_cmim's 55 mOhm series resistance is left out of the copy).
+broken at its Ca. The core's Ca (role `ca1` or `ca2`) is altered to 1 aF and a bench copy of its
+value joins the break node to the same FB node (the cap_cmim's 55 mOhm series resistance is left
+out of the copy). On the extracted core the wiring capacitance from OUT to FB1 (3.4 fF) and to FB2
+(5.0 fF) stays across the break, less than 1 % of Ca1 and Ca2.
 Middlebrook's double injection at the break gives the loop gain without loading error:
 
     Tv = -v(out)/v(bk),  Ti = -i(VIk)/(i(VIk) + 1),  T = (Tv Ti - 1)/(Tv + Ti + 2)
@@ -193,7 +242,7 @@ holds the worse loop to 45 degrees at 2, 10 and 20 pF.
 
 This is a recorded run, not a row. `make comp-removed` runs it at typical and writes
 `doc/ac_comp_removed.md`. The cases are none, Cc, Rm-Cm, Ca1, CB1, Ca2, CXN and CXP, each removed by
-altering its capacitor to 1 aF (Rm goes with Cm, since they form one branch). ngspice compares no
+altering its capacitor (found by role) to 1 aF (Rm goes with Cm, since they form one branch). ngspice compares no
 strings, so the deck loops over case numbers. An `.ac` cannot show a right-half-plane pole, so a
 case whose margin reads well may still be unstable in a transient.
 
@@ -202,9 +251,12 @@ case whose margin reads well may still be unstable in a transient.
 | command | writes | what it shows |
 |---|---|---|
 | `make comp-removed` | `doc/ac_comp_removed.md` | the open loop with each compensation element removed |
-| `make gma-mismatch` | `doc/gma_mismatch.txt` | one gma unit's output current at balance under mismatch, by device group, over 20 seeds |
+| `make gma-mismatch` | `doc/gma_mismatch.txt` | each gma pair's output current at balance under mismatch, by device group, over 20 seeds |
 | `make plots` | `doc/settle_typ.png`, `doc/wake_typ.png` | the settle and wake waveforms at typical |
 
 `make gma-mismatch` runs ngspice directly on copies of the cells in `build/gma_mismatch/`, with the
-kit's per-instance switch `mm_ok` set for one group at a time. The bias block's mismatch is off,
-because it is common to every unit. OUT is held at 1.97 V, the level of XGN at typical.
+kit's per-instance switch `mm_ok` set for one group at a time (each pair, each tail, the hold
+switches). The bias block's mismatch is off, because it is common to both pairs. FB1 and FB2 are
+tied to VMID, and the drains are held at the folding nodes' levels at typical (FTM and FTO at
+2.72 V, CCS and FBO at 0.69 V). The figure is each pair's drain current on its FB side less that on
+its VMID side, which B1's folding nodes turn into offset.
