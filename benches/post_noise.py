@@ -66,8 +66,8 @@ def parse_groups(items):
                 nets |= {canonical(n) for n in values.split(",")}
         groups.append((name, prefix, frozenset(kinds), frozenset(nets)))
 
-    # Plain prefixes may not nest; filtered groups are taken in order, the first that holds a
-    # device keeps it.
+    # Plain prefixes may not nest. Groups are tried in order, and the first that takes a device
+    # keeps it.
     plain = [(g[0], g[1]) for g in groups if not g[2] and not g[3]]
     for a, pa in plain:
         for b, pb in plain:

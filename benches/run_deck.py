@@ -14,7 +14,8 @@ from model.netlist import NetlistError, amp_devices, ngspice_name, role  # noqa:
 ROOT = Path(__file__).resolve().parents[1]
 AMP = ROOT / "spice" / "pelad_amp.spice"
 PLACE = re.compile(r"\{\{\s*(each\s+)?(\w+)(?:\[(\w+)\])?\s*\}\}")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# a printed figure, or a measure's with its window after it
+FIGURE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?[A-Za-z_]\w*\s*=\s*\S+(?:\s+\w+\s*=.*)?\s*$")
 FAILED = re.compile(r"(?im)^\s*(error\b.*|.*\bfailed!.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$")
 
 
@@ -79,7 +80,7 @@ def write_deck(template, header_path, netlist_path, devices):
 
 
 def run(deck_path, folder, minutes):
-    """Run ngspice on the deck; its figures, or an error with the log's first failure."""
+    """Run ngspice on the deck and return its figures, or fail with the log's first error."""
     log_path = Path(folder) / (Path(deck_path).stem + ".log")
     try:
         done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True,
@@ -92,10 +93,15 @@ def run(deck_path, folder, minutes):
     if done.returncode != 0 or failure:
         cause = failure.group(1).strip() if failure else f"exit {done.returncode}"
         raise DeckError(f"ngspice: {cause}; see {log_path}")
-    figures = [line.strip() for line in done.stdout.splitlines() if FIGURE.match(line)]
-    if not figures:
+    found = figures(done.stdout)
+    if not found:
         raise DeckError(f"ngspice printed no figure; see {log_path}")
-    return figures
+    return found
+
+
+def figures(text):
+    """The lines of ngspice's output that signoff reads as figures."""
+    return [line.strip() for line in text.splitlines() if FIGURE.match(line)]
 
 
 def main(argv=None):

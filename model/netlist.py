@@ -25,8 +25,7 @@ def canonical(net):
 # ---------------------------------------------------------------------------------------------
 
 def cards(text):
-    """SPICE cards with continuations joined and comments dropped, lower case; .control blocks
-    left out."""
+    """SPICE cards with continuations joined, comments and .control blocks dropped, lower case."""
     out, control = [], False
     for raw in text.splitlines():
         line = raw.split(";", 1)[0].rstrip()
@@ -46,8 +45,8 @@ def cards(text):
 
 
 def read_subckts(paths):
-    """name -> (ports, instance cards) of every .subckt in the files; the cards outside any
-    subckt under the name "". A relative .include is followed; .lib files are not."""
+    """name -> (ports, instance cards) of every .subckt in the files, and the cards outside any
+    subckt under the name "". A relative .include is followed, a .lib file is not."""
     subckts, seen = {"": ([], [])}, set()
 
     def read(path, current):
@@ -142,8 +141,9 @@ def _orientations(kind, nets):
 
 
 def find(devices, kind, **pins):
-    """Every device of `kind` whose named terminals (d, g, s, b; a, b for two plates) are on the
-    given nets, as [(path, swapped)], the unswapped ones first. Nets are compared canonically."""
+    """Every device of `kind` whose named terminals (d, g, s, b, or a and b for two plates) are
+    on the given nets, as [(path, swapped)], the unswapped ones first. Nets are compared
+    canonically."""
     want = {pin: canonical(net) for pin, net in pins.items()}
     found = []
     for path, dkind, conns, _ in devices:
@@ -207,7 +207,7 @@ ROLES = {
 
 
 def role(devices, name):
-    """The role's devices as [(path, kind, swapped)]; a role with no device is an error."""
+    """The role's devices as [(path, kind, swapped)]. A role with no device is an error."""
     if name not in ROLES:
         raise NetlistError(f"no role {name}")
     kind, pins = ROLES[name]

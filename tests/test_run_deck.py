@@ -53,3 +53,16 @@ def test_failed_run_is_an_error(tmp_path):
     deck.write_text("* broken\nV1 a 0 1\n.control\nmeas op x find v(nothing)\n.endc\n.end\n")
     with pytest.raises(run_deck.DeckError, match="ngspice"):
         run_deck.run(deck, tmp_path, 1)
+
+
+def test_figures_keep_prints_and_measures_only():
+    out = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 13
+iq_out_min_ma = 1.0028045417e+00
+iq_out_a            =  1.114701e-03 from=  1.000000e-08 to=  2.000459e-08
+level 0.65: Ca1 4.99772E-13 F, Ca2 3.0447E-12 F
+Warning: vector iq is not available
+"""
+    assert run_deck.figures(out) == [
+        "iq_out_min_ma = 1.0028045417e+00",
+        "iq_out_a            =  1.114701e-03 from=  1.000000e-08 to=  2.000459e-08"]

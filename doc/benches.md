@@ -246,6 +246,17 @@ altering its capacitor (found by role) to 1 aF (Rm goes with Cm, since they form
 strings, so the deck loops over case numbers. An `.ac` cannot show a right-half-plane pole, so a
 case whose margin reads well may still be unstable in a transient.
 
+## fit
+
+`make fit CORNER=typ` runs the command bench `fit` (`model/fit.py`) and writes
+`model/fit/typ.toml`. One deck takes the buffer's operating point at 0.65, 1.65 and 2.65 V and
+prints every device's small-signal figures and the voltages of every drain and source. Each
+transconductance of the nodal model is summed over the fingers of its role, and every capacitance
+is placed between the model nodes of its device's terminals. A finger written the other way round
+is turned by its terminals' voltages first, so that cgs lands between gate and source. Wiring
+capacitance of the drawn core between two model nodes counts as a coupling, and the rest as
+capacitance to ground.
+
 ## Other recorded runs
 
 | command | writes | what it shows |
