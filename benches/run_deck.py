@@ -26,9 +26,9 @@ class DeckError(RuntimeError):
 def expand(text, devices):
     """The deck with each {{role}}, {{role[param]}} and {{each role[param]}} replaced.
 
-    {{role}} is one device's inner element, a finger that is not drawn the other way round where
-    there is one; {{role[param]}} the sum of param over the role's fingers; {{each role[param]}}
-    the fingers' vectors one after another, for a save line.
+    {{role}} becomes one device's inner element, a finger written the right way round where there
+    is one. {{role[param]}} becomes the sum of param over the role's fingers, and
+    {{each role[param]}} the fingers' vectors one after another, for a save line.
     """
     def one(match):
         each, name, param = match.groups()
