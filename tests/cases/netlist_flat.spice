@@ -1,4 +1,4 @@
-* extracted-style core for tests/test_netlist.py: flat, renumbered, fingers either way round
+* flat core in the extracted style
 .subckt core VDD VSS XGN OUT
 X0 gn XGN xfvf_d2 VSS sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=7u l=0.5u pre_layout=0
 X1 xfvf_d2 XGN gn VSS sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=7u l=0.5u pre_layout=0

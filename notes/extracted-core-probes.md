@@ -1,7 +1,7 @@
 # Benches that probed the core's devices by instance path
 
 With the drawn core in signoff/pelad.toml (`parasitics = "c"`), the core reaches the benches as
-Magic's flat netlist. Its devices are renumbered (X0 to X300), every finger is a device of its
+Magic's flat netlist. Its devices are renumbered (X0 to X406), every finger is a device of its
 own (the output PMOS is 60 devices of 10 um), and about half of the fingers are written with
 drain and source the other way round. Shorted dummies are present as devices, and each carries the
 diffusion area of its whole net. Net names survive, and an inner net of a cell is joined by an
