@@ -165,15 +165,15 @@ ROLES = {
     "in_p1": ("sg13_hv_pmos", {"d": "xamp.fbo", "g": "inp", "s": "xamp.xin.tp"}),
     "in_p2": ("sg13_hv_pmos", {"d": "xamp.ccs", "g": "inn", "s": "xamp.xin.tp"}),
     # top folding sources and cascodes
-    "src_tm": ("sg13_hv_pmos", {"d": "xamp.ftm", "g": "xamp.xin.pf", "s": "vdd"}),
-    "src_to": ("sg13_hv_pmos", {"d": "xamp.fto", "g": "xamp.xin.pf", "s": "vdd"}),
-    "cas_tm": ("sg13_hv_pmos", {"d": "xamp.xin.mir", "g": "xamp.xin.pcl", "s": "xamp.ftm"}),
-    "cas_to": ("sg13_hv_pmos", {"d": "xamp.xgn", "g": "xamp.xin.pcl", "s": "xamp.fto"}),
+    "src_tm": ("sg13_hv_pmos", {"d": "xamp.ftm", "g": "xamp.pb", "s": "vdd"}),
+    "src_to": ("sg13_hv_pmos", {"d": "xamp.fto", "g": "xamp.pb", "s": "vdd"}),
+    "cas_tm": ("sg13_hv_pmos", {"d": "xamp.xin.mir", "g": "xamp.pc", "s": "xamp.ftm"}),
+    "cas_to": ("sg13_hv_pmos", {"d": "xamp.xgn", "g": "xamp.pc", "s": "xamp.fto"}),
     # bottom mirror and cascodes
     "mir_m": ("sg13_hv_nmos", {"d": "xamp.ccs", "g": "xamp.xin.mir", "s": "vss"}),
     "mir_o": ("sg13_hv_nmos", {"d": "xamp.fbo", "g": "xamp.xin.mir", "s": "vss"}),
-    "cas_bm": ("sg13_hv_nmos", {"d": "xamp.xin.mir", "g": "xamp.xin.ncl", "s": "xamp.ccs"}),
-    "cas_bo": ("sg13_hv_nmos", {"d": "xamp.xgp", "g": "xamp.xin.ncl", "s": "xamp.fbo"}),
+    "cas_bm": ("sg13_hv_nmos", {"d": "xamp.xin.mir", "g": "xamp.nc", "s": "xamp.ccs"}),
+    "cas_bo": ("sg13_hv_nmos", {"d": "xamp.xgp", "g": "xamp.nc", "s": "xamp.fbo"}),
     # floating class-AB pair
     "float_n": ("sg13_hv_nmos", {"d": "xamp.xgn", "g": "xamp.abn", "s": "xamp.xgp"}),
     "float_p": ("sg13_hv_pmos", {"d": "xamp.xgp", "g": "xamp.abp", "s": "xamp.xgn"}),
