@@ -1,4 +1,6 @@
 * gma block bench
+* pelad_gma is drawn inside the core and is not a cell of its own here
+.include build/cells/pelad_gma.spice
 .param vddl=1.2
 .param vtop=0.5
 .param vbot=0.45

@@ -4,6 +4,8 @@
 .param vbot=0.45
 .param ipulse=0.3m
 .param ten=100n
+* pelad_gma is drawn inside the core and is not a cell of its own here
+.include build/cells/pelad_gma.spice
 
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -29,11 +31,11 @@ VCCS ccs 0 {vbot}
 VFBO fbo 0 {vbot}
 xgma vdd 0 fb1 fb2 vmid ftm fto ccs fbo nb pb hold_h holdb_h pelad_gma
 VOUT out 0 {vdd/2}
-XRB2 vmid fb2 0 rsil w=4u l=46u m=1 b=0
-XCA2 out fb2 cap_cmim w=45u l=45u m=1
-XRB1 vmid fb1 0 rsil w=1u l=70u m=1 b=0
-XCA1 out fb1 cap_cmim w=18.2u l=18.2u m=1
-XCB1 fb1 0 cap_cmim w=11.5u l=11.5u m=1
+XRB2 vmid fb2 0 rsil w=4u l=95.4u m=1 b=0
+XCA2 out fb2 cap_cmim w=44.7u l=44.7u m=1
+XRB1 vmid fb1 0 rsil w=1u l=142.9u m=1 b=0
+XCA1 out fb1 cap_cmim w=18.3u l=18.3u m=1
+XCB1 fb1 vmid cap_cmim w=25.8u l=25.8u m=1
 
 * test current into VMID: ac for the impedance, pulses for the Ca currents
 IT 0 vmid dc 0 ac 1 pwl(0 0 1u 0 1.001u {ipulse} 1.01u {ipulse} 1.011u 0 1.3u 0 1.301u {-ipulse} 1.31u {-ipulse} 1.311u 0)

@@ -15,9 +15,12 @@ a stretch row, a project row or a measurement. Figures come from the whole sign-
 schematic netlists unless another run is named. You can rerun any bench at one corner with
 ``signoff sim signoff/pelad.toml BENCH --corner typ``.
 
-R9 to R18 are open. The rework that answers them (a model fitted to the block benches, the input
-stage's steering, the gma cells with a driven VMID, and the hold mode) is in progress, so their
-status is the figure that the first circuit still shows.
+The figures in the status column come from the whole sign-off run ``signoff run
+signoff/pelad.toml`` (the drawn core extracted, the input stage and the bias block as schematics)
+unless another run is named. R9 to R18 were answered by a rework of the core: one gma cell whose
+two pairs fold into the input stage's folding nodes, RB1 and RB2 to a driven VMID, the fitted
+nodal model, and the drawn core. Where a fix did not hold, the status says what was tried; the
+notes under ``notes/`` give each attempt.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +111,11 @@ status is the figure that the first circuit still shows.
      - The nodal model is fitted to the block benches at each corner and sized over the real
        gm1 spread, with one pair per gma.
      - model against ngspice ac at typ, ugb, phase_margin and settling at every corner
-     - Open, rework in progress.
+     - Partly fixed. The model is fitted at each corner (``make fit``) and agrees with ngspice
+       ac within 5 deg and 10 % in 8 of 9 cases at typ (``make model-vs-ac``). The buffer is
+       stable at 2, 10 and 20 pF at typ, but the UGB is 16.8 MHz at slow and the margin 0 deg
+       at fast, 2 pF. The sizing search on the four corners' fits found no network meeting both
+       rows (notes: Unity-gain bandwidth, three attempts).
    * - R10
      - At slow_cold, input 1.15 to 1.9 V, both steering switches conduct and regenerate with a
        loop gain of 9.
@@ -116,7 +123,9 @@ status is the figure that the first circuit still shows.
      - The two steering windows never overlap, and each reference follows a replica of its
        pair's Vgs.
      - gmcm bench with each switch's current, at every corner
-     - Open, rework in progress. gm1 varies by 40.8 % at slow_cold.
+     - Open. A non-overlapping steering with larger pairs held gm1 within 11 % at every corner
+       on its own bench but made the buffer ring, so the first circuit's input stage stays
+       (notes: Steering that never overlaps). gm1 varies by 39.6 % at slow_cold.
    * - R11
      - At typ, each gma unit puts 3.3 uA (1 sigma) into its summing node, so the offset moves
        13.1 mV (3 sigma) over the input range.
@@ -124,13 +133,15 @@ status is the figure that the first circuit still shows.
      - RB from FB to VMID carries no DC current and the pair's other gate sits on VMID, so
        only the pair's own offset remains.
      - offset_swing and thd_mismatch rows, noise bench, supply_current
-     - Open, rework in progress. offset_swing is 13.1 mV against 0.4 mV.
+     - Fixed in the cell (one pair per path, RB to VMID, no DC current). offset_swing stays
+       12.9 mV, now set by gma2's own pair (5.3 uA, 1 sigma, ``make gma-mismatch``) over gm1.
    * - R12
      - Six gma2 outputs put 255 kOhm on XGN, so the DC gain is 70 to 76 dB at every corner.
      - medium
      - Each gma's current enters a folding node of B1, so that B1's cascodes alone set R1.
      - ac (a0_db), B1's output resistance with the gma cells connected
-     - Open, rework in progress. a0_db is 76.0 dB at typ.
+     - Fixed. The gma currents enter the folding nodes. a0_db is 80.8 dB at typ and 70.5 dB at
+       slow; the cascodes, not the gma cell, now set R1.
    * - R13
      - At typ wake the parked output sits below VSS and runs to VDD for about 50 ns after the
        release, while READY is already high.
@@ -138,8 +149,10 @@ status is the figure that the first circuit still shows.
      - The summing nodes are clamped near their quiescent levels during the hold, and READY
        rises a few cycles after the release.
      - wake bench (ready_margin_ns with the wake row) at every corner
-     - Open, rework in progress. The wake row is met (913.5 ns at typ), and the overshoot is
-       not yet limited.
+     - Partly fixed. READY rises nine cycles after HOLD falls, after the output has settled at
+       every corner (ready_margin at least 26.9 ns, at slow). The clamps on the summing nodes
+       were tried and withdrawn (notes: Summing nodes held on the replica levels), so the
+       overshoot after the release stays.
    * - R14
      - The output pair's peak current was read behind stage 1's slew (1.69 and 1.35 mA), and
        the floating pair had 74 mV across it at fast.
@@ -147,7 +160,10 @@ status is the figure that the first circuit still shows.
      - The block bench drives the output gates to full drive from the summing nodes, and the
        floating pair stays in saturation at 3.6 V.
      - outstage bench at every corner
-     - Open, rework in progress.
+     - Partly fixed. The outstage bench drives the output gates from the summing nodes with
+       stage 1 at full drive: 7.4 mA sourced and 7.8 mA sunk at worst. The floating pair leaves
+       saturation at fast (-0.128 V margin), and three attempts did not fix it (notes: The
+       floating pair leaves saturation at fast).
    * - R15
      - A passively decoupled VMID takes each Ca's current, rises by 100 mV in a 1 V step and
        leaves more than 1 mV at the settling instant.
@@ -155,7 +171,9 @@ status is the figure that the first circuit still shows.
      - VMID is driven by a class-AB follower (below 50 Ohm up to 100 MHz, 0.3 mA each way),
        on with EN.
      - settle and wake benches printing VMID, settling and wake at every corner
-     - Open, rework in progress. The circuit has no VMID yet.
+     - Partly fixed. VMID comes from a diamond follower with no loop of its own (a follower
+       with one rang with the Ca load), and CB1 returns to VMID. The vmid bench gives about
+       110 Ohm at 100 MHz, over the 50 Ohm aimed at, and VMID settles within 132 ns of EN.
    * - R16
      - At fast, 2 pF, the FB2 pole stays near 220 MHz with one pair per gma, and a starved
        folding cascode adds another pole at 300 to 600 MHz.
@@ -163,7 +181,9 @@ status is the figure that the first circuit still shows.
      - z1, z3 and every folding pole that a gma enters lie at least three times above the PMP
        crossing, and those cascodes keep 0.1 to 0.15 mA.
      - fitted model and localloop bench at fast, 2 pF, three levels, phase_margin
-     - Open, rework in progress.
+     - Open. The fitted model checks z1, z3 and each folding pole against three times the PMP
+       loop's crossing at 2 pF: at fast z3 (174 MHz, designed near the crossover) and FTO at
+       2.65 V (351 MHz against 366 MHz) fall short.
    * - R17
      - RB = 1/gma adds 7.0 and 2.9 nV/rtHz at typ, so the input noise is 13 to 14 nV/rtHz at
        typ and 17 to 18 at slow.
@@ -171,7 +191,8 @@ status is the figure that the first circuit still shows.
      - gma RB is set between 0.5 and 1 with Ca and CB scaled to keep z1 and z3, and gm1 moves
        towards 2 mS.
      - noise bench, each share at every corner
-     - Open, rework in progress.
+     - Open. The noise bench lists RB1 and RB2 as a group of their own. gma RB is about 1, and
+       the input noise is 41 nV/rtHz at typ.
    * - R18
      - The pairs' 0.5 mV allocation alone is 1.5 mV at 3 sigma, above the 0.4 mV offset_swing
        row, before each gma adds 1.0 to 2.3 mV.
@@ -179,7 +200,7 @@ status is the figure that the first circuit still shows.
      - The budget is a root sum, and thd_mismatch is the figure it serves. The offset_swing row
        is kept and is expected to need analysis and three recorded attempts.
      - offset bench, thd_mismatch row
-     - Open, rework in progress.
+     - Open, as expected: offset_swing is 12.9 mV against 0.4 mV, thd_mismatch -59.7 dBc.
    * - S1
      - A gma cell's offset current is divided by gm1(vcm), so with gma2 near 5 gm1 it changes
        over the swing and gives HD2 near -62 dBc.
