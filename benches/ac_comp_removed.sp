@@ -1,6 +1,6 @@
 * PELAD open loop without each compensation element
-* written out by benches/run_deck.py, which names each device role by its nets (model/netlist.py)
 
+* written out by benches/run_deck.py, which names each device role by its nets (model/netlist.py)
 .param cload=10p
 .param vddl=1.2
 * size the load capacitor

@@ -1,6 +1,6 @@
 * PELAD local active loops
-* written out by benches/run_deck.py, which names each device role by its nets (model/netlist.py)
 
+* written out by benches/run_deck.py, which names each device role by its nets (model/netlist.py)
 .param cload=10p
 .param vddl=1.2
 .param lev=1.65

@@ -1,6 +1,6 @@
 * outstage: class-AB output stage, levels and drive
-* written out by benches/run_deck.py, which names each device role by its nets (model/netlist.py)
 
+* written out by benches/run_deck.py, which names each device role by its nets (model/netlist.py)
 .param cload=10p
 .param vddl=1.2
 * the load: cap_cmim, four squares of cload/4 each (C = 1.5 fF/um2 area + 40 aF/um perimeter)

@@ -39,8 +39,8 @@ notes under ``notes/`` give each attempt.
      - The tail of the pair that leaves its range is steered into the other pair, holding gm1
        within 15 % over 0.65 to 2.65 V.
      - gmcm bench (gm1_flatness row), ac at three input levels, thd
-     - Open. gm1 varies by 16.8 % at typ and 40.8 % at slow_cold. THD is -74.3 dBc at typ and
-       -69.1 dBc at slow_cold.
+     - Open. gm1 varies by 15.9 % at typ and 39.6 % at slow_cold. THD is -68.8 dBc at typ and
+       -60.0 dBc at slow, where the UGB is also lowest.
    * - R2
      - At fast (3.6 V, -40 C) the floating pair leaves saturation and Iq follows VDD, and at
        slow_cold XGP is too low for the NMOS cascodes.
@@ -48,8 +48,10 @@ notes under ``notes/`` give each attempt.
      - Node levels are held as inequalities at 3.0 and 3.6 V, with FVF inputs near 0.4 V
        overdrive and a 2.5 mA peak each way. A minimum selector is the fallback.
      - outstage bench over VDD 3.0 to 3.6 V at every corner
-     - Open. Iq stays within 0.55 to 1.85 mA (met). The peak current is 1.69 mA in and 1.35 mA
-       out against 2.5 mA (see R14). The minimum selector is not built.
+     - Partly met. Iq stays within 0.65 to 1.92 mA and the peak current is at least 7.4 mA each
+       way (see R14). The floating pair leaves saturation at fast (-0.128 V), and at the fast,
+       105 C, 3.0 V crossing Iq reaches 2.74 mA (``make crossings``). The minimum selector is not
+       built.
    * - R3
      - With gma1 into GP the PMB loop gain is about 0.1 at 10 pF, so there is no pole splitting
        and Rm-Cm across the 300 Ohm follower does almost nothing.
@@ -57,9 +59,9 @@ notes under ``notes/`` give each attempt.
      - gma1's current enters XGP and gma2's enters XGN. Rm-Cm only damps FVF1's output
        resonance.
      - the recorded run ``make comp-removed``, the model's pole-zero table against ngspice ac
-     - Partly shown. At typ, 10 pF, removing Ca2 drops the margin from 71 to 10 deg and
-       removing Ca1 drops it to 60 deg. Rm-Cm and CB1 move it by less than 0.3 deg. The model
-       has not been compared with ngspice yet.
+     - Shown. The gma currents enter the input stage's folding nodes. ``make comp-removed``
+       records the open loop without each element, and the fitted model's pole-zero table
+       agrees with ngspice ac at typ (``make model-vs-ac``, 8 of 9 cases within 5 deg and 10 %).
    * - R4
      - At 2 pF the loop X, OUT, Ca2, gma2 is a double integrator above z1, and the main loop
        crosses 0 dB a second time near 500 MHz.
@@ -67,8 +69,8 @@ notes under ``notes/`` give each attempt.
      - Sizing is done on the nodal model first (no right-half-plane open-loop pole at 2, 10 and
        20 pF, damping at least 0.4 below 1 GHz). A margin counts only on a stable open loop.
      - localloop bench (local_loop_pm row), ac closed-loop step, settle overshoot
-     - Open. The local margin is 52.5 deg at typ and 28.8 deg at fast, 2 pF (row 45). The
-       buffer rings at fast with 2 and 5 pF.
+     - Open. The local margin is 41.3 deg at typ and 35.6 deg at fast, 2 pF (row 45). The
+       buffer is quiet at 2, 10 and 20 pF at typ and rings at fast, 2 pF.
    * - R5
      - At typ a 3 mV difference between the pairs' offsets gives a three-level error locked to
        the signal, -66 to -70 dBc, which a thd run without mismatch cannot see.
@@ -76,8 +78,8 @@ notes under ``notes/`` give each attempt.
      - Large input devices and long folding sources hold the offset difference to 0.5 mV
        (1 sigma). The model carries Vos(vcm).
      - offset bench under mismatch, thd_mismatch row
-     - Open. The step between the pairs is 1.8 mV without mismatch. The offset (3 sigma about
-       35 mV) is dominated by the gma cells (S1). thd_mismatch is -59.0 dBc.
+     - Open. The offset is -22.6 to 23.5 mV (mean and 3 sigma), now set by gma2's pair over gm1
+       (S1). thd_mismatch is -57.0 dBc at worst of 5 samples.
    * - R6
      - In off mode at fast, 105 C, a bias source off the 3.3 V rail hid the 10 uA that a
        product draws, five times the 2 uA limit.
@@ -85,8 +87,8 @@ notes under ``notes/`` give each attempt.
      - A series switch opens IBIAS in off, and the bench's 10 uA comes from VDD through a
        PMOS mirror that cuts off.
      - pd bench (fast, 105 C, clock stopped), wake bench with the bias from zero
-     - Met. Power-down current is 0.031 uA (72.5 uA before ABP's pull-down was moved to VSS).
-       Wake takes 913.5 to 933.9 ns over the corners.
+     - Met. Power-down current is 0.027 uA, VMID off included. Wake takes 908.6 to 979.0 ns over
+       the corners, with the bias and VMID starting from zero.
    * - R7
      - At slow the gma paths and the folding sources bring the input noise at 1 MHz to about
        14 nV/rtHz, over the 12 nV/rtHz stretch row.
@@ -94,8 +96,8 @@ notes under ``notes/`` give each attempt.
      - The noise is budgeted over the whole amplifier. gma2 is only as large as R4 needs, and
        the folding sources run at large overdrive.
      - noise bench, with each block's share
-     - Open. 60.0 nV/rtHz at typ. The input stage gives 22.6 nV/rtHz, gma1 and each gma2 unit
-       21.0 nV/rtHz.
+     - Open. 41.0 nV/rtHz at typ (25.4 at fast). On the schematic core the input stage gives
+       19.4, gma2 16.6, RB1 and RB2 10.9 and gma1 5.4 nV/rtHz.
    * - R8
      - A linear model settles a 1 V step 40 to 50 % sooner than the transistors, which slew
        for about 10 ns.
@@ -113,7 +115,7 @@ notes under ``notes/`` give each attempt.
      - model against ngspice ac at typ, ugb, phase_margin and settling at every corner
      - Partly fixed. The model is fitted at each corner (``make fit``) and agrees with ngspice
        ac within 5 deg and 10 % in 8 of 9 cases at typ (``make model-vs-ac``). The buffer is
-       stable at 2, 10 and 20 pF at typ, but the UGB is 16.8 MHz at slow and the margin 0 deg
+       stable at 2, 10 and 20 pF at typ, but the UGB is 16.9 MHz at slow and the margin 0 deg
        at fast, 2 pF. The sizing search on the four corners' fits found no network meeting both
        rows (notes: Unity-gain bandwidth, three attempts).
    * - R10
@@ -134,7 +136,7 @@ notes under ``notes/`` give each attempt.
        only the pair's own offset remains.
      - offset_swing and thd_mismatch rows, noise bench, supply_current
      - Fixed in the cell (one pair per path, RB to VMID, no DC current). offset_swing stays
-       12.9 mV, now set by gma2's own pair (5.3 uA, 1 sigma, ``make gma-mismatch``) over gm1.
+       12.6 mV, now set by gma2's own pair (5.3 uA, 1 sigma, ``make gma-mismatch``) over gm1.
    * - R12
      - Six gma2 outputs put 255 kOhm on XGN, so the DC gain is 70 to 76 dB at every corner.
      - medium
@@ -192,7 +194,7 @@ notes under ``notes/`` give each attempt.
        towards 2 mS.
      - noise bench, each share at every corner
      - Open. The noise bench lists RB1 and RB2 as a group of their own. gma RB is about 1, and
-       the input noise is 41 nV/rtHz at typ.
+       the input noise is 41.0 nV/rtHz at typ.
    * - R18
      - The pairs' 0.5 mV allocation alone is 1.5 mV at 3 sigma, above the 0.4 mV offset_swing
        row, before each gma adds 1.0 to 2.3 mV.
@@ -200,7 +202,7 @@ notes under ``notes/`` give each attempt.
      - The budget is a root sum, and thd_mismatch is the figure it serves. The offset_swing row
        is kept and is expected to need analysis and three recorded attempts.
      - offset bench, thd_mismatch row
-     - Open, as expected: offset_swing is 12.9 mV against 0.4 mV, thd_mismatch -59.7 dBc.
+     - Open, as expected: offset_swing is 12.6 mV against 0.4 mV, thd_mismatch -57.0 dBc.
    * - S1
      - A gma cell's offset current is divided by gm1(vcm), so with gma2 near 5 gm1 it changes
        over the swing and gives HD2 near -62 dBc.
@@ -208,8 +210,9 @@ notes under ``notes/`` give each attempt.
      - The offset_swing and thd_mismatch rows were added. The cell itself is reworked under
        R11.
      - offset_swing and thd_mismatch rows, the recorded run ``make gma-mismatch``
-     - Open. offset_swing is 13.1 mV and thd_mismatch -59.0 dBc. One unit puts 3.3 uA
-       (1 sigma) into its node, 2.8 uA of it from FB's diode and its replica.
+     - Open. The gma cell is reworked (R11): gma2's pair puts 5.3 uA (1 sigma) into the folding
+       nodes and gma1's 1.2 uA (``make gma-mismatch``). offset_swing is 12.6 mV and thd_mismatch
+       -57.0 dBc.
    * - S2
      - The phase-margin row can pass on an amplifier that oscillates, because an .ac around an
        unstable point gives smooth curves.
@@ -217,18 +220,18 @@ notes under ``notes/`` give each attempt.
      - The ac bench runs a closed-loop 10 mV step at every load and level, and pm_deg counts
        0 where it rings on.
      - ac bench, the extractor and post-script tests
-     - Fixed in the bench. It reports 0 deg at fast with 2 pF and with 5 pF at 2.65 V.
+     - Fixed in the bench. It reports 0 deg at fast with 2 pF, where the step rings on.
    * - S3
      - The settle bench never stepped from or to the ends of the input range.
      - medium
      - The settle bench steps 0.65/1.65, 1.15/2.15 and 1.65/2.65 V both ways and reports the
        worst edge.
      - settle bench
-     - Fixed in the bench. The worst edge at typ is the fall from 2.65 V (53.9 ns).
+     - Fixed in the bench. The worst edge at typ is the fall to 0.65 V from 1.65 V (42.5 ns).
    * - S4
      - The model merged XGN and XGP, which the floating pair joins with only about 1 mS.
      - medium
      - The model has separate XGN and XGP nodes joined by the floating pair's conductance.
      - the nodal model's tests
-     - Fixed in the model. In transistors XGN needed its own damping capacitor (CXN). The
-       model is not yet fitted to the block benches.
+     - Fixed in the model, which also carries the folding nodes, the pairs' tails and every
+       coupling. It is fitted at each corner (``make fit``).

@@ -198,7 +198,7 @@ ROLES = {
     "cxp": ("cap_cmim", {"a": "xamp.xgp", "b": "vss"}),
     "cm": ("cap_cmim", {"a": "xamp.xcore.rmc", "b": "xamp.xcore.gp"}),
     "ca1": ("cap_cmim", {"a": "out", "b": "xamp.xcore.fb1"}),
-    "cb1": ("cap_cmim", {"a": "xamp.xcore.fb1", "b": "vss"}),
+    "cb1": ("cap_cmim", {"a": "xamp.xcore.fb1", "b": "xamp.vmid"}),
     "ca2": ("cap_cmim", {"a": "out", "b": "xamp.xcore.fb2"}),
     "rm": ("rsil", {"a": "xamp.xgp", "b": "xamp.xcore.rmc"}),
     "rb1": ("rsil", {"a": "xamp.xcore.fb1", "b": "xamp.vmid"}),

@@ -7,9 +7,9 @@ CASES = [  # case, element, role
     ("none", "nothing", "the circuit as it is"),
     ("cc", "Cc", "current buffer GN -> CCS: loads XGP with about Cc (part 1)"),
     ("cm", "Rm-Cm", "damps FVF1's output resonance with the PMOS gate (part 2)"),
-    ("ca1", "Ca1", "PMB with gma1 into XGP (part 3)"),
+    ("ca1", "Ca1", "PMB with gma1 into the bottom folding nodes (part 3)"),
     ("cb1", "CB1", "the designed capacitor at FB1, sets z3 (part 3)"),
-    ("ca2", "Ca2", "PMP with gma2 into XGN: most of the Miller-like effect (part 4)"),
+    ("ca2", "Ca2", "PMP with gma2 into the top folding nodes: most of the Miller-like effect (part 4)"),
     ("cxn", "CXN", "damping capacitance of XGN (second review, case 4)"),
     ("cxp", "CXP", "damping capacitance of XGP beside Cc"),
 ]

@@ -8,11 +8,11 @@ unstable in a transient.
 
 | removed | what it does | UGB (MHz) | PM (deg) | 0 dB crossings | A0 (dB) |
 |---|---|---|---|---|---|
-| nothing | the circuit as it is | 43.76 | 71.14 | 1 | 81.72 |
-| Cc | current buffer GN -> CCS: loads XGP with about Cc (part 1) | 41.71 | 66.65 | 1 | 81.72 |
-| Rm-Cm | damps FVF1's output resonance with the PMOS gate (part 2) | 43.42 | 71.27 | 1 | 81.72 |
-| Ca1 | PMB with gma1 into XGP (part 3) | 51.96 | 60.16 | 1 | 81.72 |
-| CB1 | the designed capacitor at FB1, sets z3 (part 3) | 43.23 | 71.07 | 1 | 81.72 |
-| Ca2 | PMP with gma2 into XGN: most of the Miller-like effect (part 4) | 60.69 | 9.682 | 1 | 81.72 |
-| CXN | damping capacitance of XGN (second review, case 4) | 41.26 | 73.54 | 1 | 81.72 |
-| CXP | damping capacitance of XGP beside Cc | 45.85 | -73.01 | 5 | 81.72 |
+| nothing | the circuit as it is | 31.37 | 70.65 | 1 | 87.62 |
+| Cc | current buffer GN -> CCS: loads XGP with about Cc (part 1) | 32.01 | 70.75 | 1 | 87.62 |
+| Rm-Cm | damps FVF1's output resonance with the PMOS gate (part 2) | 31.36 | 70.7 | 1 | 87.62 |
+| Ca1 | PMB with gma1 into the bottom folding nodes (part 3) | 34.61 | 63.26 | 1 | 87.62 |
+| CB1 | the designed capacitor at FB1, sets z3 (part 3) | 30.74 | 70.21 | 1 | 87.62 |
+| Ca2 | PMP with gma2 into the top folding nodes: most of the Miller-like effect (part 4) | 49.96 | 2.925 | 1 | 87.62 |
+| CXN | damping capacitance of XGN (second review, case 4) | 31.09 | 79.68 | 1 | 87.62 |
+| CXP | damping capacitance of XGP beside Cc | 31.62 | 75.4 | 3 | 87.62 |
