@@ -114,7 +114,7 @@ nodes that the gma pairs enter, the pairs' tails, the FVFs' internal nodes and e
 between them. `make fit CORNER=slow` runs the buffer's operating point at the three input levels
 through `signoff sim` and writes every element value to `model/fit/slow.toml`, a generated file.
 `make model-vs-ac` prints the model beside ngspice ac at typical for 2, 10 and 20 pF and the
-three levels (`doc/model_vs_ac.md`: within 5 deg and 10 % in 8 of 9 cases, the core as schematic).
+three levels (`doc/model_vs_ac.md`: within 5 deg and 10 % in 8 of 9 cases, on the extracted core).
 `python -m model.size model/fit/*.toml` searches the compensation network over the four corners'
 fits. The model in time is not built yet.
 
