@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from model.extract import (ExtractError, find_edges, level_tag, loop_margins,  # noqa: E402
-                           read_wrdata, ringing, run_dir, run_post, tag_level)
+                           ringing, run_dir, run_post, tag_level, two_vectors)
 
 
 def _levels(folder, prefix):
@@ -24,22 +24,13 @@ def _levels(folder, prefix):
     return out
 
 
-def _vectors(path, kind, what):
-    rec = read_wrdata(path)
-    vecs = list(rec.vectors.values())
-    if len(vecs) != 2 or any((v.dtype.kind == "c") != (kind == "c") for v in vecs):
-        raise ExtractError(f"{path}: two {'complex' if kind == 'c' else 'real'} vectors "
-                           f"({what}) expected, found {', '.join(rec.vectors)}")
-    return rec.scale, vecs[0], vecs[1]
-
-
 def level_figures(ac_path, step_path):
     """Margins from an ac_ file and the ringing flag from its step_ file."""
-    f, out, inn = _vectors(ac_path, "c", "v(out), v(inn)")
+    f, out, inn = two_vectors(ac_path, "c", "v(out), v(inn)")
     if (inn == 0).any():
         raise ExtractError(f"{ac_path}: v(inn) is zero at some frequency")
     m = loop_margins(f, -out / inn)
-    t, src, vout = _vectors(step_path, "r", "v(src), v(out)")
+    t, src, vout = two_vectors(step_path, "r", "v(src), v(out)")
     edges = find_edges(t, src)
     if len(edges) != 1:
         raise ExtractError(f"{step_path}: {len(edges)} edges in v(src), one expected")

@@ -123,6 +123,16 @@ def read_wrdata(path, names=None):
     return rec
 
 
+def two_vectors(path, kind, what):
+    """The scale and the two vectors of a wrdata file, both complex (kind 'c') or both real."""
+    rec = read_wrdata(path)
+    vecs = list(rec.vectors.values())
+    if len(vecs) != 2 or any((v.dtype.kind == "c") != (kind == "c") for v in vecs):
+        raise ExtractError(f"{path}: two {'complex' if kind == 'c' else 'real'} vectors "
+                           f"({what}) expected, found {', '.join(rec.vectors)}")
+    return rec.scale, vecs[0], vecs[1]
+
+
 def read_ascii_raw(path):
     """The plots of an ascii rawfile, names kept whole because OSDI noise names hold spaces."""
     try:

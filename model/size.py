@@ -37,15 +37,12 @@ def apply(lev, x):
     return q
 
 
-def shortfall(levels, x, rb=None, ugb_min=None):
+def shortfall(levels, x, ugb_min=None):
     """Sum of the relative shortfalls against the targets over every level and load (0: met),
-    and the worst PM, zeta and UGB at 10 pF. rb fixes RB1 and RB2 in Ohm (one netlist for every
-    corner) instead of taking them from gma RB at each level."""
+    and the worst PM, zeta and UGB at 10 pF."""
     total, pm_w, zeta_w, ugb_w = 0.0, 180.0, 1.0, math.inf
     for lev in levels:
         q = apply(lev, x)
-        if rb:
-            q["network"]["RB1_ohm"], q["network"]["RB2_ohm"] = rb
         for CL in LOADS:
             ol = ss.analyse_open_loop(q, CL)
             cl = ss.analyse_closed_loop(q, CL)

@@ -26,9 +26,7 @@ def hand_two_pole(lev, CL):
     fo, s1, o = lev["folding"], lev["stage1"], lev["output"]
     g_bot = fo["g_cbo_S"] + fo["gds_cbo_S"] + fo["gds_mio_S"]
     r_x = g_bot / (fo["gds_cbo_S"] * fo["gds_mio_S"])
-    f_b = (fo["g_cbo_S"] + fo["gds_cbo_S"]) / g_bot
-    gm_x = lev["in_n1"]["gm_S"] * (1 + f_b) / 2 + lev["in_p1"]["gm_S"] * f_b
-    a0 = gm_x * r_x * (o["gmn_S"] + o["gmp_S"]) / o["gds_S"]
+    a0 = hand_gm_x(lev) * r_x * (o["gmn_S"] + o["gmp_S"]) / o["gds_S"]
     p1 = 1 / (r_x * (s1["C_XGN_F"] + s1["C_XGP_F"]))
     p2 = o["gds_S"] / CL
     a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a0 ** 2

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import smallsignal as ss  # noqa: E402
-from model.extract import level_tag, loop_margins, read_wrdata  # noqa: E402
+from model.extract import level_tag, loop_margins, two_vectors  # noqa: E402
 
 LOADS = ("2p", "10p", "20p")
 LEVELS = (0.65, 1.65, 2.65)
@@ -24,9 +24,8 @@ def ngspice_loop(folder, vin):
     path = Path(folder) / f"ac_{vin:g}.txt"
     if not path.is_file():
         path = Path(folder) / f"ac_{level_tag(vin)}.txt"
-    rec = read_wrdata(path)
-    out, inn = list(rec.vectors.values())
-    return rec.scale, -out / inn
+    f, out, inn = two_vectors(path, "c", "v(out), v(inn)")
+    return f, -out / inn
 
 
 def farad(text):
