@@ -20,6 +20,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
 CONFIG       := signoff/pelad.toml
 MAIN_BENCHES := settle ac iq
+SWEEPS       := typ slow slow_cold fast
 # Mismatch samples are included where a row asks for them; --samples 0 leaves them out.
 SIM_FLAGS ?= --corner typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -30,6 +31,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 include rtl/seq.mk
 
 .PHONY: all main netlists views test check clean comp-removed gma-mismatch plots fit model-vs-ac crossings \
+	datasheet sweep-mismatch $(SWEEPS:%=sweep-%) \
 	layout layout-png core-netlist layout-rules $(MAIN_BENCHES:%=sim-%)
 
 all: main
@@ -146,7 +148,35 @@ main: $(MAIN_BENCHES:%=sim-%)
 plots: netlists seq layout core-netlist $(VENV)
 	$(SIGNOFF) sim $(CONFIG) settle --corner typ --samples 0 > /dev/null 2>&1 || true
 	$(SIGNOFF) sim $(CONFIG) wake --corner typ > /dev/null 2>&1 || true
+	$(SIGNOFF) sim $(CONFIG) ac --corner typ --at cload=2p,10p,20p -j 3 > /dev/null 2>&1 || true
+	$(SIGNOFF) sim $(CONFIG) thd --corner typ --samples 0 > /dev/null 2>&1 || true
 	$(PYTHON) tools/plot_waves.py
+
+# write the datasheet's tables from the runs that make check leaves
+datasheet: $(VENV)
+	$(PYTHON) tools/datasheet.py --run signoff/pelad.toml=build/signoff/pelad \
+	  --run signoff/pelad_core.toml=build/signoff/pelad_core --doc doc/datasheet.md
+
+# Record every bench with a row at one corner set: make sweep-slow. The record keeps the exit
+# status and the rows that were not measured, so a failed run is recorded too.
+SWEEP_BENCHES := ac settle thd wake pd iq noise offset gmcm outstage localloop vmid
+$(SWEEPS:%=sweep-%): sweep-%: netlists seq layout core-netlist $(VENV)
+	@mkdir -p build/sweeps doc/sweeps
+	status=0; $(SIGNOFF) sim $(CONFIG) $(SWEEP_BENCHES) --corner $* --samples 0 -j 2 \
+	  --out build/sweeps/$* > build/sweeps/$*.log 2>&1 || status=$$?; \
+	  $(PYTHON) tools/datasheet.py --sim $(CONFIG)=build/sweeps/$* --title "Corner $*" \
+	  --command "make sweep-$*: signoff sim $(CONFIG) ... --corner $* --samples 0, exit $$status" \
+	  > doc/sweeps/$*.md
+
+# the mismatch rows' benches with their fixed-seed samples at typical
+MISMATCH_BENCHES := settle iq thd offset
+sweep-mismatch: netlists seq layout core-netlist $(VENV)
+	@mkdir -p build/sweeps doc/sweeps
+	status=0; $(SIGNOFF) sim $(CONFIG) $(MISMATCH_BENCHES) --corner typ -j 2 \
+	  --out build/sweeps/mismatch > build/sweeps/mismatch.log 2>&1 || status=$$?; \
+	  $(PYTHON) tools/datasheet.py --sim $(CONFIG)=build/sweeps/mismatch --title "Mismatch at typical" \
+	  --command "make sweep-mismatch: signoff sim $(CONFIG) $(MISMATCH_BENCHES) --corner typ, exit $$status" \
+	  > doc/sweeps/mismatch.md
 
 # record the gma pairs' currents under mismatch
 gma-mismatch: $(VENV)
