@@ -30,7 +30,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 include rtl/seq.mk
 
 .PHONY: all main netlists views test check clean comp-removed gma-mismatch plots fit model-vs-ac crossings \
-	layout layout-png core-netlist layout-rules $(MAIN_BENCHES:%=sim-%)
+	layout layout-png core-netlist layout-rules seq-sim seq-flow $(MAIN_BENCHES:%=sim-%)
 
 all: main
 
@@ -139,6 +139,16 @@ main: $(MAIN_BENCHES:%=sim-%)
 	done; \
 	echo "Not a sign-off: the typical corner only ($(SIM_FLAGS)); make check runs the sign-off."; \
 	exit $$failed
+
+# --- sequencer ----------------------------------------------------------------------------------
+
+# the testbench and reset test in Icarus
+seq-sim: $(VENV)
+	$(SIGNOFF) sim $(CONFIG) seq_sim --corner typ
+
+# the stock flow to a routed layout, and its timing at the slow and fast corners
+seq-flow: $(VENV)
+	$(SIGNOFF) sim $(CONFIG) seq_flow --corner typ
 
 # --- recorded runs -------------------------------------------------------------------------------
 
