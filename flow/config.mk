@@ -14,7 +14,7 @@ export SDC_FILE           = $(FLOW_DIR)/pelad_seq.sdc
 # time both Liberty corners
 export CORNERS = slow fast
 
-# floorplan
+# size the floorplan
 # The core's corner and size are whole sites (0.48 um) and rows (3.78 um, nine 0.42 um tracks),
 # so that the tracks of flow/tracks.tcl fall on the cells' pins. A core narrower or lower than
 # about 55 um leaves the stock grid no room for its TopMetal straps (PDN-0185).
@@ -22,16 +22,16 @@ export DIE_AREA  = 0 0 93.12 102.06
 export CORE_AREA = 17.76 18.90 75.36 83.16
 export PLACE_DENSITY = 0.55
 
-# tracks and routing
+# set the tracks and routing
 export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# clock tree
+# cluster the clock tree
 # The Liberty's fanout limit of 8 binds the tree's leaves too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# timing repair
+# repair timing with a margin
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 

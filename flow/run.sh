@@ -19,7 +19,7 @@ export TMPDIR=/tmp
 rm -rf "$work"
 mkdir -p "$work"
 
-# synthesis to GDS
+# run synthesis to GDS
 echo "seq_flow: ORFS from RTL to GDS in $work"
 start=$SECONDS
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
@@ -45,5 +45,5 @@ for corner in slow:sg13g2_stdcell_slow_1p08V_125C:1.11 fast:sg13g2_stdcell_fast_
     fi
 done
 
-# figures from the reports
+# read the figures from the reports
 "$python" "$root/flow/figures.py" "$work"

@@ -17,15 +17,15 @@ adjust_rc -res_factor $::env(STA_RC) -cc_factor $::env(STA_RC) -gndc_factor $::e
 write_spef $::env(STA_SPEF)
 read_spef $::env(STA_SPEF)
 
-# constraints with the derate
+# read the constraints with the derate
 read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]
 
-# paths
+# report the worst paths
 report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded
 check_setup -verbose
 
-# slack
+# report the worst slack
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

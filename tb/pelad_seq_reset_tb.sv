@@ -26,7 +26,7 @@ module pelad_seq_reset_tb;
         $display("FAIL at %0.3f ns: %s", $realtime, what);
     endtask
 
-    // no unknown output, ever
+    // fail on any unknown output
     task automatic check_known(string when);
         checks++;
         if ($isunknown(outputs))
@@ -36,7 +36,7 @@ module pelad_seq_reset_tb;
     always @(outputs) if (watching) check_known("on a change");
     always @(posedge CLK) if (watching) #1ns check_known("after a clock edge");
 
-    // outputs in power-down
+    // check the outputs in power-down
     task automatic check_off(string when);
         check_known(when);
         checks++;
@@ -45,7 +45,7 @@ module pelad_seq_reset_tb;
     endtask
 
     initial begin
-        // PD high from time zero, clock stopped
+        // raise PD at time zero with the clock stopped
         // PD steps from X at time zero by a nonblocking assignment, which comes after the
         // flip-flops wait on its edge.
         PD <= 1'b1;
@@ -55,7 +55,7 @@ module pelad_seq_reset_tb;
         #200ns check_off("with the clock stopped");
         $display("step: reset from time zero with the clock stopped, %0d failures so far", failures);
 
-        // clock starts with PD still high
+        // start the clock with PD still high
         clock_on = 1'b1;
         repeat (5) @(posedge CLK);
         #1ns check_off("with PD high and the clock running");

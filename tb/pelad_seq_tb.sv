@@ -21,7 +21,7 @@ module pelad_seq_tb;
     pelad_seq dut (.PD(PD), .CLK(CLK), .EN(EN), .EN_N(EN_N), .HOLD(HOLD), .HOLD_N(HOLD_N),
                    .READY(READY));
 
-    // clock, held low while stopped
+    // run the clock, held low while stopped
     always #(PERIOD / 2) CLK = clock_on ? ~CLK : 1'b0;
 
     task automatic fail(string what);
@@ -29,9 +29,9 @@ module pelad_seq_tb;
         $display("FAIL at %0.3f ns: %s", $realtime, what);
     endtask
 
-    // analog stand-in
-    // The output comes within 1 mV of its final value SETTLE after HOLD falls, provided that EN
-    // stays high and HOLD stays low; any move of either starts the wait again.
+    // stand in for the amplifier
+    // The output comes within 1 mV of its final value SETTLE after HOLD falls, if EN stays high
+    // and HOLD low. Any move of either starts the wait again.
     realtime quiet_since = 0;
     always @(EN or HOLD) quiet_since = $realtime;
 
@@ -39,7 +39,7 @@ module pelad_seq_tb;
         return EN === 1'b1 && HOLD === 1'b0 && $realtime - quiet_since >= SETTLE;
     endfunction
 
-    // reference: rising edges since PD fell
+    // count rising edges since PD fell
     int edges = 0;
     always @(posedge CLK or posedge PD)
         if (PD) edges = 0;
@@ -87,12 +87,12 @@ module pelad_seq_tb;
         #(SKEW) check_state("after PD rose");
     end
 
-    // outputs move only on a clock edge or PD
+    // allow moves only on a clock edge or PD
     always @(EN or EN_N or HOLD or HOLD_N or READY)
         if ($realtime > 0 && $realtime - last_rise > SKEW && $realtime - last_pd > SKEW)
             fail($sformatf("an output moved with no clock edge or PD (EN %b HOLD %b READY %b)", EN, HOLD, READY));
 
-    // READY only on a settled output
+    // allow READY only on a settled output
     always @(posedge READY)
         if (!out_settled()) fail("READY rose while the output was still settling");
 
@@ -127,7 +127,7 @@ module pelad_seq_tb;
     end
 
     initial begin
-        // power-up with PD high
+        // power up with PD high
         // PD steps from X at time zero by a nonblocking assignment, which comes after the
         // flip-flops wait on its edge.
         PD <= 1'b1;
@@ -148,7 +148,7 @@ module pelad_seq_tb;
         pd_after_edge(1'b0, 1ns);
         expect_ready("after a release 1 ns after an edge");
 
-        // short pulses while READY
+        // pulse PD while READY
         step("PD pulse of 6 ns between edges");
         cycles(5);
         pd_after_edge(1'b1, 4ns);
@@ -163,7 +163,7 @@ module pelad_seq_tb;
         #0.5ns PD = 1'b0;
         expect_ready("after a 0.5 ns PD pulse");
 
-        // PD in each phase of the wake
+        // raise PD in each phase of the wake
         step("PD in the synchroniser");
         pd_after_edge(1'b1, 3ns);
         pd_after_edge(1'b0, 8ns);
@@ -196,7 +196,7 @@ module pelad_seq_tb;
         pd_after_edge(1'b0, 8ns);
         expect_ready("after PD between HOLD and READY");
 
-        // clock stopped while PD is high
+        // stop the clock while PD is high
         step("clock stopped in READY, then PD");
         cycles(3);
         #3ns clock_on = 1'b0;

@@ -65,7 +65,10 @@ PASS is signed off.
 | input_noise (stretch) | noise.vn_1mhz_nv | at most 12 nV/rtHz | 41.0 nV/rtHz | typical is the worst | no |
 | input_offset (reported) | offset.vos_mv, mean +- 3 sigma of 30 samples | none | -22.6 to 23.5 mV | (typical only) | |
 | model_settling | model.settle_error_pct | at most 15 % | not built | | no |
-| sequencer rows | seq_sim, seq_flow | | not built | | no |
+| sequencer_bench | seq_sim.failures, testbench and reset test in Icarus | at most 0 | 0 (`make seq-sim` alone) | (no corners) | yes |
+| sequencer_setup | seq_flow.setup_slack_ns, routed, 5 % derate | at least 0 ns | (slow and fast only) | 3.89 ns, slow (`make seq-flow` alone) | yes |
+| sequencer_hold | seq_flow.hold_slack_ns, routed, 5 % derate | at least 0 ns | (slow and fast only) | 0.130 ns, fast (same run) | yes |
+| sequencer_routing | seq_flow.violations, DRC and antenna | at most 0 | (no corners) | 0 (same run) | yes |
 
 The project's own rows in the same run:
 
@@ -107,6 +110,16 @@ project's own script (`tools/layout_rules.py`): the farthest N+ lies 11.95 um fr
 (at most 20 um), and the least space beside a wide line is 2.0 um on Metal1 and 0.8 um on Metal2
 to Metal5.
 
+## Sequencer
+
+`rtl/pelad_seq.sv` runs in the wake bench through d_cosim, and has two benches of its own. A
+self-checking testbench (`tb/pelad_seq_tb.sv`) drives twelve PD patterns on the 50 MHz clock
+around a settle-delay stand-in for the amplifier, and a reset test (`tb/pelad_seq_reset_tb.sv`)
+fails on any unknown output. The stock OpenROAD flow takes it to a routed layout of 40 cells in a
+57.6 x 64.3 um core, which is timed at the slow and fast corners one at a time. `doc/benches.md`
+describes both benches. The sequencer rows above come from `signoff sim` of each bench alone, not
+from the whole run.
+
 ## Model
 
 `model/smallsignal.py` is the nodal network of the amplifier, node by node, with the folding
@@ -128,10 +141,11 @@ On a fresh machine these two commands do all the set-up, the venv included:
 `make` prints a table of every figure that the three benches printed, then each row's verdict at
 typical, naming the unmet ones; it exits non-zero only when a run failed or printed no row.
 Other targets: `make netlists`, `make views`, `make seq`, `make layout`, `make core-netlist`,
-`make layout-rules`, `make layout-png`, `make test`, `make clean`, and the recorded runs
-`make fit CORNER=...`, `make model-vs-ac`, `make crossings` (`doc/crossings.md`),
-`make comp-removed` (`doc/ac_comp_removed.md`), `make gma-mismatch` (`doc/gma_mismatch.txt`) and
-`make plots` (`doc/*.png`). CI runs `bash .ci/run`, which installs what it uses and calls
+`make layout-rules`, `make layout-png`, `make test`, `make clean`, the sequencer's benches
+`make seq-sim` and `make seq-flow`, and the recorded runs `make fit CORNER=...`,
+`make model-vs-ac`, `make crossings` (`doc/crossings.md`), `make comp-removed`
+(`doc/ac_comp_removed.md`), `make gma-mismatch` (`doc/gma_mismatch.txt`) and `make plots`
+(`doc/*.png`). CI runs `bash .ci/run`, which installs what it uses and calls
 `make check`. `doc/benches.md` describes every bench.
 
 ## Tools
@@ -142,7 +156,8 @@ Other targets: `make netlists`, `make views`, `make seq`, `make layout`, `make c
 - ngspice 45 with the IHP models (OSDI) through the kit's `.spiceinit`; `PDK=ihp-sg13g2`.
 - xschem with the kit's xschemrc (it needs a `$HOME/.xschem` folder, which the Makefile makes),
   Magic and KLayout (its Python module from `$PYTHON_EXE`) for the layout.
-- Icarus Verilog and ngspice's d_cosim for the sequencer.
+- Icarus Verilog and ngspice's d_cosim for the sequencer, and OpenROAD-flow-scripts under
+  `$FLOW_HOME` (Yosys with read_slang, OpenROAD, KLayout) for its layout.
 - python3 with a venv from `requirements.txt` (numpy, scipy, control, pytest, matplotlib).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -156,6 +171,8 @@ Other targets: `make netlists`, `make views`, `make seq`, `make layout`, `make c
 | `benches/` | plain ngspice decks, their post scripts and `run_deck.py` for decks that name core devices by role |
 | `model/` | the nodal model, its fit, the sizing search and the waveform extractors |
 | `rtl/` | the sequencer in SystemVerilog, and `seq.mk` that builds it for d_cosim |
+| `tb/` | the sequencer's testbench, its reset test and their driver |
+| `flow/` | the sequencer's ORFS configuration, SDC, run script, corner timing and report reader |
 | `signoff/` | `pelad.toml` (kind models), `pelad_core.toml` (kind analog), the locked limits, `pending` |
 | `tests/` | pytest; `tests/cases/` test inputs the project writes, `tests/faults/` the planted faults |
 | `tools/` | the views generator, the layout-rule script, the crossings and comparison tables |

@@ -72,10 +72,12 @@ role with no device, an ngspice error or a failed measure fails the run.
 | outstage | the class-AB output stage | a dc sweep of VDD from 3.0 to 3.6 V, then 1 V steps at the corner's supply, then each way at full drive (`run_deck.py`) | `iq_out_min_ma`, `iq_out_max_ma`, `ipeak_src_ma`, `ipeak_snk_ma`, margins in V, `ioff_min_ua` | out_iq_low, out_iq_high, out_peak_source, out_peak_sink |
 | localloop | margin of the two local active loops | main loop open, each loop broken at its Ca by double injection, `.ac` at three levels (`run_deck.py`) | `ll_pm_deg`, `ll1_pm_deg`, `ll2_pm_deg`, `ll1_peak_db`, `ll2_peak_db` | local_loop_pm |
 | ac_comp_removed | what each compensation element does | the ac bench's open loop at 10 pF and 1.65 V with one element removed at a time (`run_deck.py`) | `ugb_mhz_<case>`, `pm_deg_<case>`, `ncross_<case>`, `a0_db_<case>` | none (a recorded run) |
+| seq_sim | the sequencer's wake sequence and its reset, in RTL | a self-checking testbench around a stand-in for the amplifier, then a reset test, both in Icarus (`tb/seq_sim.py`) | `failures` | sequencer_bench |
+| seq_flow | the sequencer's routed layout and its timing | the stock OpenROAD flow from RTL to GDS, then OpenSTA on the routed design at each Liberty corner alone (`flow/run.sh`) | `violations`, `setup_slack_ns`, `hold_slack_ns`, each corner's slacks | sequencer_routing, sequencer_setup, sequencer_hold |
 
-The model bench (`model`) and the sequencer's command benches (`seq_sim`, `seq_flow`) are not
-built yet, so the rows model_settling and sequencer_bench, sequencer_setup, sequencer_hold and
-sequencer_routing stand in the pending list.
+The model bench (`model`) is not built yet, so the row model_settling stands in the pending list.
+The sequencer's two benches are command benches with no corners, since Icarus and the flow take no
+analog corner, and their rows are judged once.
 
 ## ac
 
@@ -256,6 +258,94 @@ is placed between the model nodes of its device's terminals. A finger written th
 is turned by its terminals' voltages first, so that cgs lands between gate and source. Wiring
 capacitance of the drawn core between two model nodes counts as a coupling, and the rest as
 capacitance to ground.
+
+## seq_sim
+
+`make seq-sim` runs this bench alone. `tb/seq_sim.py` compiles each of the two benches with
+`iverilog -g2012` into the run's folder, runs it in `vvp` and prints `failures`, the sum of both
+benches' failures. A failed compile, a crash, a non-zero exit, a missing or garbled summary line,
+or a summary whose count differs from the FAIL lines listed fails the run, and then no figure is
+printed. Each failure is listed with its time and what was seen.
+
+`tb/pelad_seq_tb.sv` runs the 50 MHz clock and counts the rising edges since PD last fell. From
+that count it expects every output after each rising edge and at each falling edge:
+
+| output | high from edge | low again at edge |
+|---|---|---|
+| EN | 2 (the second synchroniser flop) | PD |
+| HOLD | 2 | 42 (exactly 40 cycles) |
+| READY | 51 (9 cycles after HOLD falls) | PD |
+
+EN_N and HOLD_N must be the complements of EN and HOLD at every check, and PD must clear EN, HOLD
+and READY within 1 ns with or without a clock. An output may move only within 1 ns of a rising
+clock edge or of PD rising, so a glitch between checks counts as a failure too. The amplifier is
+stood in for by a settle delay: its output is within 1 mV 160 ns after HOLD falls, if EN stays high
+and HOLD low, which is the budget that the architecture leaves after the hold. READY must never be
+high while that output is still settling.
+
+The PD patterns, each followed by a whole wake to READY:
+
+| pattern | when |
+|---|---|
+| release mid-cycle, 1 ns before an edge and 1 ns after one | from power-down |
+| pulses of 6 ns, 0.5 ns and 14 ns (across a rising edge) | in READY |
+| PD for one cycle | in the synchroniser |
+| PD for three cycles | in the middle of the hold |
+| a 5 ns pulse | in the last hold cycle |
+| PD for two cycles | between HOLD falling and READY |
+| PD with the clock stopped, the clock restarted before the release | in READY |
+| PD raised and released with the clock stopped | in the hold |
+
+`tb/pelad_seq_reset_tb.sv` fails on any unknown (X or Z) output. PD is high from time zero with the
+clock stopped, and the outputs are checked 1 ps later, after 200 ns, then with the clock running,
+through a whole wake, and after PD is raised again with the clock running and then stopped. The
+outputs are also checked at every change and after every clock edge. Note that PD is driven from
+its unknown start to 1 at time zero, which Icarus takes as a rising edge. A PD that is already 1
+when the flip-flops' processes start (as d_cosim hands it over) gives no edge, and the RTL then
+stays unknown, which is why the co-simulation wrapper passes PD through an AND with a start-up
+signal.
+
+## seq_flow
+
+`make seq-flow` runs this bench alone. It takes about a minute on two cores. `flow/run.sh` runs
+the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with `flow/config.mk`, in the folder
+`flow/` of the run, so that nothing of the flow's work lands in the repository. The flow repairs
+timing at the slow and fast Liberty corners together (`CORNERS = slow fast`). Its settings:
+
+| setting | value |
+|---|---|
+| core | 57.6 x 64.3 um, on whole sites and rows |
+| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (`flow/tracks.tcl`) |
+| global routing | layer adjustment 0.3 (`flow/fastroute.tcl`) |
+| clock tree | `CTS_CLUSTER_SIZE` 8, `CTS_BUF_DISTANCE` 100 um |
+| repair margins | 0.1 ns for setup and hold |
+| fill | sg13g2_fill_1 and sg13g2_fill_2, no decaps |
+
+The core is larger than the 782 um2 of cells need, because the stock power grid's TopMetal straps
+need about 55 um each way. The platform's own tracks miss the cells' grid, so the flow makes its
+own. The Liberty's fanout limit of 8 holds on the clock tree too, which sets the cluster size.
+
+`flow/pelad_seq.sdc` sets the 50 MHz clock, 5 % derates early and late on cells and nets, and
+drives every input from sg13g2_buf_4. Every output carries 20 fF for a level shifter's input and
+its wire, and has an output delay of 15 ns, so that it settles within 5 ns of the edge and leaves
+the shifter the rest of the cycle. PD is asynchronous and its release is caught by the
+synchroniser, so its removal check is cut and its path to the flip-flops' resets is held to 10 ns.
+
+After the flow, `flow/sta.tcl` times the routed design once for each corner in its own session:
+the corner's Liberty, an extraction with the flow's RC rules scaled by 1.11 at slow and 0.89 at
+fast (the rules have one nominal corner), the SDC with its derates, and propagated clocks.
+`flow/figures.py` then reads the reports:
+
+| figure | from |
+|---|---|
+| `drc_violations` | the markers in the router's `5_route_drc.rpt`, which must agree with its last count in `5_2_route.log` |
+| `antenna_violations` | the nets of the last antenna check after routing, in `5_2_route.log` |
+| `violations` | the sum of the two |
+| `setup_slack_ns`, `hold_slack_ns` | the worst of `setup_slack_<corner>_ns` and `hold_slack_<corner>_ns` over slow and fast |
+
+A missing report, a line that is not understood, a second or missing slack line, or a warning of
+`check_setup` in the timing log fails the run. Note that the layout itself is judged only by the
+router's and the antenna checks, since the sequencer has no configuration of kind block.
 
 ## Other recorded runs
 
