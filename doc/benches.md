@@ -278,8 +278,8 @@ that count it expects every output after each rising edge and at each falling ed
 
 EN_N and HOLD_N must be the complements of EN and HOLD at every check, and PD must clear EN, HOLD
 and READY within 1 ns with or without a clock. An output may move only within 1 ns of a rising
-clock edge or of PD rising, so a glitch between checks counts as a failure too. The amplifier is
-stood in for by a settle delay: its output is within 1 mV 160 ns after HOLD falls, if EN stays high
+clock edge or of PD rising, so a glitch between checks counts as a failure too. A settle delay
+stands in for the amplifier. Its output is within 1 mV 160 ns after HOLD falls if EN stays high
 and HOLD low, which is the budget that the architecture leaves after the hold. READY must never be
 high while that output is still settling.
 
@@ -321,7 +321,7 @@ timing at the slow and fast Liberty corners together (`CORNERS = slow fast`). It
 | repair margins | 0.1 ns for setup and hold |
 | fill | sg13g2_fill_1 and sg13g2_fill_2, no decaps |
 
-The core is larger than the 782 um2 of cells need, because the stock power grid's TopMetal straps
+The core is larger than its 876 um2 of cells need, because the stock power grid's TopMetal straps
 need about 55 um each way. The platform's own tracks miss the cells' grid, so the flow makes its
 own. The Liberty's fanout limit of 8 holds on the clock tree too, which sets the cluster size.
 
