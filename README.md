@@ -144,9 +144,12 @@ Other targets: `make netlists`, `make views`, `make seq`, `make layout`, `make c
 `make layout-rules`, `make layout-png`, `make test`, `make clean`, the sequencer's benches
 `make seq-sim` and `make seq-flow`, and the recorded runs `make fit CORNER=...`,
 `make model-vs-ac`, `make crossings` (`doc/crossings.md`), `make comp-removed`
-(`doc/ac_comp_removed.md`), `make gma-mismatch` (`doc/gma_mismatch.txt`) and `make plots`
-(`doc/*.png`). CI runs `bash .ci/run`, which installs what it uses and calls
-`make check`. `doc/benches.md` describes every bench.
+(`doc/ac_comp_removed.md`), `make gma-mismatch` (`doc/gma_mismatch.txt`), `make plots`
+(`doc/*.png`), `make sweep-typ`, `make sweep-slow`, `make sweep-slow_cold`, `make sweep-fast`
+and `make sweep-mismatch` (every bench with a row at one corner set, recorded in `doc/sweeps/`
+with the rows that failed or were not measured), and `make datasheet`, which writes the tables of
+`doc/datasheet.md` from the runs that `make check` leaves. CI runs `bash .ci/run`, which installs
+what it uses and calls `make check`. `doc/benches.md` describes every bench.
 
 ## Tools
 
