@@ -21,7 +21,7 @@ MOS = ("in_n1", "in_n2", "in_p1", "in_p2", "src_tm", "src_to", "cas_tm", "cas_to
        "fvf1_s", "fvf1_b", "out_n", "out_p", "gma2a", "gma2b", "gma1a", "gma1b")
 PAIRS = ("in_n1", "in_n2", "in_p1", "in_p2", "gma2a", "gma2b", "gma1a", "gma1b")
 MOS_PARAMS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd", "cjs", "cdb",
-              "csb")
+              "csb", "ids")
 
 # The model's nodes as nets of the buffer, in pelad_amp's own nets; an extracted core's inner
 # nets (xamp.xcore.xfvf_d2) compare equal to the schematic's (xamp.xcore.xfvf.d2).
@@ -94,7 +94,7 @@ def terminal_nets(devices):
 # the deck and its output
 # ---------------------------------------------------------------------------------------------
 
-def write_deck(folder, header, netlist_path, devices, deck_net):
+def write_deck(folder, header, netlist_path, devices, deck_net, levels=LEVELS):
     """One operating point of the buffer at each level; every device's figures and the MOS
     terminals' voltages printed."""
     vectors = [f"v({deck_net.get(n, n)})" for n in terminal_nets(devices)
@@ -110,7 +110,7 @@ def write_deck(folder, header, netlist_path, devices, deck_net):
         else:
             vectors.append(f"@{name}[capacitance]")
     prints = "\n".join(f"  print {' '.join(vectors[i:i + 8])}" for i in range(0, len(vectors), 8))
-    levels = " ".join(f"{v:g}" for v in LEVELS)
+    levels = " ".join(f"{v:g}" for v in levels)
     deck = f"""* fit: operating point of the buffer
 .include {header}
 .include {netlist_path}
@@ -148,7 +148,7 @@ end
     return path
 
 
-def parse_log(text, devices):
+def parse_log(text, devices, levels=LEVELS):
     """{level: {vector: value}} from the deck's printout; every vector at every level."""
     found, level = {}, None
     for line in text.splitlines():
@@ -164,7 +164,7 @@ def parse_log(text, devices):
     for _, kind, _, _ in devices:
         if kind not in ("capacitor", "resistor"):
             need += len(MOS_PARAMS) if kind.startswith("sg13_hv_") else (3 if kind == "rsil" else 1)
-    for lev in LEVELS:
+    for lev in levels:
         got = [key for key in found.get(lev, {}) if key.startswith("@")]
         if len(got) < need:
             raise FitError(f"level {lev}: {len(got)} of {need} figures in the output")
@@ -374,16 +374,9 @@ def write_fit(path, corner, levels):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description="fit the nodal model to the buffer at one corner")
-    ap.add_argument("--out", default="fit.toml", help="fit file to write (in the run folder)")
-    args = ap.parse_args(argv)
-    header, netlist_path = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    if not header or not netlist_path:
-        raise FitError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run through signoff sim")
-
+def fit_corner(folder, header, netlist_path, corner, out="fit.toml", levels=LEVELS):
+    """Fit the network through signoff's header and netlist: the flattened devices, the
+    operating point of each level and the fit file written in folder."""
     subckts = read_subckts([netlist_path, ROOT / "spice/pelad_amp.spice"])
     if "pelad_amp" not in subckts or "pelad_core" not in subckts:
         raise FitError("the netlist holds no pelad_core: list it in the bench's cells")
@@ -394,26 +387,42 @@ def main(argv=None):
     deck_net = dict(zip(amp_ports, TOP))
     print(f"fit: {len(devices)} devices in the buffer, corner {corner}", flush=True)
 
-    deck = write_deck(folder, header, netlist_path, devices, deck_net)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                         timeout=1200)
+    deck = write_deck(folder, header, netlist_path, devices, deck_net, levels)
+    try:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                             text=True, timeout=1200)
+    except subprocess.TimeoutExpired:
+        raise FitError("ngspice ran longer than 20 minutes on the fit deck") from None
     log = run.stdout + run.stderr
     Path(folder, "fit.log").write_text(log)
     if run.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
         raise FitError(f"ngspice failed (exit {run.returncode}); see {folder}/fit.log")
-    ops = parse_log(log, devices)
+    ops = parse_log(log, devices, levels)
 
-    levels = []
-    for vin in LEVELS:
-        lev = elements(ops[vin], devices, deck_net)
-        levels.append((vin, lev))
+    fitted = [(vin, elements(ops[vin], devices, deck_net)) for vin in levels]
+    path = Path(folder) / out
+    write_fit(path, corner, fitted)
+    return devices, ops, fitted, path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="fit the nodal model to the buffer at one corner")
+    ap.add_argument("--out", default="fit.toml", help="fit file to write (in the run folder)")
+    args = ap.parse_args(argv)
+    header, netlist_path = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    if not header or not netlist_path:
+        raise FitError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run through signoff sim")
+
+    _, _, levels, path = fit_corner(folder, header, netlist_path, corner, args.out)
+    for vin, lev in levels:
         tag = f"{vin:.2f}".replace(".", "p")
         gm1 = lev["in_n1"]["gm_S"] + lev["in_p1"]["gm_S"]
         print(f"fit_gm1_{tag}_ms = {gm1*1e3:.6g}")
         print(f"fit_gma2_{tag}_ms = {lev['gma2a']['gm_S']*1e3:.6g}")
         print(f"fit_cxgn_{tag}_pf = {(lev['stage1']['C_XGN_F'] + lev['network']['CXN_F'])*1e12:.6g}")
-    write_fit(Path(folder) / args.out, corner, levels)
-    print(f"fit: wrote {Path(folder) / args.out}", flush=True)
+    print(f"fit: wrote {path}", flush=True)
     return 0
 
 

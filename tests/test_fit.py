@@ -64,7 +64,7 @@ def test_mos_caps_pair_each_capacitance_with_its_terminals():
 VOLTS = {"vdd": 3.3, "out": 1.65, "xgn": 2.07, "xgp": 1.41, "ftm": 2.6, "fto": 2.6, "fbo": 0.7,
          "ccs": 0.7, "xin_mir": 1.0, "xin_tn": 0.5, "xin_tp": 2.5, "xcore_xfvf_d2": 1.5,
          "xcore_gn": 0.8, "xcore_xfvf_d1": 1.8, "xcore_gp": 2.5, "xcore_xgma_t2": 0.9,
-         "xcore_xgma_t1": 2.4}
+         "xcore_xgma_t1": 2.4, "vmid": 1.6}
 PORTS = ["vdd", "vss", "vddl", "inp", "inn", "out", "ibias", "en", "en_n", "hold", "hold_n"]
 
 
@@ -101,7 +101,8 @@ def _op(devices):
     op = {f"v(xamp.{net})" if net != "vdd" and net != "out" else f"v({net})": v
           for net, v in VOLTS.items()}
     values = {"gm": 1e-3, "gmb": 1e-4, "gds": 1e-5, "cgs": 10e-15, "cgd": 0.0, "cgb": 0.0,
-              "cgsol": 1e-15, "cgdol": 0.0, "cjd": 0.0, "cjs": 0.0, "cdb": 0.0, "csb": 0.0}
+              "cgsol": 1e-15, "cgdol": 0.0, "cjd": 0.0, "cjs": 0.0, "cdb": 0.0, "csb": 0.0,
+              "ids": 1e-4}
     for path, kind, _, _ in devices:
         name = fit.ngspice_name(path, kind) if kind not in ("capacitor", "resistor") else None
         if kind in netlist.MOS:

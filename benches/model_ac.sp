@@ -1,0 +1,55 @@
+* PELAD open loop at 1.65 V and three loads for the model bench
+
+.param cload=10p
+.param vddl=1.2
+.param lev=1.65
+* break the loop, closed again for the step
+.param lb=1G cb=1
+* size the load capacitor
+.param cq_ff={cload*1e15/4}
+.param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
+.include spice/pelad_core.spice
+.include spice/pelad_amp.spice
+
+VDD vdd 0 {vdd}
+VL vddl 0 {vddl}
+* feed IBIAS from VDD
+VREF vref 0 {vdd}
+XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1
+IREF gb 0 10u
+XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
+VEN en 0 {vddl}
+VENN en_n 0 0
+VH hold 0 0
+VHN hold_n 0 {vddl}
+* drive the level and a 10 mV step
+VSRC src 0 pwl(0 {lev} 100n {lev} 101n {lev+0.01})
+xamp vdd 0 vddl src inn out ibias en en_n hold hold_n pelad_amp
+LB out inn {lb}
+CB inn vt {cb}
+VT vt 0 dc 0 ac 1
+XCL out 0 cap_cmim w={wload} l={wload} m=4
+* The default pivot tolerance gave a wrong v(out) above 10 MHz on this badly scaled break.
+.option pivrel=0.1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* run the open loop, then the step, at each load
+foreach c 2p 10p 20p
+  alterparam cload=$c
+  alterparam lb=1G
+  alterparam cb=1
+  reset
+  ac dec 100 0.01 10G
+  wrdata ac_{$c}.txt v(out) v(inn)
+  alterparam lb=1n
+  alterparam cb=1e-18
+  reset
+  tran 0.1n 500n 0 0.2n
+  wrdata step_{$c}.txt v(src) v(out)
+end
+.endc
+.end
