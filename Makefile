@@ -29,7 +29,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 include rtl/seq.mk
 
-.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots fit model-vs-ac crossings \
+.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots fit model-vs-ac crossings model-thdn \
 	layout layout-png core-netlist layout-rules $(MAIN_BENCHES:%=sim-%)
 
 all: main
@@ -174,6 +174,12 @@ model-vs-ac: netlists seq layout core-netlist $(VENV)
 	$(SIGNOFF) sim $(CONFIG) ac --corner typ --at cload=2p,10p,20p || true
 	$(PYTHON) tools/model_vs_ac.py model/fit/typ.toml --run 2p=$(AC_RUNS)/typ_cload_2p \
 	  --run 10p=$(AC_RUNS)/typ_cload_10p --run 20p=$(AC_RUNS)/typ_cload_20p > doc/model_vs_ac.md
+
+# record the model's long THD+N record at typical
+THDN_RUN := build/signoff/pelad.sim.model_thdn/spec/model_thdn/typ
+model-thdn: netlists seq layout core-netlist $(VENV)
+	$(SIGNOFF) sim $(CONFIG) model_thdn --corner typ --samples 0
+	cp $(THDN_RUN)/model_thdn.md doc/model_thdn.md
 
 # record each block's shortest bench at the crossings of the specification's ranges; the gma
 # bench has no row, so its figures stay in build/crossings.gma.log

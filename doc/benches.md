@@ -72,10 +72,11 @@ role with no device, an ngspice error or a failed measure fails the run.
 | outstage | the class-AB output stage | a dc sweep of VDD from 3.0 to 3.6 V, then 1 V steps at the corner's supply, then each way at full drive (`run_deck.py`) | `iq_out_min_ma`, `iq_out_max_ma`, `ipeak_src_ma`, `ipeak_snk_ma`, margins in V, `ioff_min_ua` | out_iq_low, out_iq_high, out_peak_source, out_peak_sink |
 | localloop | margin of the two local active loops | main loop open, each loop broken at its Ca by double injection, `.ac` at three levels (`run_deck.py`) | `ll_pm_deg`, `ll1_pm_deg`, `ll2_pm_deg`, `ll1_peak_db`, `ll2_peak_db` | local_loop_pm |
 | ac_comp_removed | what each compensation element does | the ac bench's open loop at 10 pF and 1.65 V with one element removed at a time (`run_deck.py`) | `ugb_mhz_<case>`, `pm_deg_<case>`, `ncross_<case>`, `a0_db_<case>` | none (a recorded run) |
+| model | the behavioural model in time against the transistors | fit, large-signal sweeps, two 1 V steps and the open loop at 2, 10 and 20 pF on both, a short THD+N record (`model/bench.py`) | `settle_error_pct`, settling times, `ugb_<model or ngspice>_<load>_mhz`, `pm_<model or ngspice>_<load>_deg`, `thdn_db` | model_settling |
+| model_thdn | the model's long THD+N record | as model, without the steps and the open loop (`model/bench.py --long`) | `thdn_long_db`, `thd_long_dbc`, `noise_rms_uv` | none (a recorded run) |
 
-The model bench (`model`) and the sequencer's command benches (`seq_sim`, `seq_flow`) are not
-built yet, so the rows model_settling and sequencer_bench, sequencer_setup, sequencer_hold and
-sequencer_routing stand in the pending list.
+The sequencer's command benches (`seq_sim`, `seq_flow`) are not built yet, so the rows
+sequencer_bench, sequencer_setup, sequencer_hold and sequencer_routing stand in the pending list.
 
 ## ac
 
@@ -257,6 +258,70 @@ is turned by its terminals' voltages first, so that cgs lands between gate and s
 capacitance of the drawn core between two model nodes counts as a coupling, and the rest as
 capacitance to ground.
 
+## model
+
+The command bench `model` compares the behavioural model with the transistors at the corner that
+signoff gives it, and every parameter of the model comes from simulations that it makes in the
+same run through signoff's header and netlist. You run it as any other bench:
+
+    signoff sim signoff/pelad.toml model --corner typ --samples 0
+
+It takes about three minutes at typical on one thread. In order, it:
+
+1. fits the nodal network (the fit deck of `model/fit.py`) at 0.65, 1.65 and 2.65 V and at the
+   levels where the settle edges end, 1.15 and 2.15 V;
+2. takes the large-signal elements from two dc decks, one of the buffer over its input level and
+   one of copies of its blocks alone;
+3. runs `benches/model_settle.sp` (1.15 V to 2.15 V and back, 50 Ohm, 1 ns edges, 200 ns holds,
+   10 pF) and measures it with the settle bench's code;
+4. steps the model on the same edges, writes its record in the same layout and measures it with
+   the same code;
+5. runs `benches/model_ac.sp` (the ac bench's deck at 1.65 V, at 2, 10 and 20 pF) and measures it
+   with the ac bench's code, beside the linearised model's open loop from python-control, whose
+   pole-zero table and phase-margin equation go to the log;
+6. runs the noise deck and a short THD+N record of the model.
+
+In time, the model is the network of `model/smallsignal.py` as a buffer: INP is the source, INN
+is joined to OUT, and VMID is a node of its own. `scipy.integrate.solve_ivp` (Radau) integrates
+
+    C dz/dt + G z + g_u u + c_u du/dt + N(z, u) = 0
+
+where z holds the nodes' deviations from the operating point of one level and N holds each
+large-signal element's current less its linear part. The model linearised at a level is therefore
+the network that the pole-zero table and the margins are read from. Each edge runs on the network
+fitted at the level where it ends, starting at rest before it.
+
+| element | law in the model | taken from |
+|---|---|---|
+| input pairs | (I_tail/2) tanh(gm (vd + e)/I_tail) a side, and the tail's own change split over both sides | I_tail from a copy of `pelad_input`, other ports held at the buffer's levels, INP and INN swept apart; gm and the buffer's DC error e at the common mode from the level sweep |
+| gma pairs | the same law on FB1 or FB2 against VMID | each pair's tail current at the operating point |
+| output pair | each device's current against its gate voltage | copies of the output fingers, drains at the output level, gates swept 0 to 3.6 V |
+| VMID | the current that the diamond follower sources, and VMID's capacitance | copies of its two output devices, gates at their levels, VMID swept 0.4 V each way |
+
+The input pairs' tails are swept with the gates apart, because the high steering follows the
+lower gate and the low steering the higher one. During a 1 V step both pairs keep about their own
+120 uA, whatever the level on the way.
+
+| figure | definition |
+|---|---|
+| `settle_error_pct` | the worse of the two edges' \|t_model - t_ngspice\| / t_ngspice, in percent |
+| `settle_error_rise_pct`, `settle_error_fall_pct` | the same for each edge |
+| `t_settle_model_<rise or fall>_ns`, `t_settle_ngspice_<rise or fall>_ns` | each edge's 0.1 % settling time |
+| `ugb_model_<load>_mhz`, `ugb_ngspice_<load>_mhz` | the lowest 0 dB crossing at 1.65 V, load 2p, 10p or 20p |
+| `pm_model_<load>_deg`, `pm_ngspice_<load>_deg` | the worst margin; 0 for a model with a right-half-plane pole or a transistor step that rings on |
+| `thdn_db`, `thd_model_dbc` | THD+N and THD of a 256-sample record at 5 MS/s |
+| `bench_time_s` | the bench's own run time |
+
+Any ngspice error, a missing or garbled value, an operating point that the model cannot find or an
+integration that stops makes the bench exit 1. The model_settling row holds `settle_error_pct` to
+15 % at typical.
+
+The THD+N figures add the input noise of the noise bench's `.noise` at the same corner to the
+model's output as a seeded Gaussian record. ngspice has no periodic noise analysis and its devices
+are silent in a transient, so this noise part is an estimate. `make model-thdn` runs the long
+record (4096 samples at 5 MS/s, 83 periods of 101.3 kHz) through the bench `model_thdn` at
+typical and writes `doc/model_thdn.md`.
+
 ## Other recorded runs
 
 | command | writes | what it shows |
@@ -264,6 +329,7 @@ capacitance to ground.
 | `make comp-removed` | `doc/ac_comp_removed.md` | the open loop with each compensation element removed |
 | `make gma-mismatch` | `doc/gma_mismatch.txt` | each gma pair's output current at balance under mismatch, by device group, over 20 seeds |
 | `make plots` | `doc/settle_typ.png`, `doc/wake_typ.png` | the settle and wake waveforms at typical |
+| `make model-thdn` | `doc/model_thdn.md` | the model's THD+N over a long record at typical |
 
 `make gma-mismatch` runs ngspice directly on copies of the cells in `build/gma_mismatch/`, with the
 kit's per-instance switch `mm_ok` set for one group at a time (each pair, each tail, the hold
