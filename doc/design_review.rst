@@ -105,7 +105,9 @@ notes under ``notes/`` give each attempt.
      - The model is the nodal network in time, with tail-limited currents, gm1(vcm), Vos(vcm)
        and the class-AB law, integrated with solve_ivp.
      - model bench (settle_error_pct), extractor tests on synthetic waveforms
-     - Open. The extractor tests pass. The model in time is not built.
+     - Fixed at typ. The model bench, run alone at typ (``signoff sim``), puts the model's
+       settling 3.5 % (rising) and 5.9 % (falling) from the transistors'. It also needed VMID
+       as a node of its own and the network of the level where each edge ends (notes).
    * - R9
      - At fast with 2 and 5 pF the closed-loop step rings on, and at slow the UGB is
        24.5 MHz, because gm1 spreads 2.1:1 and FB2 carries six gate loads.

@@ -3,7 +3,9 @@
 import math
 from dataclasses import dataclass
 
+import control
 import numpy as np
+import scipy.linalg as sla
 from scipy.integrate import solve_ivp
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import root
@@ -158,30 +160,38 @@ class TimeModel(Circuit):
     - each output device: its current against its gate voltage from the device sweep.
     """
 
-    def __init__(self, lev, large, CL, level):
+    def __init__(self, lev, large, CL, level, mode="buffer"):
+        if mode not in ("buffer", "open"):
+            raise TransientError(f"mode {mode!r} is neither 'buffer' nor 'open'")
         if not math.isclose(lev["vin_V"], level, abs_tol=1e-6):
             raise TransientError(f"the network is fitted at {lev['vin_V']} V, not {level} V")
         self.level, self.large = level, large
         if level not in large.points:
             raise TransientError(f"no operating point at {level} V")
         self.point = point = large.points[level]
-        net = Network(lev, CL, "closed")
+        self.mode = mode
+        net = Network(lev, CL, "closed" if mode == "buffer" else "open")
         full = {n: i for i, n in enumerate(NODES)}
         nodes = [n for n in NODES if n not in ("INP", "INN")]
         keep = {n: i for i, n in enumerate(nodes)}
 
-        # reduce the ties: INN's row joins OUT's, INN is OUT and INP is the source
+        # Reduce the ties. As a buffer, INN's row joins OUT's, INN is OUT and INP is the source;
+        # as the open loop, INP is at AC ground and INN is the source.
         rows = np.zeros((len(nodes), len(NODES)))
         cols = np.zeros((len(NODES), len(nodes)))
         for n, i in keep.items():
             rows[i, full[n]] = 1.0
             cols[full[n], i] = 1.0
-        rows[keep["OUT"], full["INN"]] = 1.0
-        cols[full["INN"], keep["OUT"]] = 1.0
+        source = "INP"
+        if mode == "buffer":
+            rows[keep["OUT"], full["INN"]] = 1.0
+            cols[full["INN"], keep["OUT"]] = 1.0
+        else:
+            source = "INN"
         G = rows @ net.G @ cols
         C = rows @ net.C @ cols
-        g_u = rows @ net.G[:, full["INP"]]
-        c_u = rows @ net.C[:, full["INP"]]
+        g_u = rows @ net.G[:, full[source]]
+        c_u = rows @ net.C[:, full[source]]
 
         # VMID as a node of its own: RB1, RB2, CB1 and the gma pairs' reference gates move to it
         m = len(nodes)
@@ -293,3 +303,48 @@ class TimeModel(Circuit):
     def out(self, states):
         """OUT in volts from the states."""
         return self.point["v_out"] + states[self.k["OUT"]]
+
+    # -- the open loop, linearised ----------------------------------------------------------------
+
+    def _open(self):
+        if self.mode != "open":
+            raise TransientError("the loop gain needs the model built with mode='open'")
+        return self.k["OUT"]
+
+    def loop(self, f):
+        """T = -V(OUT)/V(INN) at the frequencies f (Hz), INP at AC ground."""
+        j = self._open()
+        f = np.atleast_1d(np.asarray(f, float))
+        T = np.empty(f.size, complex)
+        for i, fi in enumerate(f):
+            w = 2j * math.pi * fi
+            T[i] = np.linalg.solve(self.G + w * self.C, self.g_u + w * self.c_u)[j]
+        return T
+
+    def ss(self):
+        """The open loop as a python-control state space. With x = z + C^-1 c_u u the input's
+        derivative leaves the equations."""
+        j = self._open()
+        Ci = np.linalg.inv(self.C)
+        shift = Ci @ self.c_u
+        A = -Ci @ self.G
+        B = (Ci @ (self.G @ shift - self.g_u))[:, None]
+        out = np.zeros((1, len(self.nodes)))
+        out[0, j] = -1.0
+        return control.ss(A, B, out, shift[j])
+
+    def poles(self):
+        """Poles of the linearised model, as generalised eigenvalues (time in ns), because
+        -C^-1 G loses the dominant pole among poles twelve decades above it."""
+        lam = sla.eigvals(-self.G, self.C / NS)
+        return lam[np.isfinite(lam)] / NS
+
+    def zeros(self):
+        """Zeros of T: where [[G + sC, g_u + s c_u], [OUT, 0]] is singular (time in ns for
+        conditioning)."""
+        n, j = len(self.nodes), self._open()
+        M, N = np.zeros((n + 1, n + 1)), np.zeros((n + 1, n + 1))
+        M[:n, :n], M[:n, n], M[n, j] = self.G, self.g_u, 1.0
+        N[:n, :n], N[:n, n] = self.C / NS, self.c_u / NS
+        lam = sla.eigvals(-M, N)
+        return lam[np.isfinite(lam) & (np.abs(lam) < 1e6)] / NS

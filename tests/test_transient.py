@@ -220,11 +220,33 @@ def test_noise_record_has_the_density_asked_for():
         assert np.std(x) == pytest.approx(density * math.sqrt(fs / 2), rel=0.03)
 
 
-def test_model_loop_through_control_matches_the_descriptor():
+def test_open_loop_through_control_matches_the_network_with_vmid_held():
     p = ss.load_params(CASES / "nodal_two_pole.toml")
     lev = ss.level_at(p, 1.65)
     CL = p["sweep"]["loads_F"][0]
     f = np.array([1e3, 1e6, 1e8])
-    H = bench.model_loop(lev, CL, f)
-    ref = ss.Network(lev, CL, "open").freq(f)
-    assert np.allclose(H, ref, rtol=1e-6)
+    model = bench.open_model(lev, _linear_large(lev), CL)
+    H = bench.model_loop(model, f)
+    assert np.allclose(H, model.loop(f), rtol=1e-6)
+    assert np.allclose(H, ss.Network(lev, CL, "open").freq(f), rtol=1e-4)
+    ref = ss.analyse_open_loop(lev, CL)
+    table = bench.roots_table(model, ref["ugb"])
+    assert np.sort(np.abs(table["poles"]))[0] == pytest.approx(np.sort(np.abs(ref["poles"]))[0],
+                                                               rel=1e-3)
+    assert table["rhp_poles"] == 0
+
+
+def test_open_loop_sees_vmid():
+    p = ss.load_params(CASES / "nodal_two_pole.toml")
+    lev = ss.level_at(p, 1.65)
+    large = _linear_large(lev)
+    weak = largesignal.LargeSignal(**{**large.__dict__, "i_vmid_A": large.i_vmid_A * 1e-6})
+    weak.check()
+    lev = ss.with_values(lev, network__Ca2_F=1e-12)
+    CL = p["sweep"]["loads_F"][0]
+    f = np.array([1e6])
+    stiff = bench.open_model(lev, large, CL).loop(f)
+    soft = bench.open_model(lev, weak, CL).loop(f)
+    assert abs(soft[0] - stiff[0]) > 1e-3 * abs(stiff[0])
+    with pytest.raises(transient.TransientError):
+        transient.TimeModel(lev, large, CL, 1.65).loop(f)

@@ -64,7 +64,7 @@ PASS is signed off.
 | dc_gain (stretch) | ac.a0_db | at least 110 dB | 80.8 dB | 70.5 dB, slow | no |
 | input_noise (stretch) | noise.vn_1mhz_nv | at most 12 nV/rtHz | 41.0 nV/rtHz | typical is the worst | no |
 | input_offset (reported) | offset.vos_mv, mean +- 3 sigma of 30 samples | none | -22.6 to 23.5 mV | (typical only) | |
-| model_settling | model.settle_error_pct | at most 15 % | not built | | no |
+| model_settling | model.settle_error_pct, rising and falling 1 V steps | at most 15 % | 5.9 % (signoff sim, not the whole run) | (typical only) | yes |
 | sequencer rows | seq_sim, seq_flow | | not built | | no |
 
 The project's own rows in the same run:
@@ -116,7 +116,16 @@ through `signoff sim` and writes every element value to `model/fit/slow.toml`, a
 `make model-vs-ac` prints the model beside ngspice ac at typical for 2, 10 and 20 pF and the
 three levels (`doc/model_vs_ac.md`: within 5 deg and 10 % in 8 of 9 cases, on the extracted core).
 `python -m model.size model/fit/*.toml` searches the compensation network over the four corners'
-fits. The model in time is not built yet.
+fits.
+
+The model in time (`model/transient.py`) is the same network as a buffer, integrated with
+scipy's `solve_ivp`, with the input and gma pairs limited by their tails, the output devices'
+and VMID's follower's currents from sweeps of their copies, and VMID as a node of its own. The
+command bench `model` fits it at the corner that signoff gives and steps it beside the
+transistors. Run alone at typical (`signoff sim signoff/pelad.toml model --corner typ`), it gave
+34.5 ns against 33.4 ns for the rising step and 43.0 ns against 40.6 ns for the falling one,
+5.9 % apart at worst, in about three minutes. `make model-thdn` records the model's THD+N over a
+long record (`doc/model_thdn.md`), with a noise part estimated from `.noise`.
 
 ## Commands
 
@@ -130,7 +139,8 @@ typical, naming the unmet ones; it exits non-zero only when a run failed or prin
 Other targets: `make netlists`, `make views`, `make seq`, `make layout`, `make core-netlist`,
 `make layout-rules`, `make layout-png`, `make test`, `make clean`, and the recorded runs
 `make fit CORNER=...`, `make model-vs-ac`, `make crossings` (`doc/crossings.md`),
-`make comp-removed` (`doc/ac_comp_removed.md`), `make gma-mismatch` (`doc/gma_mismatch.txt`) and
+`make comp-removed` (`doc/ac_comp_removed.md`), `make gma-mismatch` (`doc/gma_mismatch.txt`),
+`make model-thdn` (`doc/model_thdn.md`) and
 `make plots` (`doc/*.png`). CI runs `bash .ci/run`, which installs what it uses and calls
 `make check`. `doc/benches.md` describes every bench.
 

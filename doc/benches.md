@@ -277,8 +277,9 @@ It takes about three minutes at typical on one thread. In order, it:
 4. steps the model on the same edges, writes its record in the same layout and measures it with
    the same code;
 5. runs `benches/model_ac.sp` (the ac bench's deck at 1.65 V, at 2, 10 and 20 pF) and measures it
-   with the ac bench's code, beside the linearised model's open loop from python-control, whose
-   pole-zero table and phase-margin equation go to the log;
+   with the ac bench's code, beside the open loop of the model linearised at 1.65 V (VMID
+   included) through python-control, measured with the same code, whose pole-zero table and
+   phase-margin equation go to the log;
 6. runs the noise deck and a short THD+N record of the model.
 
 In time, the model is the network of `model/smallsignal.py` as a buffer: INP is the source, INN
@@ -288,8 +289,9 @@ is joined to OUT, and VMID is a node of its own. `scipy.integrate.solve_ivp` (Ra
 
 where z holds the nodes' deviations from the operating point of one level and N holds each
 large-signal element's current less its linear part. The model linearised at a level is therefore
-the network that the pole-zero table and the margins are read from. Each edge runs on the network
-fitted at the level where it ends, starting at rest before it.
+the network with VMID and its follower's conductance added, and the open loop that the margins
+are read from is that linearisation with INN as the source. Each edge runs on the network fitted
+at the level where it ends, starting at rest before it.
 
 | element | law in the model | taken from |
 |---|---|---|
