@@ -146,18 +146,23 @@ class Circuit:
 class TimeModel(Circuit):
     """The nodal network of one level in time, as a unity-gain buffer.
 
-    INP is the source and INN is OUT, so both leave the state and the network's ties go. With
-    z the other nodes' deviations from the level's operating point, the KCL reads
+    INP is the source and INN is OUT, so both leave the state and the network's ties go, and
+    VMID is a node of its own. With z the nodes' deviations from the level's operating point,
+    the KCL reads
 
         C dz/dt + G z + g_u u + c_u du/dt + N(z, u) = 0
 
     where N holds each large-signal element's current less its linear part, so the model
-    linearised at the level is the network itself. The elements:
+    linearised at the level is the network with VMID added. The elements:
 
-    - each input pair: (I_tail/2) tanh(gm (vd + e) / I_tail) per side, with I_tail, gm and the
-      buffer's DC error e taken at the pair's common mode (INP + INN)/2;
-    - each gma pair: the same law on its FB node, with its own tail;
-    - each output device: its current against its gate voltage from the device sweep.
+    - each input pair: (I_tail/2) tanh(gm (vd + e) / I_tail) a side, I_tail read with the two
+      gates apart, gm and the buffer's DC error e at the common mode, and the tail's own change
+      split over both sides;
+    - each gma pair: the same law on its FB node against VMID, with its own tail;
+    - each output device: its current against its gate voltage from the device sweep;
+    - VMID's follower: the current that it sources against VMID.
+
+    With mode 'open' INP is at AC ground and INN is the source, for the loop gain alone.
     """
 
     def __init__(self, lev, large, CL, level, mode="buffer"):
