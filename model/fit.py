@@ -116,7 +116,6 @@ def write_deck(folder, header, netlist_path, devices, deck_net, levels=LEVELS):
 .include {netlist_path}
 .include {ROOT}/spice/pelad_amp.spice
 .param lev=1.65
-.param vddl=1.2
 VDD vdd 0 {{vdd}}
 VL vddl 0 {{vddl}}
 VREF vref 0 {{vdd}}

@@ -250,3 +250,17 @@ def test_open_loop_sees_vmid():
     assert abs(soft[0] - stiff[0]) > 1e-3 * abs(stiff[0])
     with pytest.raises(transient.TransientError):
         transient.TimeModel(lev, large, CL, 1.65).loop(f)
+
+
+def test_missing_sweep_files_fail(tmp_path):
+    with pytest.raises(largesignal.LargeSignalError):
+        largesignal.read_sweeps(tmp_path, {}, {}, (1e-4, 1e-4), 1e-12)
+    (tmp_path / "sweep_level.txt").write_text("v-sweep v(src) v(out)\n0.5 0.5 0.49\n0.6 0.6 x\n")
+    with pytest.raises(largesignal.LargeSignalError):
+        largesignal.read_sweeps(tmp_path, {}, {}, (1e-4, 1e-4), 1e-12)
+
+
+def test_copy_path_refuses_a_device_outside_the_input_stage():
+    assert largesignal.copy_path("xamp.xin.xmn1") == "xcin.xmn1"
+    with pytest.raises(largesignal.LargeSignalError):
+        largesignal.copy_path("xamp.xcore.x12")

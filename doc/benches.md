@@ -266,7 +266,7 @@ same run through signoff's header and netlist. You run it as any other bench:
 
     signoff sim signoff/pelad.toml model --corner typ --samples 0
 
-It takes about three minutes at typical on one thread. In order, it:
+It takes between two and three minutes at typical on one thread. In order, it:
 
 1. fits the nodal network (the fit deck of `model/fit.py`) at 0.65, 1.65 and 2.65 V and at the
    levels where the settle edges end, 1.15 and 2.15 V;
