@@ -12,31 +12,21 @@ from model.extract import ExtractError, read_wrdata, read_wrdata_runs
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVEL = 1.65
-SWEEP = (0.55, 2.75, 0.05)      # input level of the buffer, V
-GATE_STEP = 0.01                # gate sweep of the output-device copies, V
-GATE_TOP = 3.6                  # the highest supply of the corners
-VMID_SPAN, VMID_STEP = 0.4, 0.002   # VMID's follower swept about its operating point, V
+PAIR_ROLES = ("in_n1", "in_n2", "in_p1", "in_p2")
 POINT = {"v_gn": "xamp.xcore.gn", "v_gp": "xamp.xcore.gp", "v_out": "out", "v_vmid": "xamp.vmid"}
-INN_STEP = 0.1                  # INN grid of the input stage's two-gate sweep, V
+FAILED = re.compile(r"(?im)^\s*(error\b.*|.*\bfailed!.*|.*timestep too small.*"
+                    r"|.*simulation\(s\) aborted.*|.*no convergence.*)$")
+
+# sweeps, V
+SWEEP = (0.55, 2.75, 0.05)      # the buffer's input level, and INP in the two-gate sweep
+INN_STEP = 0.1                  # INN in the two-gate sweep
+GATE_STEP = 0.01                # the output devices' gates
+GATE_TOP = 3.6                  # the highest supply of the corners
+VMID_SPAN, VMID_STEP = 0.4, 0.002   # VMID about its operating point
+
 # the copy of the input stage: its ports after INP and INN, held at the buffer's levels
 INPUT_HELD = ("nb", "nc", "pb", "pc", "xgn", "xgp", "ccs", "ftm", "fto", "fbo")
 COPY_INSTANCE = "xcin"
-
-
-def inn_grid():
-    lo, hi, _ = SWEEP
-    return np.round(np.arange(lo, hi + INN_STEP / 2, INN_STEP), 6)
-
-
-def copy_path(path):
-    """A device of the buffer's input stage in the copy (xamp.xin.xmn1 to xcin.xmn1)."""
-    prefix = "xamp.xin."
-    if not path.startswith(prefix):
-        raise LargeSignalError(f"{path} is not in the input stage")
-    return COPY_INSTANCE + "." + path[len(prefix):]
-PAIR_ROLES = ("in_n1", "in_n2", "in_p1", "in_p2")
-FAILED = re.compile(r"(?im)^\s*(error\b.*|.*\bfailed!.*|.*timestep too small.*"
-                    r"|.*simulation\(s\) aborted.*|.*no convergence.*)$")
 
 
 class LargeSignalError(RuntimeError):
@@ -47,16 +37,17 @@ class LargeSignalError(RuntimeError):
 class LargeSignal:
     """What the time model takes beyond the linear network, at one corner.
 
-    Against the buffer's input level vin_V: each input pair's tail current and the gm of its
-    INP-side device, and the DC error v(OUT) - v(INP). The gma tails at the 1.65 V level. Each
-    output device's current against its gate voltage (NMOS drain current, PMOS source current)
-    at the buffer's output level. Each input pair's tail
-    current with its two gates apart (rows INN, columns INP), from a copy of the input stage
-    held at the buffer's levels, because the steering follows the higher gate on the nMOS
-    side and the lower one on the pMOS side. The current that VMID's
-    follower pair sources into VMID against VMID's voltage, its gates held at their operating
-    points, and VMID's capacitance to ground. In points, for each fitted level, the
-    operating point of the output gates, OUT and VMID (v_gn, v_gp, v_out, v_vmid).
+    - Against the buffer's input level vin_V: each input pair's tail current, the gm of its
+      INP-side device, and the DC error v(OUT) - v(INP).
+    - Each input pair's tail current with its two gates apart (rows INN, columns INP), from a
+      copy of the input stage held at the buffer's levels, because the steering follows the
+      higher gate on the nMOS side and the lower one on the pMOS side.
+    - The gma pairs' tails at 1.65 V.
+    - Each output device's current against its gate voltage (NMOS drain current, PMOS source
+      current), its drain at the buffer's output level.
+    - The current that VMID's follower pair sources into VMID against VMID, its gates at their
+      operating points, and VMID's capacitance to ground.
+    - In points, for each fitted level, the operating point of the output gates, OUT and VMID.
     """
     vin_V: np.ndarray
     i_tail_n_A: np.ndarray
@@ -64,19 +55,19 @@ class LargeSignal:
     gm_n_S: np.ndarray
     gm_p_S: np.ndarray
     error_V: np.ndarray
+    inn_V: np.ndarray
+    inp_V: np.ndarray
+    i_tail_n_2d_A: np.ndarray
+    i_tail_p_2d_A: np.ndarray
     i_tail_gma1_A: float
     i_tail_gma2_A: float
     gate_V: np.ndarray
     i_out_n_A: np.ndarray
     i_out_p_A: np.ndarray
-    points: dict
-    inn_V: np.ndarray
-    inp_V: np.ndarray
-    i_tail_n_2d_A: np.ndarray
-    i_tail_p_2d_A: np.ndarray
     vmid_V: np.ndarray
     i_vmid_A: np.ndarray
     c_vmid_F: float
+    points: dict
 
     def check(self):
         arrays = ("vin_V", "i_tail_n_A", "i_tail_p_A", "gm_n_S", "gm_p_S", "error_V")
@@ -126,8 +117,21 @@ class LargeSignal:
 
 
 # ---------------------------------------------------------------------------------------------
-# the deck
+# the decks
 # ---------------------------------------------------------------------------------------------
+
+def inn_grid():
+    lo, hi, _ = SWEEP
+    return np.round(np.arange(lo, hi + INN_STEP / 2, INN_STEP), 6)
+
+
+def copy_path(path):
+    """A device of the buffer's input stage in the copy (xamp.xin.xmn1 to xcin.xmn1)."""
+    prefix = "xamp.xin."
+    if not path.startswith(prefix):
+        raise LargeSignalError(f"{path} is not in the input stage")
+    return COPY_INSTANCE + "." + path[len(prefix):]
+
 
 def _card(name, nets, kind, params):
     return f"{name} {' '.join(nets)} {kind} " + " ".join(f"{k}={v}" for k, v in params.items())

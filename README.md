@@ -125,7 +125,8 @@ command bench `model` fits it at the corner that signoff gives and steps it besi
 transistors. Run alone at typical (`signoff sim signoff/pelad.toml model --corner typ`), it gave
 34.5 ns against 33.4 ns for the rising step and 43.0 ns against 40.6 ns for the falling one,
 5.9 % apart at worst, and 32.7 MHz and 70.7 deg at 10 pF against ngspice's 31.4 MHz and 70.6 deg,
-in about two and a half minutes. `make model-thdn` records the model's THD+N over a
+in about two and a half minutes. Run alone at slow, where no row asks for it, it gave 9.0 %, and
+the model's THD of -60.1 dBc stands beside the thd bench's -60.0 dBc there. `make model-thdn` records the model's THD+N over a
 long record (`doc/model_thdn.md`), with a noise part estimated from `.noise`.
 
 ## Commands
