@@ -162,10 +162,10 @@ plots: netlists seq layout core-netlist $(VENV)
 	$(SIGNOFF) sim $(CONFIG) thd --corner typ --samples 0 > /dev/null 2>&1 || true
 	$(PYTHON) tools/plot_waves.py
 
-# write the datasheet's tables from the runs that make check leaves
+# write the tables of the datasheet and the README from the runs that make check leaves
 datasheet: $(VENV)
 	$(PYTHON) tools/datasheet.py --run signoff/pelad.toml=build/signoff/pelad \
-	  --run signoff/pelad_core.toml=build/signoff/pelad_core --doc doc/datasheet.md
+	  --run signoff/pelad_core.toml=build/signoff/pelad_core --doc doc/datasheet.md --also README.md
 
 # Record every bench with a row at one corner set: make sweep-slow. The record keeps the exit
 # status and the rows that were not measured, so a failed run is recorded too.

@@ -152,7 +152,8 @@ notes under ``notes/`` give each attempt.
      - high
      - The summing nodes are clamped near their quiescent levels during the hold, and READY
        rises a few cycles after the release.
-     - wake bench (ready_margin_ns with the wake row) at every corner
+     - wake bench (ready_margin_ns with the wake row) at every corner; seq_sim (READY exactly
+       nine cycles after HOLD falls, never before the stand-in output has settled)
      - Partly fixed. READY rises nine cycles after HOLD falls, after the output has settled at
        every corner (ready_margin at least 26.9 ns, at slow). The clamps on the summing nodes
        were tried and withdrawn (notes: Summing nodes held on the replica levels), so the

@@ -92,12 +92,14 @@ def test_table_puts_each_corner_in_its_column_with_its_worst_condition(tmp_path)
     items, verdict, version = datasheet.read_report(folder / "report.json")
     lines = datasheet.row_table(cfg, datasheet.read_values(folder / "spec" / "values.csv"),
                                 items, ["settling", "ugb", "model_settling", "dc_gain"])
-    assert lines[0] == "| row | limit | typ | slow | worst | source | status |"
-    assert lines[2] == ("| settling (ns) | <= 60 ns | 42.5 | 59.9 | 59.9 (slow cload=10p) "
-                        "| extracted core | met |")
-    assert lines[3] == ("| ugb (MHz) | >= 40 MHz | 26.1 (cload=10p) | 16.9 (cload=10p) "
-                        "| 16.9 (slow cload=10p) | extracted core | unmet, pending |")
-    assert lines[4] == "| model_settling (%) | <= 15 % | 7.5 |  | 7.5 (typ) | model | met |"
+    assert lines[0] == "| row | figure | limit | typ | slow | worst | source | status |"
+    assert lines[2] == ("| settling (ns) | `settle.t_settle_ns` | <= 60 ns | 42.5 | 59.9 "
+                        "| 59.9 (slow cload=10p) | extracted core | met |")
+    assert lines[3] == ("| ugb (MHz) | `ac.ugb_mhz` | >= 40 MHz | 26.1 (cload=10p) "
+                        "| 16.9 (cload=10p) | 16.9 (slow cload=10p) | extracted core "
+                        "| unmet, pending |")
+    assert lines[4] == ("| model_settling (%) | `model.settle_error_pct` | <= 15 % | 7.5 |  "
+                        "| 7.5 (typ) | model | met |")
     assert lines[5].endswith("| extracted core | unmet, stretch |")
     assert (verdict, version) == ("SIGNOFF OPEN", "1.6c")
 
@@ -154,7 +156,8 @@ def test_a_report_without_its_spec_check_fails(tmp_path):
 def test_fill_replaces_each_block_and_keeps_the_prose():
     doc = ("# Sheet\n\ntext\n<!-- generated: rows -->\nold\n<!-- end generated -->\n"
            "more\n<!-- generated: pending -->\n<!-- end generated -->\n")
-    out = datasheet.fill(doc, {"rows": ["| a |"], "pending": ["| b |"]})
+    out, seen = datasheet.fill(doc, {"rows": ["| a |"], "pending": ["| b |"]})
+    assert seen == {"rows", "pending"}
     assert out == ("# Sheet\n\ntext\n<!-- generated: rows -->\n| a |\n<!-- end generated -->\n"
                    "more\n<!-- generated: pending -->\n| b |\n<!-- end generated -->\n")
 
@@ -190,7 +193,7 @@ def test_main_writes_the_document(tmp_path):
     assert datasheet.main(["--run", f"{config}={folder}", "--pending", str(pending),
                            "--doc", str(doc)]) == 0
     text = doc.read_text()
-    assert "| settling (ns) | <= 60 ns | 42.5 | 59.9 |" in text
+    assert "| settling (ns) | `settle.t_settle_ns` | <= 60 ns | 42.5 | 59.9 |" in text
     assert "| `pelad:spec:ugb` | 16.9 MHz at slow |" in text
     assert "SIGNOFF OPEN, signoff 1.6c" in text
     (folder / "spec" / "values.csv").unlink()
@@ -222,7 +225,7 @@ def test_sim_record_takes_each_status_from_the_run_table(tmp_path):
     lines = text.splitlines()
     assert lines[0] == "# Slow corner"
     assert "`make sweep-slow`" in lines[2]
-    assert lines[4] == "| row | limit | typ | slow | worst | source | status |"
+    assert lines[4] == "| row | figure | limit | typ | slow | worst | source | status |"
     assert lines[6].endswith("| 59.9 (slow cload=10p) | extracted core | met |")
     assert lines[7].endswith("| extracted core | unmet, pending |")
 
@@ -236,3 +239,21 @@ def test_sim_record_refuses_a_garbled_table(tmp_path, table, match):
     config, folder = sim_run(tmp_path, table)
     with pytest.raises(datasheet.DatasheetError, match=match):
         datasheet.sim_record(f"{config}={folder}", "t", "c", [])
+
+
+def test_another_document_may_hold_some_blocks_but_not_none(tmp_path):
+    config, folder = make_run(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("pelad:spec:ugb  16.9 MHz at slow\n")
+    doc = tmp_path / "sheet.md"
+    doc.write_text("<!-- generated: pelad -->\n<!-- end generated -->\n"
+                   "<!-- generated: pending -->\n<!-- end generated -->\n"
+                   "<!-- generated: runs -->\n<!-- end generated -->\n")
+    readme = tmp_path / "README.md"
+    readme.write_text("# Top\n<!-- generated: pelad -->\nold\n<!-- end generated -->\ntail\n")
+    args = ["--run", f"{config}={folder}", "--pending", str(pending), "--doc", str(doc)]
+    assert datasheet.main(args + ["--also", str(readme)]) == 0
+    assert "| settling (ns) |" in readme.read_text()
+    assert readme.read_text().endswith("<!-- end generated -->\ntail\n")
+    readme.write_text("# Top, nothing generated\n")
+    assert datasheet.main(args + ["--also", str(readme)]) == 1

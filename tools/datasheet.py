@@ -198,7 +198,7 @@ def status(spec, item):
 
 def row_table(config, values, report, names):
     corners = config["corners"]
-    head = ["row", "limit"] + corners + ["worst", "source", "status"]
+    head = ["row", "figure", "limit"] + corners + ["worst", "source", "status"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     by_row = {}
     for row, where, value, _ in values:
@@ -217,7 +217,7 @@ def row_table(config, values, report, names):
             worst_text = f"{number(w)} ({where})"
         unit = spec.get("unit", "")
         label = f"{name} ({unit})" if unit else name
-        lines.append("| " + " | ".join([label, limit_text(spec)] + cells +
+        lines.append("| " + " | ".join([label, f"`{spec['figure']}`", limit_text(spec)] + cells +
                                        [worst_text, source(spec, config),
                                         status(spec, report.get(name))]) + " |")
     return lines
@@ -278,8 +278,9 @@ def sim_record(item, title, command, pending):
     return "\n".join(lines)
 
 
-def fill(text, blocks):
-    """The document with each generated block replaced; an unknown or unclosed block fails."""
+def fill(text, blocks, every=True):
+    """The document with each generated block replaced, and the names of those it holds; an
+    unknown or unclosed block fails, and so does a missing one where every block is wanted."""
     out, lines, k, seen = [], text.splitlines(), 0, set()
     while k < len(lines):
         out.append(lines[k])
@@ -298,9 +299,9 @@ def fill(text, blocks):
         seen.add(name)
         k += 1
     missing = sorted(set(blocks) - seen)
-    if missing:
+    if every and missing:
         raise DatasheetError(f"the document has no place for {', '.join(missing)}")
-    return "\n".join(out) + "\n"
+    return "\n".join(out) + "\n", seen
 
 
 def main(argv=None):
@@ -313,7 +314,10 @@ def main(argv=None):
     ap.add_argument("--title", default="Run", help="the heading of a --sim table")
     ap.add_argument("--command", default="", help="the command that made a --sim run")
     ap.add_argument("--pending", default="signoff/pending")
-    ap.add_argument("--doc", help="rewrite the generated blocks of this document")
+    ap.add_argument("--doc", help="rewrite the generated blocks of this document, which must "
+                    "hold every block")
+    ap.add_argument("--also", action="append", default=[],
+                    help="rewrite the generated blocks of another document, which may hold some")
     args = ap.parse_args(argv)
     try:
         if args.sim:
@@ -331,9 +335,13 @@ def main(argv=None):
                                             report, verdict, version)
         blocks = sections(runs, pending_list(args.pending))
         if args.doc:
-            doc = Path(args.doc)
-            doc.write_text(fill(doc.read_text(), blocks))
-            print(f"datasheet: {doc} rewritten", file=sys.stderr)
+            for path, every in [(args.doc, True)] + [(x, False) for x in args.also]:
+                doc = Path(path)
+                text, seen = fill(doc.read_text(), blocks, every)
+                if not seen:
+                    raise DatasheetError(f"{doc}: no generated block")
+                doc.write_text(text)
+                print(f"datasheet: {doc} rewritten ({', '.join(sorted(seen))})", file=sys.stderr)
         else:
             for name, lines in blocks.items():
                 print(f"## {name}\n\n" + "\n".join(lines) + "\n")

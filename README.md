@@ -8,7 +8,7 @@ with no Miller capacitor from the output back to the first stage, after the DLAF
 driver-amplifier paper (section 2.3). It sleeps between conversion bursts and wakes through a
 SystemVerilog sequencer on the 1.2 V logic supply. Every analog device is an sg13_hv MOS
 transistor at 3.3 V, an rsil resistor or a cap_cmim capacitor; the sequencer is sg13g2 standard
-cells.
+cells. The datasheet, written for integrators, is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -38,58 +38,41 @@ B1 `pelad_input`, B2 `pelad_fvf`, B3 `pelad_out`, B4 `pelad_gma` (both transcond
 cell: each a simple differential pair whose drains fold into B1's folding nodes like a third
 input pair), B5 `pelad_bias`. `spice/pelad_core.spice` joins B2, B3, B4 and the compensation
 network; this core is drawn (`layout/pelad_core.tcl`). `spice/pelad_amp.spice` adds B1 and B5.
-The summing nodes carry damping capacitors CXN and CXP beside Cc, and VMID sits at VDD/2 from a
-diamond follower with 10 pF of cap_cmim.
+The summing nodes carry damping capacitors CXN and CXP beside Cc, and VMID sits near mid-rail,
+driven by a diamond follower with 10 pF of cap_cmim.
 
 ## Results
 
 Every figure below comes from one whole run of the sign-off, `signoff run signoff/pelad.toml`
-(what `make check` runs), unless the row names another run. In that run the drawn core is
-simulated as extracted from its layout (capacitance only), and the input stage and the bias block
-as schematics. The conditions are 10 pF and, for typical, tt, 3.3 V and 27 C. The run's
-per-corner values are left in `build/signoff/pelad/spec/values.csv`. Its verdict is SIGNOFF OPEN:
-everything that fails stands in `signoff/pending`, with its reason and best figure. Only SIGNOFF
-PASS is signed off.
+(what `make check` runs). In that run the drawn core is simulated as extracted from its layout
+(capacitance only), and the input stage and the bias block as schematics, which the source
+column calls "extracted core". The model row compares the behavioural model with those
+transistors, and the sequencer rows come from its RTL in Icarus and from its routed layout. The
+corners are listed in `doc/datasheet.md`, which holds the same tables with a user's guide. Its
+verdict is SIGNOFF OPEN: everything that fails stands in `signoff/pending`, with its reason and
+best figure. Only SIGNOFF PASS is signed off.
 
-| row | figure | limit | typical | worst corner | met |
-|---|---|---|---|---|---|
-| settling | settle.t_settle_ns, six 1 V edges between 0.65 and 2.65 V | at most 60 ns | 42.5 ns | 60.0 ns, slow | yes |
-| settling_mismatch | settle.t_settle_ns, 10 samples | at most 60 ns | 41.0 to 43.7 ns | (typical only) | yes |
-| ugb | ac.ugb_mhz, worst of 0.65, 1.65, 2.65 V | at least 40 MHz | 26.1 MHz | 16.9 MHz, slow | no |
-| phase_margin | ac.pm_deg, 2, 5, 10, 20 pF | at least 55 deg | 51.2 deg (20 pF) | 0 deg, fast, 2 pF | no |
-| thd | thd.thd_dbc | at most -70 dBc | -68.8 dBc | -60.0 dBc, slow | no |
-| wake | wake.t_wake_ns | at most 1000 ns | 912.6 ns | 979.0 ns, slow | yes |
-| pd_current | pd.i_pd_ua (fast, 105 C) | at most 2 uA | (fast only) | 0.027 uA | yes |
-| supply_current | iq.i_vdd_ma, 20 samples | at most 6 mA | 3.73 to 4.46 mA | (typical only) | yes |
-| dc_gain (stretch) | ac.a0_db | at least 110 dB | 80.8 dB | 70.5 dB, slow | no |
-| input_noise (stretch) | noise.vn_1mhz_nv | at most 12 nV/rtHz | 41.0 nV/rtHz | typical is the worst | no |
-| input_offset (reported) | offset.vos_mv, mean +- 3 sigma of 30 samples | none | -22.6 to 23.5 mV | (typical only) | |
-| model_settling | model.settle_error_pct, rising and falling 1 V steps | at most 15 % | 5.9 % (signoff sim, not the whole run) | (typical only) | yes |
-| sequencer_bench | seq_sim.failures, testbench and reset test in Icarus | at most 0 | 0 (`make seq-sim` alone) | (no corners) | yes |
-| sequencer_setup | seq_flow.setup_slack_ns, routed, 5 % derate | at least 0 ns | (slow and fast only) | 3.89 ns, slow (`make seq-flow` alone) | yes |
-| sequencer_hold | seq_flow.hold_slack_ns, routed, 5 % derate | at least 0 ns | (slow and fast only) | 0.130 ns, fast (same run) | yes |
-| sequencer_routing | seq_flow.violations, DRC and antenna | at most 0 | (no corners) | 0 (same run) | yes |
+<!-- generated: runs -->
+<!-- end generated -->
+
+<!-- generated: pelad_locked -->
+<!-- end generated -->
 
 The project's own rows in the same run:
 
-| row | figure | limit | worst | met |
-|---|---|---|---|---|
-| gm1_flatness | gmcm.gm1_var_pct | at most 15 % | 39.6 %, slow_cold (15.9 % at typical) | no |
-| out_iq_low, out_iq_high | outstage, output pair's Iq over 3.0 to 3.6 V | 0.5 to 2 mA | 0.65 mA, slow_cold; 1.92 mA, fast | yes |
-| out_peak_source, out_peak_sink | outstage, gates at full drive, OUT 0.3 V from the rail | at least 2.5 mA | 7.4 mA sourced, 7.8 mA sunk | yes |
-| float_sat | outstage, floating pair's Vds - Vdsat | at least 0 V | -0.128 V, fast | no |
-| ready_margin | wake, READY after the output has settled | at least 0 ns | 26.5 ns, slow | yes |
-| local_loop_pm | localloop, 2, 10, 20 pF | at least 45 deg | 35.6 deg, fast, 2 pF | no |
-| offset_swing | offset, 3 sigma of 30 samples | at most 0.4 mV | 12.6 mV | no |
-| thd_mismatch | thd, 5 samples | at most -70 dBc | -57.0 dBc | no |
-| vmid_impedance | vmid, at 100 MHz | at most 50 Ohm | 112 Ohm, typical (`signoff sim signoff/pelad.toml vmid --corner typ`) | no |
-| vmid_settling | vmid, from EN | at most 400 ns | 119 ns, typical (same run) | yes |
+<!-- generated: pelad_own -->
+<!-- end generated -->
 
 ## Curves at typical
 
-`make plots` reruns the settle and wake benches at typical and draws them (tools/plot_waves.py):
+`make plots` reruns the ac, settle, thd and wake benches at typical and draws them
+(tools/plot_waves.py):
+
+![open-loop gain and phase at 2, 10 and 20 pF](doc/bode_typ.png)
 
 ![settling of the six 1 V edges into 10 pF, and the error against each final value](doc/settle_typ.png)
+
+![output spectrum of the thd bench](doc/thd_typ.png)
 
 ![wake-up: PD, EN, HOLD, READY and the output from VSS to 2.65 V](doc/wake_typ.png)
 
@@ -117,8 +100,7 @@ self-checking testbench (`tb/pelad_seq_tb.sv`) drives twelve PD patterns on the 
 around a settle-delay stand-in for the amplifier, and a reset test (`tb/pelad_seq_reset_tb.sv`)
 fails on any unknown output. The stock OpenROAD flow takes the sequencer to a routed layout of 51
 cells (ten flip-flops, 876 um2) in a 57.6 x 64.3 um core, which is timed at the slow and fast
-corners one at a time. `doc/benches.md` describes both benches. The sequencer rows above come from
-`signoff sim` of each bench alone, not from the whole run.
+corners one at a time. `doc/benches.md` describes both benches.
 
 ## Model
 
