@@ -1,6 +1,7 @@
 """Datasheet tables"""
 
 import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -37,6 +38,14 @@ name = "dc_gain"
 figure = "ac.a0_db"
 min = 110
 stretch = true
+[[spec]]
+name = "sequencer_bench"
+figure = "seq_sim.failures"
+max = 0
+[[bench]]
+name = "seq_sim"
+command = "true"
+no_corners = "logic"
 [[cell]]
 name = "pelad_core"
 layout = "core.gds"
@@ -50,6 +59,7 @@ ugb,slow cload=10p,16.9,MHz,schematic
 ugb,slow cload=2p,20.0,MHz,schematic
 model_settling,typ,7.5,%,schematic
 dc_gain,typ,80.8,dB,schematic
+sequencer_bench,typ,0,,schematic
 """
 
 
@@ -64,8 +74,11 @@ def make_run(tmp_path, values=VALUES, items=None, notes=("stretch row dc_gain, m
     folder = tmp_path / "run"
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(values)
+    git = ["git", "-C", str(tmp_path), "-c", "user.name=t", "-c", "user.email=t@t"]
+    subprocess.run(git[:3] + ["init", "-q"], check=True)
+    subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "run"], check=True)
     if items is None:
-        items = [{"name": "settling", "status": "pass"},
+        items = [{"name": "settling", "status": "pass"}, {"name": "sequencer_bench", "status": "pass"},
                  {"name": "ugb", "status": "fail", "pending": "16.9 MHz at slow"},
                  {"name": "model_settling", "status": "pass"}]
     (folder / "report.json").write_text(json.dumps(report(items, notes)))
@@ -91,7 +104,8 @@ def test_table_puts_each_corner_in_its_column_with_its_worst_condition(tmp_path)
     cfg = datasheet.load_config(config)
     items, verdict, version = datasheet.read_report(folder / "report.json")
     lines = datasheet.row_table(cfg, datasheet.read_values(folder / "spec" / "values.csv"),
-                                items, ["settling", "ugb", "model_settling", "dc_gain"])
+                                items, ["settling", "ugb", "model_settling", "dc_gain",
+                                        "sequencer_bench"])
     assert lines[0] == "| row | figure | limit | typ | slow | worst | source | status |"
     assert lines[2] == ("| settling (ns) | `settle.t_settle_ns` | <= 60 ns | 42.5 | 59.9 "
                         "| 59.9 (slow cload=10p) | extracted core | met |")
@@ -101,6 +115,8 @@ def test_table_puts_each_corner_in_its_column_with_its_worst_condition(tmp_path)
     assert lines[4] == ("| model_settling (%) | `model.settle_error_pct` | <= 15 % | 7.5 |  "
                         "| 7.5 (typ) | model | met |")
     assert lines[5].endswith("| extracted core | unmet, stretch |")
+    assert lines[6] == ("| sequencer_bench | `seq_sim.failures` | <= 0 |  |  | 0 (no analog corner) "
+                        "| RTL | met |")
     assert (verdict, version) == ("SIGNOFF OPEN", "1.6c")
 
 
@@ -195,7 +211,9 @@ def test_main_writes_the_document(tmp_path):
     text = doc.read_text()
     assert "| settling (ns) | `settle.t_settle_ns` | <= 60 ns | 42.5 | 59.9 |" in text
     assert "| `pelad:spec:ugb` | 16.9 MHz at slow |" in text
-    assert "SIGNOFF OPEN, signoff 1.6c" in text
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True, check=True).stdout.strip()
+    assert f"(SIGNOFF OPEN, signoff 1.6c, sources of commit {head})" in text
     (folder / "spec" / "values.csv").unlink()
     assert datasheet.main(["--run", f"{config}={folder}", "--pending", str(pending),
                            "--doc", str(doc)]) == 1
@@ -257,3 +275,8 @@ def test_another_document_may_hold_some_blocks_but_not_none(tmp_path):
     assert readme.read_text().endswith("<!-- end generated -->\ntail\n")
     readme.write_text("# Top, nothing generated\n")
     assert datasheet.main(args + ["--also", str(readme)]) == 1
+
+
+def test_a_run_outside_a_checkout_has_no_sources_and_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="git checkout"):
+        datasheet.commit_of(tmp_path)
