@@ -84,7 +84,7 @@ end
 print iq_out_ma ioff_min_ua istep_src_ma istep_snk_ma
 * --- part three: full drive each way, OUT 0.3 V from the rail it is driven away from
 * Each drive is reached by a dc sweep from balance, because an op at the sink drive found no
-* operating point from scratch (notes/outstage-sink-op.md).
+* operating point from scratch (the note 'outstage: no operating point at full sink drive').
 save i(VDRO) v(xdrv.xcore.gp) v(xdrv.xcore.gn)
 let vtop = vnom - 0.3
 alter VDRN dc = 1.45

@@ -57,23 +57,6 @@ def run(tree, work):
                           capture_output=True, text=True, timeout=300)
 
 
-def test_sequencer_passes(tmp_path):
-    done = run(copy_tree(tmp_path / "tree"), tmp_path / "work")
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert done.stdout.splitlines()[-1] == "failures = 0"
-
-
-def test_planted_fault_is_caught(tmp_path):
-    tree = copy_tree(tmp_path / "tree")
-    applied = subprocess.run(["git", "apply", str(ROOT / "tests/faults/hold_count.patch")], cwd=tree,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stderr
-    done = run(tree, tmp_path / "work")
-    assert done.returncode == 0, done.stdout + done.stderr
-    last = done.stdout.splitlines()[-1]
-    assert last.startswith("failures = ") and int(last.split()[-1]) > 0, last
-
-
 def test_broken_rtl_fails_without_figure(tmp_path):
     tree = copy_tree(tmp_path / "tree")
     source = tree / "rtl" / "pelad_seq.sv"

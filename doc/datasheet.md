@@ -193,16 +193,16 @@ Every item that is not met or not built yet, as the pending list gives it:
 <!-- generated: pending -->
 | item | reason and best figure |
 |---|---|
-| `pelad:spec:ugb` | 16.9 MHz at slow, 10 pF (row: 40); 26.1 MHz at typ, 39.7 MHz at fast. Three attempts in notes/ugb-attempts.md: the sizing search on the fitted models of the four corners (model/size.py) finds no network that meets this row and phase_margin together |
-| `pelad:spec:phase_margin` | 0 deg at fast, 2 pF: the closed-loop step rings on there; 51.2 deg at typ, 20 pF (row: 55); the same trade as ugb (notes/ugb-attempts.md) |
+| `pelad:spec:ugb` | 16.9 MHz at slow, 10 pF (row: 40); 26.1 MHz at typ, 39.7 MHz at fast. Three attempts are in the note 'Unity-gain bandwidth: three attempts': the sizing search on the fitted models of the four corners (model/size.py) finds no network that meets this row and phase_margin together |
+| `pelad:spec:phase_margin` | 0 deg at fast, 2 pF: the closed-loop step rings on there; 51.2 deg at typ, 20 pF (row: 55); the same trade as ugb (the note 'Unity-gain bandwidth: three attempts') |
 | `pelad:spec:thd` | -60.0 dBc at slow, 10 pF (row: -70); -69.2 dBc at typ: gm1 varies by up to 39.6 % over the swing and the UGB is 16.9 MHz at slow |
-| `pelad:spec:gm1_flatness` | 39.6 % at slow_cold (row: 15); 15.9 % at typ: the steering windows still overlap at slow_cold (review R10; the non-overlapping steering tried is in notes/input-steering-rework.md) |
-| `pelad:spec:float_sat` | -0.128 V at fast (row: 0); -0.222 V at the fast, 105 C, 3.0 V crossing; three attempts in notes/float-pair-saturation.md; the minimum selector is not built |
+| `pelad:spec:gm1_flatness` | 39.6 % at slow_cold (row: 15); 15.9 % at typ: the steering windows still overlap at slow_cold (review R10; the non-overlapping steering tried is in the note 'Steering that never overlaps, with larger pairs: not taken into the buffer') |
+| `pelad:spec:float_sat` | -0.128 V at fast (row: 0); -0.222 V at the fast, 105 C, 3.0 V crossing; three attempts are in the note 'The floating pair leaves saturation at fast'; the minimum selector is not built |
 | `pelad:spec:local_loop_pm` | 35.6 deg at fast, 2 pF (row: 45): the PMP loop through gma2 |
 | `pelad:spec:offset_swing` | 12.6 mV, mean + 3 sigma of 30 samples at typ (row: 0.4): gma2's pair puts 5.3 uA (1 sigma) into the folding nodes (make gma-mismatch), which stage 1 (0.6 to 0.7 mS over the range) cancels with a level-dependent input error (review R18) |
 | `pelad:spec:thd_mismatch` | -57.0 dBc, worst of 5 samples at typ, 10 pF (row: -70); -69.7 dBc at best: the offset_swing error turned into harmonics |
-| `pelad:spec:vmid_impedance` | 112.4 Ohm at 100 MHz at fast, 112.0 at typ (row: 50): the diamond follower's output NMOS carries little current, so one side sets the impedance (notes/vmid-follower-loop.md) |
-| `hold_clamps` | not built: the summing nodes are not held near their quiescent levels during the hold (review R13); the clamps to the replica levels were tried and withdrawn (notes/hold-clamp-replica.md), so the output still overshoots after the release |
+| `pelad:spec:vmid_impedance` | 112.4 Ohm at 100 MHz at fast, 112.0 at typ (row: 50): the diamond follower's output NMOS carries little current, so one side sets the impedance (the note 'The buffer oscillated through VMID's follower') |
+| `hold_clamps` | not built: the summing nodes are not held near their quiescent levels during the hold (review R13); the clamps to the replica levels were tried and withdrawn (the note 'Summing nodes held on the replica levels during the hold'), so the output still overshoots after the release |
 | `crossings` | make crossings (doc/crossings.md, schematic): out_iq_high 2.74 mA at the fast, 105 C, 3.0 V crossing (row: 2); float_sat -0.222 V there; settling 65.4 ns at slow_cold with fast passives; not yet mended or kept as rows |
 | `signoff_concurrent_sim` | tool: two signoff sim runs started at once from two checkouts of this project: one stopped with 'there is no bench vmid' and listed a bench (fit) of the other checkout's configuration; run again alone it worked. CI runs one signoff at a time, so its runs are not affected |
 <!-- end generated -->
