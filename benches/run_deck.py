@@ -3,12 +3,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from model import ngspice  # noqa: E402
 from model.netlist import NetlistError, amp_devices, ngspice_name, role  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,7 +16,6 @@ AMP = ROOT / "spice" / "pelad_amp.spice"
 PLACE = re.compile(r"\{\{\s*(each\s+)?(\w+)(?:\[(\w+)\])?\s*\}\}")
 # a printed figure, or a measure's with its window after it
 FIGURE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?[A-Za-z_]\w*\s*=\s*\S+(?:\s+\w+\s*=.*)?\s*$")
-FAILED = re.compile(r"(?im)^\s*(error\b.*|.*\bfailed!.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$")
 
 
 class DeckError(RuntimeError):
@@ -81,21 +80,13 @@ def write_deck(template, header_path, netlist_path, devices):
 
 def run(deck_path, folder, minutes):
     """Run ngspice on the deck and return its figures, or fail with the log's first error."""
-    log_path = Path(folder) / (Path(deck_path).stem + ".log")
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True,
-                              text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise DeckError(f"ngspice ran longer than {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    log_path.write_text(log)
-    failure = FAILED.search(log)
-    if done.returncode != 0 or failure:
-        cause = failure.group(1).strip() if failure else f"exit {done.returncode}"
-        raise DeckError(f"ngspice: {cause}; see {log_path}")
+        done = ngspice.run(deck_path, folder, minutes)
+    except ngspice.NgspiceError as err:
+        raise DeckError(str(err)) from None
     found = figures(done.stdout)
     if not found:
-        raise DeckError(f"ngspice printed no figure; see {log_path}")
+        raise DeckError(f"ngspice printed no figure; see {Path(deck_path).stem}.log in {folder}")
     return found
 
 

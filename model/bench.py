@@ -11,7 +11,7 @@ from pathlib import Path
 import control
 import numpy as np
 
-from model import fit, largesignal, netlist, transient
+from model import fit, largesignal, netlist, ngspice, transient
 from model import smallsignal as ss
 from model.extract import ExtractError, loop_margins, read_ascii_raw
 
@@ -101,7 +101,7 @@ def transistor_settle(folder, header, netlist_path, devices):
     sub.mkdir(exist_ok=True)
     deck = sub / SETTLE_DECK.name
     deck.write_text(run_deck.write_deck(SETTLE_DECK.read_text(), header, netlist_path, devices))
-    largesignal.run_ngspice(deck, sub, minutes=10)
+    ngspice.run(deck, sub, 10)
     return post_settle.settle_figures(str(sub))
 
 
@@ -154,7 +154,7 @@ def transistor_loops(folder, header, netlist_path, devices):
     sub.mkdir(exist_ok=True)
     deck = sub / AC_DECK.name
     deck.write_text(run_deck.write_deck(AC_DECK.read_text(), header, netlist_path, devices))
-    largesignal.run_ngspice(deck, sub, minutes=15)
+    ngspice.run(deck, sub, 15)
     loops = {}
     for name, _ in LOADS:
         m, rings = post_ac.level_figures(str(sub / f"ac_{name}.txt"), str(sub / f"step_{name}.txt"))
@@ -216,7 +216,7 @@ def noise_density(folder, header, netlist_path, devices):
     deck = sub / "noise.sp"
     template = (ROOT / "benches" / "noise.sp").read_text()
     deck.write_text(run_deck.write_deck(template, header, netlist_path, devices))
-    largesignal.run_ngspice(deck, sub, minutes=15)
+    ngspice.run(deck, sub, 15)
     for plot in read_ascii_raw(str(sub / "noise.raw")):
         names = [n for n, _ in plot.vectors]
         if "inoise_spectrum" in names:
@@ -402,6 +402,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, fit.FitError, netlist.NetlistError, largesignal.LargeSignalError,
-            transient.TransientError, ss.ParamError, ExtractError, run_deck.DeckError) as err:
+            transient.TransientError, ss.ParamError, ExtractError, run_deck.DeckError,
+            ngspice.NgspiceError) as err:
         print(f"model: {err}", file=sys.stderr)
         sys.exit(1)

@@ -3,11 +3,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from model import netlist
+from model import netlist, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = (0.65, 1.65, 2.65)
@@ -388,14 +387,9 @@ def fit_corner(folder, header, netlist_path, corner, out="fit.toml", levels=LEVE
 
     deck = write_deck(folder, header, netlist_path, devices, deck_net, levels)
     try:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                             text=True, timeout=1200)
-    except subprocess.TimeoutExpired:
-        raise FitError("ngspice ran longer than 20 minutes on the fit deck") from None
-    log = run.stdout + run.stderr
-    Path(folder, "fit.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise FitError(f"ngspice failed (exit {run.returncode}); see {folder}/fit.log")
+        log = ngspice.run(deck, folder, 20).stdout
+    except ngspice.NgspiceError as err:
+        raise FitError(str(err)) from None
     ops = parse_log(log, devices, levels)
 
     fitted = [(vin, elements(ops[vin], devices, deck_net)) for vin in levels]

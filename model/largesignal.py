@@ -1,21 +1,17 @@
 """PELAD large-signal fit"""
 
-import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from model import fit
+from model import fit, ngspice
 from model.extract import ExtractError, read_wrdata, read_wrdata_runs
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVEL = 1.65
 PAIR_ROLES = ("in_n1", "in_n2", "in_p1", "in_p2")
 POINT = {"v_gn": "xamp.xcore.gn", "v_gp": "xamp.xcore.gp", "v_out": "out", "v_vmid": "xamp.vmid"}
-FAILED = re.compile(r"(?im)^\s*(error\b.*|.*\bfailed!.*|.*timestep too small.*"
-                    r"|.*simulation\(s\) aborted.*|.*no convergence.*)$")
 
 # sweeps, V
 SWEEP = (0.55, 2.75, 0.05)      # the buffer's input level, and INP in the two-gate sweep
@@ -268,23 +264,6 @@ def vmid_capacitance(op, devices, roles):
     return total
 
 
-def run_ngspice(deck, folder, minutes=10):
-    """Run a deck; an ngspice error, a failed step or a time-out fails."""
-    log_path = Path(folder) / (Path(deck).stem + ".log")
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                              text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise LargeSignalError(f"ngspice ran longer than {minutes} minutes on {deck}") from None
-    log = done.stdout + done.stderr
-    log_path.write_text(log)
-    failure = FAILED.search(log)
-    if done.returncode != 0 or failure:
-        cause = failure.group(1).strip() if failure else f"exit {done.returncode}"
-        raise LargeSignalError(f"ngspice: {cause}; see {log_path}")
-    return log
-
-
 # ---------------------------------------------------------------------------------------------
 # reading the sweeps
 # ---------------------------------------------------------------------------------------------
@@ -377,7 +356,7 @@ def measure(folder, header, netlist_path, devices, ops):
     op = ops[LEVEL]
     decks, roles = write_decks(folder, header, netlist_path, devices, op)
     for deck in decks:
-        run_ngspice(deck, folder)
+        ngspice.run(deck, folder, 10)
     tails = (gma_tail(op, devices, "gma1a", "gma1b"), gma_tail(op, devices, "gma2a", "gma2b"))
     c_vmid = vmid_capacitance(op, devices, fit.find_roles(devices, ("cvm",)))
     return read_sweeps(folder, roles, ops, tails, c_vmid)
