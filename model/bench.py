@@ -96,12 +96,18 @@ def settle_error(model, tran):
     return max(errors.values()), errors
 
 
-def transistor_settle(folder, header, netlist_path, devices):
-    sub = Path(folder) / "tran"
+def simulate(folder, name, template, header, netlist_path, devices, minutes):
+    """Run a deck template through signoff's header and netlist in its own subfolder."""
+    sub = Path(folder) / name
     sub.mkdir(exist_ok=True)
-    deck = sub / SETTLE_DECK.name
-    deck.write_text(run_deck.write_deck(SETTLE_DECK.read_text(), header, netlist_path, devices))
-    ngspice.run(deck, sub, 10)
+    deck = sub / template.name
+    deck.write_text(run_deck.write_deck(template.read_text(), header, netlist_path, devices))
+    ngspice.run(deck, sub, minutes)
+    return sub
+
+
+def transistor_settle(folder, header, netlist_path, devices):
+    sub = simulate(folder, "tran", SETTLE_DECK, header, netlist_path, devices, 10)
     return post_settle.settle_figures(str(sub))
 
 
@@ -150,11 +156,7 @@ def settle_levels():
 
 def transistor_loops(folder, header, netlist_path, devices):
     """{load: post_ac's margins} of the open loop at 1.65 V, with its step's ringing flag."""
-    sub = Path(folder) / "ac"
-    sub.mkdir(exist_ok=True)
-    deck = sub / AC_DECK.name
-    deck.write_text(run_deck.write_deck(AC_DECK.read_text(), header, netlist_path, devices))
-    ngspice.run(deck, sub, 15)
+    sub = simulate(folder, "ac", AC_DECK, header, netlist_path, devices, 15)
     loops = {}
     for name, _ in LOADS:
         m, rings = post_ac.level_figures(str(sub / f"ac_{name}.txt"), str(sub / f"step_{name}.txt"))
@@ -211,12 +213,7 @@ def thdn_db(samples, k, n_skip=0):
 
 def noise_density(folder, header, netlist_path, devices):
     """(f, input-referred density in V/rtHz) from .noise of the noise bench at this corner."""
-    sub = Path(folder) / "noise"
-    sub.mkdir(exist_ok=True)
-    deck = sub / "noise.sp"
-    template = (ROOT / "benches" / "noise.sp").read_text()
-    deck.write_text(run_deck.write_deck(template, header, netlist_path, devices))
-    ngspice.run(deck, sub, 15)
+    sub = simulate(folder, "noise", ROOT / "benches" / "noise.sp", header, netlist_path, devices, 15)
     for plot in read_ascii_raw(str(sub / "noise.raw")):
         names = [n for n, _ in plot.vectors]
         if "inoise_spectrum" in names:

@@ -93,6 +93,24 @@ def terminal_nets(devices):
 # the deck and its output
 # ---------------------------------------------------------------------------------------------
 
+def buffer_cards(source):
+    """The buffer in run mode with INN on OUT, fed as the benches feed it: supplies, 10 uA into
+    IBIAS from VDD, and the input source's value."""
+    return f"""VDD vdd 0 {{vdd}}
+VL vddl 0 {{vddl}}
+VREF vref 0 {{vdd}}
+XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1
+IREF gb 0 10u
+XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
+VEN en 0 {{vddl}}
+VENN en_n 0 0
+VH hold 0 0
+VHN hold_n 0 {{vddl}}
+VSRC src 0 {source}
+VINN out inn 0
+xamp {" ".join(TOP)} pelad_amp"""
+
+
 def write_deck(folder, header, netlist_path, devices, deck_net, levels=LEVELS):
     """One operating point of the buffer at each level; every device's figures and the MOS
     terminals' voltages printed."""
@@ -115,19 +133,7 @@ def write_deck(folder, header, netlist_path, devices, deck_net, levels=LEVELS):
 .include {netlist_path}
 .include {ROOT}/spice/pelad_amp.spice
 .param lev=1.65
-VDD vdd 0 {{vdd}}
-VL vddl 0 {{vddl}}
-VREF vref 0 {{vdd}}
-XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1
-IREF gb 0 10u
-XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
-VEN en 0 {{vddl}}
-VENN en_n 0 0
-VH hold 0 0
-VHN hold_n 0 {{vddl}}
-VSRC src 0 {{lev}}
-VINN out inn 0
-xamp {" ".join(TOP)} pelad_amp
+{buffer_cards("{lev}")}
 
 .control
 set num_threads=1

@@ -154,19 +154,7 @@ def write_decks(folder, header, netlist_path, devices, op):
 .include {header}
 .include {netlist_path}
 .include {ROOT}/spice/pelad_amp.spice
-VDD vdd 0 {{vdd}}
-VL vddl 0 {{vddl}}
-VREF vref 0 {{vdd}}
-XMBR gb gb vref vref sg13_hv_pmos w=8u l=4u ng=1 m=1
-IREF gb 0 10u
-XMBO ibias gb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
-VEN en 0 {{vddl}}
-VENN en_n 0 0
-VH hold 0 0
-VHN hold_n 0 {{vddl}}
-VSRC src 0 {LEVEL}
-VINN out inn 0
-xamp {" ".join(fit.TOP)} pelad_amp
+{fit.buffer_cards(LEVEL)}
 
 .control
 set num_threads=1
