@@ -256,12 +256,13 @@ def vmid_capacitance(op, devices, roles):
 # reading the sweeps
 # ---------------------------------------------------------------------------------------------
 
-def _role_sum(rec, roles, role, param):
+def _role_sum(rec, roles, role, param, sweep="the level sweep", place=lambda path: path):
+    """The sum over a role's fingers of |param|, each finger found at place(its path)."""
     total = 0.0
     for path, kind, _ in roles[role]:
-        key = f"@{fit.ngspice_name(path, kind)}[{param}]"
+        key = f"@{fit.ngspice_name(place(path), kind)}[{param}]"
         if key not in rec.vectors:
-            raise LargeSignalError(f"no vector {key} in the level sweep")
+            raise LargeSignalError(f"no vector {key} in {sweep}")
         total = total + np.abs(rec.vectors[key])
     return total
 
@@ -290,13 +291,7 @@ def read_sweeps(folder, roles, ops, gma_tails, c_vmid):
         raise LargeSignalError(f"{len(pairs)} runs of the two-gate sweep, {len(grid)} expected")
 
     def copy_sum(run, role):
-        total = 0.0
-        for path, kind, _ in roles[role]:
-            key = f"@{fit.ngspice_name(copy_path(path), kind)}[ids]"
-            if key not in run.vectors:
-                raise LargeSignalError(f"no vector {key} in the two-gate sweep")
-            total = total + np.abs(run.vectors[key])
-        return total
+        return _role_sum(run, roles, role, "ids", "the two-gate sweep", copy_path)
 
     inp = np.asarray(pairs[0].scale, float)
     if any(run.scale.shape != inp.shape or not np.allclose(run.scale, inp) for run in pairs):
