@@ -132,7 +132,8 @@ to Metal5.
 self-checking testbench (`tb/pelad_seq_tb.sv`) drives twelve PD patterns on the 50 MHz clock
 around a settle-delay stand-in for the amplifier, and a reset test (`tb/pelad_seq_reset_tb.sv`)
 fails on any unknown output. The stock OpenROAD flow takes the sequencer to a routed layout of 51
-cells (ten flip-flops, 876 um2) in a 57.6 x 64.3 um core, which is timed at the slow and fast
+cells (ten flip-flops, 876 um2, from the flow's reports of `make seq-flow`) in a 57.6 x 64.3 um
+core, which is timed at the slow and fast
 corners one at a time. `doc/benches.md` describes both benches.
 
 ## Model
