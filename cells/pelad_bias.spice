@@ -13,17 +13,17 @@ XMNCS NC PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; PB unit, 10 uA
 XMPC PC PC VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1 ; PC diode
 XMPCS PC NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit, 10 uA
 * ABN replica stack: VDD - |Vgs(out P)| - |Vgs(FVF1 follower)| + Vgs(floating N)
-XMR1 Z1 Z1 VDD VDD sg13_hv_pmos w=6u l=0.5u ng=1 m=1 ; replica of the output PMOS at 1/100 width
-XMR2 Z2 Z2 Z1 Z1 sg13_hv_pmos w=2.67u l=0.5u ng=1 m=1 ; replica of FVF1's follower at 1/30 width
-XMR3 ABN ABN Z2 VSS sg13_hv_nmos w=4.44u l=0.5u ng=1 m=1 ; replica of the floating NMOS at 1/9 width
-XMR3S ABN PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; PB unit feeds the floating-N replica
-XMZ2 Z2 NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units: 10 uA from each branch
+XMR1 Z1 Z1 VDD VDD sg13_hv_pmos w=8.25u l=0.5u ng=1 m=1 ; replica of the output PMOS, 20 uA
+XMR2 Z2 Z2 Z1 Z1 sg13_hv_pmos w=3.56u l=0.5u ng=1 m=1 ; replica of FVF1's follower at its current density
+XMR3 ABN ABN Z2 VSS sg13_hv_nmos w=8.9u l=0.5u ng=1 m=1 ; replica of the floating NMOS at 1/9 width
+XMR3S ABN PB VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 ; two PB units feed the floating-N replica
+XMZ2 Z2 NB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; four NB units: 20 uA from each branch
 * ABP replica stack: Vgs(out N) + Vgs(FVF2 follower) - |Vgs(floating P)|
-XMR4 Y1 Y1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; replica of the output NMOS at 1/100 width
-XMR5 Y2 Y2 Y1 VSS sg13_hv_nmos w=0.8u l=0.5u ng=1 m=1 ; replica of FVF2's follower at 1/30 width
-XMR6 ABP ABP Y2 Y2 sg13_hv_pmos w=13.3u l=0.5u ng=1 m=1 ; replica of the floating PMOS at 1/9 width
-XMR6S ABP NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit sinks the floating-P replica
-XMY2 Y2 PB VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 ; two PB units
+XMR4 Y1 Y1 VSS VSS sg13_hv_nmos w=22u l=0.5u ng=2 m=1 ; replica of the output NMOS, 110 uA
+XMR5 Y2 Y2 Y1 VSS sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; one 6 um finger of FVF2's follower at its current density: narrower ones sit 40 to 65 mV low
+XMR6 ABP ABP Y2 Y2 sg13_hv_pmos w=53.3u l=0.5u ng=1 m=1 ; replica of the floating PMOS at 2/9 width
+XMR6S ABP NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units sink the floating-P replica
+XMY2 Y2 PB VDD VDD sg13_hv_pmos w=104u l=1u ng=13 m=1 ; 13 PB units: 110 uA down the stack, 20 uA to XMR6
 * power-down: every bias line at its rail
 XMDNB NB ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; NB to VSS
 XMDNC NC ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; NC to VSS

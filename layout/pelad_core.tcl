@@ -6,9 +6,9 @@ array set size {
     M2A {600 0.6 60}   M2B {600 0.6 60}  M2T {140 1 70}
     M1A {300 0.45 30}  M1B {300 0.45 30}  M1T {80 1 10}
     H2N {1 0.45 1}     H2P {2 0.45 1}     H1N {1 0.45 1}    H1P {2 0.45 1}
-    MFN {40 0.5 4}     MFP {120 0.5 12}
-    M21 {24 0.5 4}     M22 {8 1 1}        MB2 {240 1 30}
-    M11 {80 0.5 4}     M12 {30 1 2}       MB1 {60 1 3}
+    MFN {80 0.5 8}     MFP {240 0.5 24}
+    M21 {24 0.5 4}     M22 {8 1 1}        MB2 {360 1 45}
+    M11 {80 0.5 4}     M12 {30 1 2}       MB1 {90 1 5}
     MKN1 {8 0.5 1}     MKN2 {8 0.5 1}     MKP1 {12 0.5 1}   MKP2 {12 0.5 1}
 }
 
@@ -258,7 +258,7 @@ proc row_n {} {
     if {[info exists align(MB2)]} { set x [expr {max($x, $align(MB2) - 1.5)}] }
     set x [fet MB1 nmos [expr {$x + 1.5}] D1 NB VSS]
 
-    # MB1's 20 um fingers reach past 20 um from the lower tie, so the row gets one above too
+    # MB1's 18 um fingers reach past 20 um from the lower tie, so the row gets one above too
     tie p 7 [expr {$x + 1}] -2.0 VSS $gaps(1)
     tie p 7 [expr {$x + 1}] [expr {$top + 1.5}] VSS $gaps(1) up
 }
