@@ -15,13 +15,13 @@ XMPC pc pc vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 * Summing nodes from replica stacks, one finger of each device at its own current density, so
 * that the output devices should carry 1 mA. Narrower replicas read low: a 0.47 um copy of M21 put
 * GN 46 mV under its own gate at typical.
-IRY vdd xgn 75u
-XMR5 xgn xgn y1 0 sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; M21 finger at 75 uA
-IRY1 y1 0 25u
+IRY vdd xgn 112.5u
+XMR5 xgn xgn y1 0 sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; M21 finger at 112.5 uA
+IRY1 y1 0 62.5u
 XMR4 y1 y1 0 0 sg13_hv_nmos w=10u l=0.5u ng=1 m=1 ; MNO finger at 50 uA
-IRZ xgp 0 75u
-XMR2 xgp xgp z1 z1 sg13_hv_pmos w=20u l=0.5u ng=1 m=1 ; M11 finger at 75 uA
-IRZ1 vdd z1 58.33u
+IRZ xgp 0 112.5u
+XMR2 xgp xgp z1 z1 sg13_hv_pmos w=20u l=0.5u ng=1 m=1 ; M11 finger at 112.5 uA
+IRZ1 vdd z1 95.83u
 XMR1 z1 z1 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=1 m=1 ; MPO finger at 16.7 uA
 
 * floating pair off, so that the replicas alone set the summing nodes
