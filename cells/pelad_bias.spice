@@ -37,13 +37,15 @@ XVRS VS ENB_H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; opens the divider in 
 XVR1 VH VH VS VS sg13_hv_pmos w=4u l=2u ng=2 m=1 ; about 40 uA: XCVRP charges through it at enable
 XVR2 VSS VSS VH VH sg13_hv_pmos w=4u l=2u ng=2 m=1 ; equal to XVR1, so VH = VDD/2
 * VMID diamond follower: no loop of its own, so the Ca load through RB has nothing to ring with
-XVA VSS VH VA VA sg13_hv_pmos w=8u l=0.45u ng=1 m=1 ; input follower, 20 uA: VA = VH + |Vgs|
+XVA VSS VH VA VA sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; input follower, 20 uA: narrow, so its |Vgs| makes up XVON's body effect
 XVAS VA PB VDD VDD sg13_hv_pmos w=16u l=1u ng=2 m=1 ; two PB units
-XVB VDD VH VB VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 ; input follower, 20 uA: VB = VH - Vgs
+XVB VDD VH VB VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1 ; input follower, 20 uA: wide, so VMID sits within 50 mV of VDD/2
 XVBS VB NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units
-XVON VDD VA VMID VSS sg13_hv_nmos w=100u l=0.45u ng=25 m=1 ; 25 fingers of XVB, less its body effect: about 0.4 mA
-XVOP VSS VB VMID VMID sg13_hv_pmos w=160u l=0.45u ng=20 m=1 ; 20 fingers of XVA, own well
-XCVM VMID VSS cap_cmim w=81.6u l=81.6u m=1 ; 10 pF: VMID below 1/(gm) of the pair above 100 MHz
+XVON VDD VA VMID VSS sg13_hv_nmos w=200u l=0.45u ng=50 m=1 ; about 0.66 mA at typical, wide for gm/Id
+XVOP VSS VB VMID VMID sg13_hv_pmos w=320u l=0.45u ng=40 m=1 ; own well, carries XVON's current
+XCVA VA VSS cap_cmim w=18.3u l=18.3u m=1 ; 0.5 pF: holds XVON's gate, which XVA alone lets follow VMID near 100 MHz
+XCVB VB VSS cap_cmim w=18.3u l=18.3u m=1 ; 0.5 pF: the same for XVOP
+XCVM VMID VSS cap_cmim w=81.6u l=81.6u m=4 ; 40 pF: carries VMID above a few MHz, where the pair alone gives 55 to 85 Ohm
 * VMID power-down: every node at a rail
 XVD1 VS ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; divider top to VSS
 XVD2 VH ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; VH to VSS

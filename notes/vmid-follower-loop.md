@@ -20,3 +20,6 @@ A diamond with twice the output fingers (about 0.6 mA in the bias block) gave th
 113 Ohm at 100 MHz and 84 Ohm at 1 MHz at typical: the output NMOS follows from VDD with its
 body on VSS, so its threshold rises with VMID, it carries little of the current, and VMID sits
 about 0.1 V below VDD/2 on the PMOS side's conductance alone. The first sizing was kept.
+
+The impedance at 100 MHz was brought below 50 Ohm later (notes: VMID's diamond follower lost its
+output gates near 100 MHz).
