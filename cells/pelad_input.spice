@@ -10,24 +10,28 @@ XMP1 FBO INP TP VDD sg13_hv_pmos w=60u l=2u ng=6 m=1 ; about 4x the nMOS width f
 XMP2 CCS INN TP VDD sg13_hv_pmos w=60u l=2u ng=6 m=1 ; INN side folds into the mirror branch (CCS)
 XMPT TP PB VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 ; tail 120 uA, 12 bias units
 
-* high steering: the pMOS tail into the nMOS pair above about 2.1 V
-XMSP SDH VRH TP VDD sg13_hv_pmos w=40u l=1u ng=4 m=1 ; steering switch, wide for a sharp handover
-XMSH1 SDH SDH VSS VSS sg13_hv_nmos w=8u l=1u ng=2 m=1 ; mirror input
-XMSH2 TN SDH VSS VSS sg13_hv_nmos w=24u l=1u ng=6 m=1 ; 1:3: four times the current gives twice the gm
+* high steering: the pMOS tail into the nMOS pair as TP nears VDD
+XMSP SDH VRH TP VDD sg13_hv_pmos w=288u l=1u ng=24 m=1 ; 5 uA a finger at full steer, near weak inversion, so it turns from a few uA to the whole tail within about 0.2 V of TP
+XMSH1 SDH SDH VSS VSS sg13_hv_nmos w=12u l=1u ng=3 m=1 ; mirror input
+XMSH2 TN SDH VSS VSS sg13_hv_nmos w=28u l=1u ng=7 m=1 ; 3:7, below 1:3 because the nMOS gm grows faster than the root of its current at fast
 
-* low steering: the nMOS tail into the pMOS pair below about 1.2 V
-XMSN SDL VRL TN VSS sg13_hv_nmos w=20u l=1u ng=2 m=1 ; steering switch
+* low steering: the nMOS tail into the pMOS pair as TN nears VSS
+XMSN SDL VRL TN VSS sg13_hv_nmos w=192u l=1u ng=24 m=1 ; 5 uA a finger at full steer, as XMSP
 XMSL1 SDL SDL VDD VDD sg13_hv_pmos w=32u l=1u ng=4 m=1 ; mirror input
-XMSL2 TP SDL VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 ; 1:3 into the pMOS tail
+XMSL2 TP SDL VDD VDD sg13_hv_pmos w=120u l=1u ng=15 m=1 ; 4:15, above 1:3 because the pMOS pair at 4x its current gives only 1.8x its gm
 
-* steering references, 10 uA each
-XMRH1 VRH VRH VDD VDD sg13_hv_pmos w=3u l=2u ng=1 m=1 ; high overdrive sets VDD - VRH near 1.3 V
-XMRH2 VRH NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
-XMRL1 VRL VRL VSS VSS sg13_hv_nmos w=0.8u l=2u ng=1 m=1 ; VRL near 1.2 V
-XMRL2 VRL PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1
+* high reference: one XMSP finger over a self-cascode, 10 uA
+XMRH1 VRH VRH RHS VDD sg13_hv_pmos w=12u l=1u ng=1 m=1 ; replica of one XMSP finger at twice its full-steer density
+XMRH3 RHS VRH VDD VDD sg13_hv_pmos w=10u l=1u ng=1 m=1 ; in triode, VDD - RHS follows the replica's overdrive and holds VDD - TP near 0.13 to 0.17 V at full steer
+XMRH2 VRH NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; one NB unit
+
+* low reference: one XMSN finger over a self-cascode, 10 uA
+XMRL1 VRL VRL RLS VSS sg13_hv_nmos w=8u l=1u ng=1 m=1 ; replica of one XMSN finger at twice its full-steer density
+XMRL3 RLS VRL VSS VSS sg13_hv_nmos w=5.5u l=1u ng=1 m=1 ; in triode, RLS holds TN near 0.14 to 0.18 V at full steer
+XMRL2 VRL PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; one PB unit
 
 * top folding sources and cascodes
-XMP3 FTM PB VDD VDD sg13_hv_pmos w=536u l=1u ng=67 m=1 ; 670 uA: the steered nMOS pair (up to 240 uA a side) and gma2 (350 uA a side) leave the cascode about 100 uA
+XMP3 FTM PB VDD VDD sg13_hv_pmos w=536u l=1u ng=67 m=1 ; 670 uA: the steered nMOS pair (up to 200 uA a side) and gma2 (350 uA a side) leave the cascode 0.17 to 0.22 mA
 XMP4 FTO PB VDD VDD sg13_hv_pmos w=536u l=1u ng=67 m=1 ; as XMP3
 XMP5 MIR PC FTM VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; cascode, mirror side
 XMP6 XGN PC FTO VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; cascode, output side: R1 at XGN
