@@ -31,8 +31,8 @@ VCCS ccs 0 {vbot}
 VFBO fbo 0 {vbot}
 xgma vdd 0 fb1 fb2 vmid ftm fto ccs fbo nb pb hold_h holdb_h pelad_gma
 VOUT out 0 {vdd/2}
-XRB2 vmid fb2 0 rsil w=4u l=95.4u m=1 b=0
-XCA2 out fb2 cap_cmim w=44.7u l=44.7u m=1
+XRB2 vmid fb2 0 rsil w=4u l=66.8u m=1 b=0
+XCA2 out fb2 cap_cmim w=51u l=51u m=1
 XRB1 vmid fb1 0 rsil w=1u l=142.9u m=1 b=0
 XCA1 out fb1 cap_cmim w=18.3u l=18.3u m=1
 XCB1 fb1 vmid cap_cmim w=25.8u l=25.8u m=1

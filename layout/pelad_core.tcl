@@ -15,9 +15,9 @@ array set size {
 # MIM sides (w l, um) and rsil bodies (w l, um)
 array set mim {
     CD1 {18 18}  CD2 {18 18}  Cm {18.2 18.2}  CXP {63.2 63.2}  CXN {63.2 63.2}
-    Cc {18.3 18.3}  Ca1 {18.3 18.3}  CB1 {25.8 25.8}  Ca2 {44.7 44.7}
+    Cc {18.3 18.3}  Ca1 {18.3 18.3}  CB1 {25.8 25.8}  Ca2 {51 51}
 }
-array set rsil {Rm {1 70} RB1 {1 142.9} RB2 {4 95.4}}
+array set rsil {Rm {1 70} RB1 {1 142.9} RB2 {4 66.8}}
 
 set ports {VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC ABN ABP VMID EN_H ENB_H HOLD_H HOLDB_H}
 set wide {VDD 2.0 VSS 2.0 OUT 2.0}

@@ -21,7 +21,7 @@ XCB1 FB1 VMID cap_cmim w=25.8u l=25.8u m=1 ; CB1 1 pF
 XRB1 FB1 VMID VSS rsil w=1u l=142.9u m=1 b=0 ; RB1 1000 Ohm
 
 * PMP: Ca2 into gma2, RB2 to VMID
-XCa2 OUT FB2 cap_cmim w=44.7u l=44.7u m=1 ; Ca2 3 pF
-XRB2 FB2 VMID VSS rsil w=4u l=95.4u m=1 b=0 ; RB2 167 Ohm
+XCa2 OUT FB2 cap_cmim w=51u l=51u m=1 ; Ca2 3.9 pF
+XRB2 FB2 VMID VSS rsil w=4u l=66.8u m=1 b=0 ; RB2 117 Ohm, gma2 RB2 about 0.75: the PMP loop stays damped at fast, 2 pF
 
 .ends pelad_core
