@@ -31,8 +31,6 @@ VT vt 0 dc 0 ac 1
 XCL out 0 cap_cmim w={wload} l={wload} m=4
 * The default pivot tolerance gave a wrong v(out) above 10 MHz on this badly scaled break.
 .option pivrel=0.1
-* From scratch the operating point failed at slow_cold, 20 pF, 1.65 V, so start it at the level.
-.nodeset v(out)={lev} v(inn)={lev}
 
 .control
 set num_threads=1
