@@ -69,8 +69,9 @@ notes under ``notes/`` give each attempt.
      - Sizing is done on the nodal model first (no right-half-plane open-loop pole at 2, 10 and
        20 pF, damping at least 0.4 below 1 GHz). A margin counts only on a stable open loop.
      - localloop bench (local_loop_pm row), ac closed-loop step, settle overshoot
-     - Open. The local margin is 41.3 deg at typ and 35.6 deg at fast, 2 pF (row 45). The
-       buffer is quiet at 2, 10 and 20 pF at typ and rings at fast, 2 pF.
+     - Fixed. The local margin is 61.2 deg at worst (slow, 2 pF; row 45), with the FVF
+       followers at 450 uA and RB2 at 117 Ohm (notes: The PMP loop rang at fast, 2 pF). The
+       closed-loop step is quiet at every corner and load from 2 to 20 pF.
    * - R5
      - At typ a 3 mV difference between the pairs' offsets gives a three-level error locked to
        the signal, -66 to -70 dBc, which a thd run without mismatch cannot see.
@@ -96,8 +97,8 @@ notes under ``notes/`` give each attempt.
      - The noise is budgeted over the whole amplifier. gma2 is only as large as R4 needs, and
        the folding sources run at large overdrive.
      - noise bench, with each block's share
-     - Open. 41.0 nV/rtHz at typ (25.4 at fast). On the schematic core the input stage gives
-       19.4, gma2 16.6, RB1 and RB2 10.9 and gma1 5.4 nV/rtHz.
+     - Open. 45.1 nV/rtHz at typ (36.3 at slow_cold, 52.0 at slow). The noise bench lists the
+       input stage, gma1, gma2, RB1 and RB2, the FVFs and the bias block as groups of their own.
    * - R8
      - A linear model settles a 1 V step 40 to 50 % sooner than the transistors, which slew
        for about 10 ns.
@@ -105,9 +106,11 @@ notes under ``notes/`` give each attempt.
      - The model is the nodal network in time, with tail-limited currents, gm1(vcm), Vos(vcm)
        and the class-AB law, integrated with solve_ivp.
      - model bench (settle_error_pct), extractor tests on synthetic waveforms
-     - Fixed at typ. The model bench, run alone at typ (``signoff sim``), puts the model's
-       settling 3.5 % (rising) and 5.9 % (falling) from the transistors'. It also needed VMID
-       as a node of its own and the network of the level where each edge ends (notes).
+     - Open again. Before the steering rework the model's settling was 3.5 % (rising) and
+       5.9 % (falling) from the transistors' at typ. With the non-overlapping steering the
+       falling edge agrees within 11.9 %, but the rising edge reads 38.3 against 21.9 ns
+       (75 %), because the transistors' slow tail peaks just inside the 1 mV band (notes: The
+       model's rising edge lost its match with the transistors' tail).
    * - R9
      - At fast with 2 and 5 pF the closed-loop step rings on, and at slow the UGB is
        24.5 MHz, because gm1 spreads 2.1:1 and FB2 carries six gate loads.
@@ -116,10 +119,12 @@ notes under ``notes/`` give each attempt.
        gm1 spread, with one pair per gma.
      - model against ngspice ac at typ, ugb, phase_margin and settling at every corner
      - Partly fixed. The model is fitted at each corner (``make fit``) and agrees with ngspice
-       ac within 5 deg and 10 % in 8 of 9 cases at typ (``make model-vs-ac``). The buffer is
-       stable at 2, 10 and 20 pF at typ, but the UGB is 16.9 MHz at slow and the margin 0 deg
-       at fast, 2 pF. The sizing search on the four corners' fits found no network meeting both
-       rows (notes: Unity-gain bandwidth, three attempts).
+       ac within 5 deg and 10 % in 8 of 9 cases at typ (``make model-vs-ac``, before the rework
+       of the steering, the FVFs and RB2). The step no longer rings at any corner and load,
+       including fast, 2 pF (74.6 deg there, ``signoff sim signoff/pelad.toml ac --corner
+       fast``), but the UGB is 15.4 MHz at slow and the margin 42.7 deg at fast, 20 pF. The
+       sizing search on the four corners' fits found no network meeting both rows (notes:
+       Unity-gain bandwidth, four attempts).
    * - R10
      - At slow_cold, input 1.15 to 1.9 V, both steering switches conduct and regenerate with a
        loop gain of 9.
@@ -127,9 +132,11 @@ notes under ``notes/`` give each attempt.
      - The two steering windows never overlap, and each reference follows a replica of its
        pair's Vgs.
      - gmcm bench with each switch's current, at every corner
-     - Open. A non-overlapping steering with larger pairs held gm1 within 11 % at every corner
-       on its own bench but made the buffer ring, so the first circuit's input stage stays
-       (notes: Steering that never overlaps). gm1 varies by 39.6 % at slow_cold.
+     - Fixed. Each steering switch is 24 fingers near weak inversion, and its reference is one
+       switch finger on a triode self-cascode device, so the windows are apart at typ,
+       slow_cold and fast and meet at slow with 3.2 uA in each switch, under 3 % of the tail
+       (gmcm bench). gm1 varies by 10.7 to 14.4 % over the corners (notes: Steering windows
+       still overlapped at slow).
    * - R11
      - At typ, each gma unit puts 3.3 uA (1 sigma) into its summing node, so the offset moves
        13.1 mV (3 sigma) over the input range.
@@ -144,7 +151,7 @@ notes under ``notes/`` give each attempt.
      - medium
      - Each gma's current enters a folding node of B1, so that B1's cascodes alone set R1.
      - ac (a0_db), B1's output resistance with the gma cells connected
-     - Fixed. The gma currents enter the folding nodes. a0_db is 80.8 dB at typ and 70.5 dB at
+     - Fixed. The gma currents enter the folding nodes. a0_db is 80.6 dB at typ and 66.1 dB at
        slow; the cascodes, not the gma cell, now set R1.
    * - R13
      - At typ wake the parked output sits below VSS and runs to VDD for about 50 ns after the
@@ -155,7 +162,7 @@ notes under ``notes/`` give each attempt.
      - wake bench (ready_margin_ns with the wake row) at every corner; seq_sim (READY exactly
        nine cycles after HOLD falls, never before the stand-in output has settled)
      - Partly fixed. READY rises nine cycles after HOLD falls, after the output has settled at
-       every corner (ready_margin at least 26.9 ns, at slow). The clamps on the summing nodes
+       every corner (ready_margin at least 9.5 ns, at slow). The clamps on the summing nodes
        were tried and withdrawn (notes: Summing nodes held on the replica levels), so the
        overshoot after the release stays.
    * - R14
@@ -165,10 +172,11 @@ notes under ``notes/`` give each attempt.
      - The block bench drives the output gates to full drive from the summing nodes, and the
        floating pair stays in saturation at 3.6 V.
      - outstage bench at every corner
-     - Partly fixed. The outstage bench drives the output gates from the summing nodes with
-       stage 1 at full drive: 7.4 mA sourced and 7.8 mA sunk at worst. The floating pair leaves
-       saturation at fast (-0.128 V margin), and three attempts did not fix it (notes: The
-       floating pair leaves saturation at fast).
+     - Fixed. The outstage bench drives the output gates from the summing nodes with stage 1
+       at full drive: 9.2 mA sourced and 7.1 mA sunk at worst. With the FVF followers at
+       450 uA and the floating pair twice as wide, the pair keeps 0.057 V of margin at fast
+       (notes: The floating pair leaves saturation at fast, attempt 4). It still leaves
+       saturation at the fast, 105 C, 3.0 V crossing (``make crossings``).
    * - R15
      - A passively decoupled VMID takes each Ca's current, rises by 100 mV in a 1 V step and
        leaves more than 1 mV at the settling instant.
@@ -176,9 +184,11 @@ notes under ``notes/`` give each attempt.
      - VMID is driven by a class-AB follower (below 50 Ohm up to 100 MHz, 0.3 mA each way),
        on with EN.
      - settle and wake benches printing VMID, settling and wake at every corner
-     - Partly fixed. VMID comes from a diamond follower with no loop of its own (a follower
-       with one rang with the Ca load), and CB1 returns to VMID. The vmid bench gives about
-       110 Ohm at 100 MHz, over the 50 Ohm aimed at, and VMID settles within 132 ns of EN.
+     - Fixed at 100 MHz. VMID comes from a diamond follower with no loop of its own (a
+       follower with one rang with the Ca load), its output pair at 0.66 mA with its gates held
+       by 0.5 pF each, and 40 pF on VMID. The vmid bench gives 31.1 to 36.8 Ohm at 100 MHz, and
+       VMID settles within 244 ns of EN. Below a few MHz the impedance is 56 to 86 Ohm (notes:
+       VMID's diamond follower lost its output gates near 100 MHz).
    * - R16
      - At fast, 2 pF, the FB2 pole stays near 220 MHz with one pair per gma, and a starved
        folding cascode adds another pole at 300 to 600 MHz.
@@ -188,7 +198,9 @@ notes under ``notes/`` give each attempt.
      - fitted model and localloop bench at fast, 2 pF, three levels, phase_margin
      - Open. The fitted model checks z1, z3 and each folding pole against three times the PMP
        loop's crossing at 2 pF: at fast z3 (174 MHz, designed near the crossover) and FTO at
-       2.65 V (351 MHz against 366 MHz) fall short.
+       2.65 V (351 MHz against 366 MHz) fell short, before the rework of the FVFs and RB2,
+       which has not been fitted again. Broken at FB2, FVF2 took 31 deg at the crossing and the
+       FB2 pole 30 deg (notes: The PMP loop rang at fast, 2 pF).
    * - R17
      - RB = 1/gma adds 7.0 and 2.9 nV/rtHz at typ, so the input noise is 13 to 14 nV/rtHz at
        typ and 17 to 18 at slow.
@@ -196,8 +208,8 @@ notes under ``notes/`` give each attempt.
      - gma RB is set between 0.5 and 1 with Ca and CB scaled to keep z1 and z3, and gm1 moves
        towards 2 mS.
      - noise bench, each share at every corner
-     - Open. The noise bench lists RB1 and RB2 as a group of their own. gma RB is about 1, and
-       the input noise is 41.0 nV/rtHz at typ.
+     - Open. The noise bench lists RB1 and RB2 as a group of their own. gma2 RB2 is about 0.75
+       and gma1 RB1 about 1, and the input noise is 45.1 nV/rtHz at typ.
    * - R18
      - The pairs' 0.5 mV allocation alone is 1.5 mV at 3 sigma, above the 0.4 mV offset_swing
        row, before each gma adds 1.0 to 2.3 mV.

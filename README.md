@@ -39,7 +39,7 @@ cell: each a simple differential pair whose drains fold into B1's folding nodes 
 input pair), B5 `pelad_bias`. `spice/pelad_core.spice` joins B2, B3, B4 and the compensation
 network; this core is drawn (`layout/pelad_core.tcl`). `spice/pelad_amp.spice` adds B1 and B5.
 The summing nodes carry damping capacitors CXN and CXP beside Cc, and VMID sits near mid-rail,
-driven by a diamond follower with 10 pF of cap_cmim.
+driven by a diamond follower with 40 pF of cap_cmim.
 
 ## Results
 
@@ -151,11 +151,12 @@ The model in time (`model/transient.py`) is the same network as a buffer, integr
 scipy's `solve_ivp`, with the input and gma pairs limited by their tails, the output devices'
 and VMID's follower's currents from sweeps of their copies, and VMID as a node of its own. The
 command bench `model` fits it at the corner that signoff gives and steps it beside the
-transistors. Run alone at typical (`signoff sim signoff/pelad.toml model --corner typ`), it gave
-34.5 ns against 33.4 ns for the rising step and 43.0 ns against 40.6 ns for the falling one,
-5.9 % apart at worst, and 32.7 MHz and 70.7 deg at 10 pF against ngspice's 31.4 MHz and 70.6 deg,
-in about two and a half minutes. Run alone at slow, where no row asks for it, it gave 9.0 %, and
-the model's THD of -60.1 dBc stands beside the thd bench's -60.0 dBc there. `make model-thdn` records the model's THD+N over a
+transistors. In the whole run (`signoff run signoff/pelad.toml`) at typical it gave 38.3 ns against 21.9 ns
+for the rising step, which misses the model_settling row because the transistors' slow tail
+peaks just inside the 1 mV band (notes: The model's rising edge lost its match with the
+transistors' tail), 38.1 ns against 43.3 ns for the falling one, and 28.4 MHz and 68.8 deg at
+10 pF against ngspice's 27.8 MHz and 68.7 deg, in about three minutes. Before the rework of the
+steering, the FVFs and VMID it gave 5.9 % at typical and 9.0 % at slow. `make model-thdn` records the model's THD+N over a
 long record (`doc/model_thdn.md`), with a noise part estimated from `.noise`.
 
 ## Commands

@@ -157,12 +157,17 @@ above, it gave:
 
 | figure | model | transistors |
 |---|---|---|
-| 0.1 % settling, 1.15 V to 2.15 V | 34.53 ns | 33.35 ns |
-| 0.1 % settling, 2.15 V to 1.15 V | 43.04 ns | 40.63 ns |
-| unity-gain bandwidth at 2, 10, 20 pF | 33.70, 32.72, 28.29 MHz | 32.17, 31.37, 27.56 MHz |
-| phase margin at 2, 10, 20 pF | 90.97, 70.68, 55.30 deg | 89.48, 70.65, 55.44 deg |
+| 0.1 % settling, 1.15 V to 2.15 V | 38.33 ns | 21.88 ns |
+| 0.1 % settling, 2.15 V to 1.15 V | 38.12 ns | 43.29 ns |
+| unity-gain bandwidth at 2, 10, 20 pF | 29.89, 28.42, 25.22 MHz | 29.13, 27.78, 24.81 MHz |
+| phase margin at 2, 10, 20 pF | 85.20, 68.77, 55.43 deg | 84.23, 68.68, 55.74 deg |
 
-The bandwidth and margin are read at an input of 1.65 V. The model's long THD+N record at
+The bandwidth and margin are read at an input of 1.65 V. The rising step misses the
+model_settling row: the transistors' slow tail after that edge peaks at 0.96 mV, just inside the
+1 mV band, so their settling time is read before it, and the model's edge, which rings a little
+more, crosses the band last at 38 ns. Use the model for the small-signal figures and the
+distortion, and the transistors for settling times near the band. The THD+N record below was
+made before the rework of the steering, the FVFs and VMID. The model's long THD+N record at
 5 MS/s (`make model-thdn`, recorded in `model_thdn.md` beside this datasheet) gives -69.7 dB at
 typical, with a noise part estimated from `.noise`.
 

@@ -1,4 +1,4 @@
-# Unity-gain bandwidth: three attempts
+# Unity-gain bandwidth: four attempts
 
 The ugb row asks 40 MHz at 10 pF at every corner; the phase_margin row asks 55 deg from 2 to
 20 pF. Both stay listed.
@@ -18,3 +18,9 @@ The ugb row asks 40 MHz at 10 pF at every corner; the phase_margin row asks 55 d
 The limit is the architecture's own trade (the architecture, Sizing arithmetic): gma2/gm1 of
 about 6 leaves no room for the extra poles of the folding nodes and the FVFs, and gm1 falls by a
 third at slow while RB rises with temperature. The input stage went back to 120 uA tails.
+
+4. Non-overlapping steering, FVF followers at 450 uA and RB2 117 Ohm with Ca2 3.9 pF (the note
+   'The PMP loop rang at fast, 2 pF'): the step at fast, 2 pF no longer rings, and the margin
+   from 2 to 20 pF is 42.7 deg at worst (fast, 20 pF), 51.7 at slow_cold and 54.9 at typical,
+   both at 20 pF. The UGB at slow fell to 15.4 MHz, because without the windows' overlap gm1 at
+   slow is 0.46 to 0.56 mS (the note 'Non-overlapping steering made settling at slow 69 ns').
