@@ -132,10 +132,10 @@ notes under ``notes/`` give each attempt.
      - The two steering windows never overlap, and each reference follows a replica of its
        pair's Vgs.
      - gmcm bench with each switch's current, at every corner
-     - Fixed. Each steering switch is 24 fingers near weak inversion, and its reference is one
-       switch finger on a triode self-cascode device, so the windows are apart at typ,
-       slow_cold and fast and meet at slow with 3.2 uA in each switch, under 3 % of the tail
-       (gmcm bench). gm1 varies by 10.7 to 14.4 % over the corners (notes: Steering windows
+     - Partly fixed. Each steering switch is 24 fingers near weak inversion, and its reference
+       is one switch finger (not a replica of the pair) on a triode self-cascode device. The
+       windows are apart at typ, slow_cold and fast, and at slow they still meet at 1.43 V with
+       3.2 uA in each switch, under 3 % of the tail, without regenerating (gmcm bench). gm1 varies by 10.7 to 14.4 % over the corners (notes: Steering windows
        still overlapped at slow).
    * - R11
      - At typ, each gma unit puts 3.3 uA (1 sigma) into its summing node, so the offset moves
@@ -172,7 +172,7 @@ notes under ``notes/`` give each attempt.
      - The block bench drives the output gates to full drive from the summing nodes, and the
        floating pair stays in saturation at 3.6 V.
      - outstage bench at every corner
-     - Fixed. The outstage bench drives the output gates from the summing nodes with stage 1
+     - Fixed at the four corners. The outstage bench drives the output gates from the summing nodes with stage 1
        at full drive: 9.2 mA sourced and 7.1 mA sunk at worst. With the FVF followers at
        450 uA and the floating pair twice as wide, the pair keeps 0.057 V of margin at fast
        (notes: The floating pair leaves saturation at fast, attempt 4). It still leaves
@@ -184,7 +184,7 @@ notes under ``notes/`` give each attempt.
      - VMID is driven by a class-AB follower (below 50 Ohm up to 100 MHz, 0.3 mA each way),
        on with EN.
      - settle and wake benches printing VMID, settling and wake at every corner
-     - Fixed at 100 MHz. VMID comes from a diamond follower with no loop of its own (a
+     - Partly fixed. VMID comes from a diamond follower with no loop of its own (a
        follower with one rang with the Ca load), its output pair at 0.66 mA with its gates held
        by 0.5 pF each, and 40 pF on VMID. The vmid bench gives 31.1 to 36.8 Ohm at 100 MHz, and
        VMID settles within 244 ns of EN. Below a few MHz the impedance is 56 to 86 Ohm (notes:
