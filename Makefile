@@ -30,7 +30,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 include rtl/seq.mk
 
-.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots fit model-vs-ac crossings \
+.PHONY: all main netlists views test check clean comp-removed gma-mismatch plots fit fits model-vs-ac crossings \
 	model-thdn datasheet sweep-mismatch $(SWEEPS:%=sweep-%) \
 	layout layout-png core-netlist layout-rules seq-sim seq-flow $(MAIN_BENCHES:%=sim-%)
 
@@ -201,19 +201,31 @@ comp-removed: netlists layout core-netlist $(VENV)
 
 # fit the nodal model at one corner: make fit CORNER=slow
 CORNER ?= typ
+FIT_RUN = build/signoff/pelad.sim.fit/spec/fit/$(CORNER)
 fit: netlists seq layout core-netlist $(VENV)
 	$(SIGNOFF) sim $(CONFIG) fit --corner $(CORNER) --samples 0
 	mkdir -p model/fit
-	cp build/signoff/pelad.sim.fit/spec/fit/$(CORNER)/fit.toml model/fit/$(CORNER).toml
+	cp $(FIT_RUN)/fit.toml model/fit/$(CORNER).toml
 	$(PYTHON) -m model.smallsignal model/fit/$(CORNER).toml
 
-# record the fitted model beside ngspice ac at typical, 2, 10 and 20 pF
+# refit every corner one after another, then remake the record at typical, which fits typical
+FIT_CORNERS := typ slow slow_cold fast
+fits: netlists seq layout core-netlist $(VENV)
+	for corner in $(filter-out typ,$(FIT_CORNERS)); do $(MAKE) fit CORNER=$$corner; done
+	$(MAKE) model-vs-ac
+
+# record the fitted model beside ngspice ac at typical, 2 to 20 pF. The ac bench exits 1 when
+# a row is unmet, so its status is not checked; the tool fails on a missing run file.
 AC_RUNS := build/signoff/pelad.sim.ac/spec/ac
+AC_AT   := 2p,5p,10p,20p
+comma   := ,
 model-vs-ac: netlists seq layout core-netlist $(VENV)
 	$(MAKE) fit CORNER=typ
-	$(SIGNOFF) sim $(CONFIG) ac --corner typ --at cload=2p,10p,20p || true
-	$(PYTHON) tools/model_vs_ac.py model/fit/typ.toml --run 2p=$(AC_RUNS)/typ_cload_2p \
-	  --run 10p=$(AC_RUNS)/typ_cload_10p --run 20p=$(AC_RUNS)/typ_cload_20p > doc/model_vs_ac.md
+	$(SIGNOFF) sim $(CONFIG) ac --corner typ --at cload=$(AC_AT) -j 2 || true
+	$(PYTHON) tools/model_vs_ac.py model/fit/typ.toml \
+	  $(foreach load,$(subst $(comma), ,$(AC_AT)),--run $(load)=$(AC_RUNS)/typ_cload_$(load)) \
+	  > build/model_vs_ac.md
+	mv build/model_vs_ac.md doc/model_vs_ac.md
 
 # record the model's long THD+N record at typical
 THDN_RUN := build/signoff/pelad.sim.model_thdn/spec/model_thdn/typ

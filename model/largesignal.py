@@ -42,7 +42,7 @@ class LargeSignal:
     - Each output device's current against its gate voltage (NMOS drain current, PMOS source
       current), its drain at the buffer's output level.
     - The current that VMID's follower pair sources into VMID against VMID, its gates at their
-      operating points, and VMID's capacitance to ground.
+      operating points (VMID's capacitance is the network's).
     - In points, for each fitted level, the operating point of the output gates, OUT and VMID.
     """
     vin_V: np.ndarray
@@ -62,7 +62,6 @@ class LargeSignal:
     i_out_p_A: np.ndarray
     vmid_V: np.ndarray
     i_vmid_A: np.ndarray
-    c_vmid_F: float
     points: dict
 
     def check(self):
@@ -95,8 +94,6 @@ class LargeSignal:
                 raise LargeSignalError("an output gate's operating point is outside the sweep")
         if np.any(np.diff(self.i_vmid_A) > 1e-9):
             raise LargeSignalError("VMID's follower sources more current as VMID rises")
-        if not self.c_vmid_F > 0:
-            raise LargeSignalError("VMID has no capacitance")
         for name in ("i_tail_gma1_A", "i_tail_gma2_A"):
             value = getattr(self, name)
             if not np.isfinite(value):
@@ -236,22 +233,6 @@ def op_volts(op, net):
     return op[key]
 
 
-def vmid_capacitance(op, devices, roles):
-    """VMID's capacitance to ground: its capacitor and every MOS capacitance on VMID, whatever
-    the other plate (the FB nets' share through CB1 and Ca is carried by the network)."""
-    total = 0.0
-    for path, kind, _ in roles["cvm"]:
-        total += op[f"@{fit.ngspice_name(path, kind)}[capacitance]"]
-    here = "xamp.vmid"
-    for path, kind, conns, _ in devices:
-        if kind not in ("sg13_hv_nmos", "sg13_hv_pmos") or here not in conns[:4]:
-            continue
-        for a, b, c in fit._mos_caps(op, fit.ngspice_name(path, kind), conns):
-            if (a == here) != (b == here):
-                total += c
-    return total
-
-
 # ---------------------------------------------------------------------------------------------
 # reading the sweeps
 # ---------------------------------------------------------------------------------------------
@@ -267,7 +248,7 @@ def _role_sum(rec, roles, role, param, sweep="the level sweep", place=lambda pat
     return total
 
 
-def read_sweeps(folder, roles, ops, gma_tails, c_vmid):
+def read_sweeps(folder, roles, ops, gma_tails):
     """The LargeSignal record from the sweep files and the operating point at 1.65 V."""
     folder = Path(folder)
     try:
@@ -313,7 +294,6 @@ def read_sweeps(folder, roles, ops, gma_tails, c_vmid):
         inn_V=grid, inp_V=inp, i_tail_n_2d_A=tail_n, i_tail_p_2d_A=tail_p,
         vmid_V=np.asarray(vmid.scale, float),
         i_vmid_A=np.asarray(list(vmid.vectors.values())[0], float),
-        c_vmid_F=c_vmid,
     )
     return large.check()
 
@@ -341,5 +321,4 @@ def measure(folder, header, netlist_path, devices, ops):
     for deck in decks:
         ngspice.run(deck, folder, 10)
     tails = (gma_tail(op, devices, "gma1a", "gma1b"), gma_tail(op, devices, "gma2a", "gma2b"))
-    c_vmid = vmid_capacitance(op, devices, fit.find_roles(devices, ("cvm",)))
-    return read_sweeps(folder, roles, ops, tails, c_vmid)
+    return read_sweeps(folder, roles, ops, tails)

@@ -203,10 +203,9 @@ ROLES = {
     "rm": ("rsil", {"a": "xamp.xgp", "b": "xamp.xcore.rmc"}),
     "rb1": ("rsil", {"a": "xamp.xcore.fb1", "b": "xamp.vmid"}),
     "rb2": ("rsil", {"a": "xamp.xcore.fb2", "b": "xamp.vmid"}),
-    # VMID's diamond follower and its capacitor
+    # VMID's diamond follower
     "vmid_n": ("sg13_hv_nmos", {"d": "vdd", "g": "xamp.xbias.va", "s": "xamp.vmid"}),
     "vmid_p": ("sg13_hv_pmos", {"d": "vss", "g": "xamp.xbias.vb", "s": "xamp.vmid"}),
-    "cvm": ("cap_cmim", {"a": "xamp.vmid", "b": "vss"}),
 }
 
 

@@ -27,6 +27,7 @@ REQUIRED = {
     "fvf1": ["gm_f_S", "gmb_f_S", "gds_f_S", "gm_s_S", "gds_s_S", "g_b_S", "C_D_F", "Cgs_f_F"],
     "output": ["gmn_S", "gmp_S", "gds_S", "Cgn_F", "Cgp_F", "Cgd_n_F", "Cgd_p_F", "Cout_F"],
     "gma": ["C_fb1_F", "C_fb2_F"],
+    "vmid": ["g_VMID_S", "C_VMID_F"],
     "network": ["Cc_F", "CXN_F", "CXP_F", "Rm_ohm", "Cm_F", "C_rm_F", "Ca1_F", "CB1_F",
                 "RB1_ohm", "Ca2_F", "CB2_F", "RB2_ohm"],
 }
@@ -40,8 +41,10 @@ GLOBAL = {
     "targets": ["pm_min_deg", "ugb_min_Hz", "ugb_load_F", "zeta_min", "zeta_fmax_Hz"],
 }
 
+# VMID stays after the tails: placed beside FB1 and FB2, it stalled the Radau integration of the
+# model in time on the test network.
 NODES = ["XGN", "XGP", "FTM", "FTO", "MIR", "CCS", "FBO", "D2", "GN", "D1", "GP", "RM", "OUT",
-         "FB1", "FB2", "TN", "TP", "T2", "T1", "INN", "INP"]
+         "FB1", "FB2", "TN", "TP", "T2", "T1", "VMID", "INN", "INP"]
 G_TIE = 1e3            # S: ties the input nodes to their drive
 C_TIE = 1e-18          # F: keeps the input nodes' capacitance matrix regular
 MODES = ("open", "closed", "local1", "local2", "local1a", "local2a")
@@ -105,20 +108,20 @@ def _kcl(lev, CL, mode, lin):
 
     mode 'open':   INN driven by u, INP at AC ground; the local loops stay closed
     mode 'closed': INN = OUT, INP = u (the buffer)
-    mode 'localK': both inputs at AC ground, gmaK's output driven by u and its input read back;
-                   'localKa' also breaks the other gma's output
+    mode 'localK': both inputs at AC ground, gmaK's pair driven by u in place of FBK and FBK
+                   read back; 'localKa' also holds the other gma's pair at VMID
     """
     v, dv, u, zero = lin.v, lin.dv, lin.u, lin.zero
     s1, fo, net, out, g = lev["stage1"], lev["folding"], lev["network"], lev["output"], lev["gma"]
-    tl = lev["tails"]
+    tl, vm = lev["tails"], lev["vmid"]
     f2, f1 = lev["fvf2"], lev["fvf1"]
     if net["Rm_ohm"] <= 0 or net["RB1_ohm"] <= 0 or net["RB2_ohm"] <= 0:
         raise ParamError("Rm, RB1 and RB2 must be > 0")
 
     # stage-1 and gma pairs: NMOS drain-to-source and PMOS source-to-drain currents
     vinp, vinn = v("INP"), v("INN")
-    e1 = {"local1": u, "local1a": u, "local2a": zero}.get(mode, v("FB1"))
-    e2 = {"local2": u, "local2a": u, "local1a": zero}.get(mode, v("FB2"))
+    e1 = {"local1": u, "local1a": u, "local2a": v("VMID")}.get(mode, v("FB1"))
+    e2 = {"local2": u, "local2a": u, "local1a": v("VMID")}.get(mode, v("FB2"))
 
     def nmos(dev, d, gate, src):
         q = lev[dev]
@@ -127,12 +130,13 @@ def _kcl(lev, CL, mode, lin):
 
     def pmos(dev, d, gate, src):
         q = lev[dev]
-        return q["gm_S"] * (v(src) - gate) + q["gds_S"] * (v(src) - v(d))
+        return (q["gm_S"] * (v(src) - gate) + q["gmb_S"] * v(src)
+                + q["gds_S"] * (v(src) - v(d)))
 
     i_n1, i_n2 = nmos("in_n1", "FTO", vinp, "TN"), nmos("in_n2", "FTM", vinn, "TN")
     i_p1, i_p2 = pmos("in_p1", "FBO", vinp, "TP"), pmos("in_p2", "CCS", vinn, "TP")
-    i_2a, i_2b = nmos("gma2a", "FTM", e2, "T2"), nmos("gma2b", "FTO", zero, "T2")
-    i_1a, i_1b = pmos("gma1a", "CCS", e1, "T1"), pmos("gma1b", "FBO", zero, "T1")
+    i_2a, i_2b = nmos("gma2a", "FTM", e2, "T2"), nmos("gma2b", "FTO", v("VMID"), "T2")
+    i_1a, i_1b = pmos("gma1a", "CCS", e1, "T1"), pmos("gma1b", "FBO", v("VMID"), "T1")
     inj = {"FTO": i_n1 + i_2b, "FTM": i_n2 + i_2a, "FBO": -i_p1 - i_1b, "CCS": -i_p2 - i_1a}
 
     # device currents
@@ -179,14 +183,17 @@ def _kcl(lev, CL, mode, lin):
     k["RM"] = ((v("RM") - v("XGP")) / net["Rm_ohm"] + cap(net["Cm_F"], "RM", "GP")
                + cap(net["C_rm_F"], "RM"))
 
-    # output and the two active-feedback inputs
+    # output and the two active-feedback inputs, whose RB and CB return to VMID
     k["OUT"] = (i_out + cap(CL + out["Cout_F"], "OUT") + cap(out["Cgd_n_F"], "OUT", "GN")
                 + cap(out["Cgd_p_F"], "OUT", "GP") + cap(net["Ca1_F"], "OUT", "FB1")
                 + cap(net["Ca2_F"], "OUT", "FB2"))
-    k["FB1"] = (v("FB1") / net["RB1_ohm"] + cap(net["CB1_F"] + g["C_fb1_F"], "FB1")
-                + cap(net["Ca1_F"], "FB1", "OUT"))
-    k["FB2"] = (v("FB2") / net["RB2_ohm"] + cap(net["CB2_F"] + g["C_fb2_F"], "FB2")
-                + cap(net["Ca2_F"], "FB2", "OUT"))
+    i_rb1 = (v("FB1") - v("VMID")) / net["RB1_ohm"] + cap(net["CB1_F"], "FB1", "VMID")
+    i_rb2 = (v("FB2") - v("VMID")) / net["RB2_ohm"] + cap(net["CB2_F"], "FB2", "VMID")
+    k["FB1"] = i_rb1 + cap(g["C_fb1_F"], "FB1") + cap(net["Ca1_F"], "FB1", "OUT")
+    k["FB2"] = i_rb2 + cap(g["C_fb2_F"], "FB2") + cap(net["Ca2_F"], "FB2", "OUT")
+
+    # VMID: its follower's conductance with the follower's gates held
+    k["VMID"] = vm["g_VMID_S"] * v("VMID") + cap(vm["C_VMID_F"], "VMID") - i_rb1 - i_rb2
 
     # the inputs: INP driven in the buffer, INN driven in the open loop, else tied to OUT
     k["INP"] = G_TIE * (v("INP") - (u if mode == "closed" else zero)) + cap(C_TIE, "INP")
@@ -274,6 +281,18 @@ class Network:
         lam = sla.eigvals(-M, N)
         lam = lam[np.isfinite(lam) & (np.abs(lam) < 1e6)]
         return _sort_roots(lam * (1.0 / T_UNIT))
+
+    def step_terms(self):
+        """Each pole p with its term R/p in the unit step, y(t) = H(0) + sum R/p e^(p t), R the
+        residue of y/u at p, from the generalised eigenvectors (time in ns)."""
+        C = self.C * (1.0 / T_UNIT)
+        lam, left, right = sla.eig(-self.G, C, left=True, right=True)
+        terms = []
+        for i in np.nonzero(np.isfinite(lam))[0]:
+            v, w = right[:, i], left[:, i].conj()
+            residue = (self.c @ v) * (w @ self.b) / (w @ C @ v)
+            terms.append((lam[i] / T_UNIT, residue / lam[i]))
+        return terms
 
     def ss(self):
         """python-control state space (time in seconds)."""
@@ -383,6 +402,37 @@ def analyse_closed_loop(lev, CL, fmax=1e9):
     return dict(CL=CL, vin=lev["vin_V"], net=net, poles=poles, dc_gain=net.dc_gain(),
                 rhp_poles=int(np.count_nonzero(is_rhp(poles))), pairs=pairs,
                 zeta_min=min((z for _, z in pairs), default=1.0))
+
+
+def step_pairs(lev, CL, fmax=1e9):
+    """Closed-loop pole pairs below fmax with their weight in the unit step, sorted by
+    frequency: [(f_n Hz, zeta, residue %)], the residue being the pair's amplitude 2 |R/p| in
+    % of the final value."""
+    net = Network(lev, CL, "closed")
+    final = abs(net.dc_gain())
+    pairs = [(abs(p) / TWO_PI, -p.real / abs(p), 200.0 * abs(term) / final)
+             for p, term in net.step_terms()
+             if p.imag > 1e-6 * abs(p) and abs(p) < TWO_PI * fmax]
+    return sorted(pairs)
+
+
+def phase_terms(ol, f):
+    """The phase that each pole and zero of the open loop gives at f, as the change of
+    arg(1 - s/r) from DC, one row per real root or conjugate pair:
+    [(kind, f0 Hz, zeta or None, rhp, deg)], poles counted negative."""
+    s = 1j * TWO_PI * f
+    rows = []
+    for kind, roots, sign in (("pole", ol["poles"], -1.0), ("zero", ol["zeros"], 1.0)):
+        for r in roots:
+            if r.imag < -1e-6 * abs(r):
+                continue                                # the pair's lower member
+            if r.imag > 1e-6 * abs(r):
+                deg = math.degrees(np.angle(1 - s / r) + np.angle(1 - s / np.conj(r)))
+                zeta = -r.real / abs(r)
+            else:
+                deg, zeta = math.degrees(np.angle(1 - s / r.real)), None
+            rows.append((kind, abs(r) / TWO_PI, zeta, bool(is_rhp(r)), sign * deg))
+    return rows
 
 
 def analyse_local_loop(lev, CL, which, alone=True):
@@ -569,6 +619,13 @@ def report(p, out=print, pz_level=1.65):
         f"{tg['ugb_load_F']*1e12:g} pF, zeta >= {tg['zeta_min']:g}): "
         f"{'met' if ev['met'] else 'NOT met'}; worst PM {ev['pm_worst']:.1f} deg, worst zeta "
         f"{ev['zeta_worst']:.3f}, UGB at {tg['ugb_load_F']*1e12:g} pF {ev['ugb_at_load']/1e6:.1f} MHz")
+
+    out(f"\nClosed-loop pairs at 2 pF below {tg['zeta_fmax_Hz']/1e9:g} GHz with their residue in the "
+        f"unit step (* zeta < {tg['zeta_min']:g} with a residue of 1 % or more)")
+    for lev_i in p["level"]:
+        for fn, zeta, pct in step_pairs(lev_i, 2e-12, tg["zeta_fmax_Hz"]):
+            mark = "*" if zeta < tg["zeta_min"] and pct >= 1.0 else " "
+            out(f"  {lev_i['vin_V']:.2f} V: {fn/1e6:7.1f} MHz  zeta {zeta:.3f}  residue {pct:6.2f} % {mark}")
 
     out(f"\nLocal loops alone, broken at a gma output, inputs at AC ground, {pz_level:.2f} V")
     for which, name in ((1, "PMB gma1"), (2, "PMP gma2")):

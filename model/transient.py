@@ -146,14 +146,14 @@ class Circuit:
 class TimeModel(Circuit):
     """The nodal network of one level in time, as a unity-gain buffer.
 
-    INP is the source and INN is OUT, so both leave the state and the network's ties go, and
-    VMID is a node of its own. With z the nodes' deviations from the level's operating point,
-    the KCL reads
+    INP is the source and INN is OUT, so both leave the state and the network's ties go. With z
+    the nodes' deviations from the level's operating point, the KCL reads
 
         C dz/dt + G z + g_u u + c_u du/dt + N(z, u) = 0
 
     where N holds each large-signal element's current less its linear part, so the model
-    linearised at the level is the network with VMID added. The elements:
+    linearised at the level is the network, with VMID's conductance from its follower's sweep.
+    The elements:
 
     - each input pair: (I_tail/2) tanh(gm (vd + e) / I_tail) a side, I_tail read with the two
       gates apart, gm and the buffer's DC error e at the common mode, and the tail's own change
@@ -198,25 +198,7 @@ class TimeModel(Circuit):
         g_u = rows @ net.G[:, full[source]]
         c_u = rows @ net.C[:, full[source]]
 
-        # VMID as a node of its own: RB1, RB2, CB1 and the gma pairs' reference gates move to it
-        m = len(nodes)
-        G_m, C_m = np.zeros((m + 1, m + 1)), np.zeros((m + 1, m + 1))
-        G_m[:m, :m], C_m[:m, :m] = G, C
-        super().__init__(nodes + ["VMID"], G_m, C_m, np.append(g_u, 0.0), np.append(c_u, 0.0))
-        keep = self.k
-        nw = lev["network"]
-        for fb, g, c in (("FB1", 1.0 / nw["RB1_ohm"], nw["CB1_F"]),
-                         ("FB2", 1.0 / nw["RB2_ohm"], nw["CB2_F"])):
-            j = keep[fb]
-            for M, x in ((self.G, g), (self.C, c)):
-                M[j, m] -= x
-                M[m, j] -= x
-                M[m, m] += x
-        self.G[keep["FTO"], m] += lev["gma2b"]["gm_S"]
-        self.G[keep["T2"], m] -= lev["gma2b"]["gm_S"]
-        self.G[keep["FBO"], m] += lev["gma1b"]["gm_S"]
-        self.G[keep["T1"], m] -= lev["gma1b"]["gm_S"]
-        self.C[m, m] += large.c_vmid_F
+        super().__init__(nodes, G, C, g_u, c_u)
 
         # linear parts that N takes back out
         self.gm_n0 = lev["in_n1"]["gm_S"]
@@ -243,10 +225,11 @@ class TimeModel(Circuit):
             self.tail0.append((at(level, level),
                                (at(level + h, level) - at(level - h, level)) / (2 * h),
                                (at(level, level + h) - at(level, level - h)) / (2 * h)))
-        # VMID's follower: its slope in G, the rest in N
+        # VMID's follower: its law's slope in G in place of the fitted conductance, the rest in N
         law_m = PchipInterpolator(large.vmid_V, large.i_vmid_A)
         self.vmid0 = (float(law_m(point["v_vmid"])), float(law_m(point["v_vmid"], 1)))
-        self.G[self.k["VMID"], self.k["VMID"]] -= self.vmid0[1]
+        m = self.k["VMID"]
+        self.G[m, m] -= lev["vmid"]["g_VMID_S"] + self.vmid0[1]
 
     # -- large-signal elements ------------------------------------------------------------------
 

@@ -168,3 +168,38 @@ def test_cli_prints_tables():
     assert r.returncode == 0, r.stderr
     for text in ("Pole-zero tables", "PM equation", "Local loops", "GBW formula"):
         assert text in r.stdout
+
+
+def test_step_residue_of_a_second_order_pair(two_pole):
+    """The pair of y = 1 - exp(-zeta wn t) sin(wd t + phi)/sqrt(1 - zeta^2) weighs
+    1/sqrt(1 - zeta^2) of the final value."""
+    CL = 0.5e-12
+    a0, p1, p2, _, _ = hand_two_pole(two_pole, CL)
+    zeta = (p1 + p2) / (2 * math.sqrt((1 + a0) * p1 * p2))
+    pairs = ss.step_pairs(two_pole, CL, fmax=1e12)
+    print(f"pair: {pairs}, zeta by hand {zeta:.4f}")
+    assert len(pairs) == 1
+    assert pairs[0][1] == pytest.approx(zeta, rel=1e-4)
+    assert pairs[0][2] == pytest.approx(100 / math.sqrt(1 - zeta ** 2), rel=1e-4)
+
+
+def test_step_terms_rebuild_the_step(two_pole):
+    lev = ss.with_values(two_pole, network__Ca1_F=0.5e-12, network__Ca2_F=2e-12,
+                         network__Cc_F=1e-12, network__Cm_F=0.5e-12, network__Rm_ohm=500.0)
+    net = ss.Network(lev, 5e-12, "closed")
+    t, y = ss.step_response(lev, 5e-12, t_end=200e-9, n=2001)
+    rebuilt = net.dc_gain() + sum((term * np.exp(p * t)).real for p, term in net.step_terms())
+    assert np.max(np.abs(rebuilt - y)[t > 1e-9]) < 1e-4
+
+
+def test_phase_terms_add_up_to_the_phase_at_the_crossing(two_pole):
+    lev = ss.with_values(two_pole, network__Ca1_F=0.5e-12, network__Ca2_F=2e-12,
+                         network__Cc_F=1e-12, network__Cm_F=0.5e-12, network__Rm_ohm=500.0)
+    ol = ss.analyse_open_loop(lev, 5e-12)
+    terms = ss.phase_terms(ol, ol["ugb"])
+    total = sum(deg for *_, deg in terms)
+    print(f"{len(terms)} phase terms add to {total:.4f} deg, the crossing's phase "
+          f"{ol['crossings'][0][1]:.4f} deg")
+    assert total == pytest.approx(ol["crossings"][0][1], abs=1e-3)
+    assert 180 + total == pytest.approx(ol["pm_raw"], abs=1e-3)
+    assert any(kind == "zero" for kind, *_ in terms)

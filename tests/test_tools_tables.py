@@ -36,21 +36,31 @@ def test_pivot_refuses_a_garbled_file(tmp_path):
         crossings_table.pivot(empty)
 
 
-def _row(pm_ng, pm_mo, ugb_ng, ugb_mo):
-    return dict(load="10p", vin=1.65, ugb_ng=ugb_ng, pm_ng=pm_ng, a0_ng=80.0, ugb_mo=ugb_mo,
-                pm_mo=pm_mo, a0_mo=80.0, rhp=0, probe_db=[0.0] * 4, probe_deg=[0.0] * 4)
+def _row(pm_ng, pm_mo, ugb_ng, ugb_mo, a0_ng=80.0, a0_mo=80.0):
+    return dict(load="10p", vin=1.65, ugb_ng=ugb_ng, pm_ng=pm_ng, a0_ng=a0_ng, ugb_mo=ugb_mo,
+                pm_mo=pm_mo, a0_mo=a0_mo, rhp=0)
 
 
-@pytest.mark.parametrize("pm_ng, pm_mo, ugb_ng, ugb_mo, off", [
-    (60.0, 64.9, 50e6, 54.9e6, False),
-    (64.9, 60.0, 54.9e6, 50e6, False),
-    (60.0, 65.1, 50e6, 50e6, True),
-    (65.1, 60.0, 50e6, 50e6, True),
-    (60.0, 60.0, 50e6, 55.1e6, True),
-    (60.0, 60.0, 55.1e6, 50e6, False),
-    (60.0, 60.0, 50e6, 44.9e6, True),
+@pytest.mark.parametrize("pm_ng, pm_mo, ugb_ng, ugb_mo, a0_mo, off", [
+    (60.0, 64.9, 50e6, 54.9e6, 80.0, False),
+    (64.9, 60.0, 54.9e6, 50e6, 80.0, False),
+    (60.0, 65.1, 50e6, 50e6, 80.0, True),
+    (65.1, 60.0, 50e6, 50e6, 80.0, True),
+    (60.0, 60.0, 50e6, 55.1e6, 80.0, True),
+    (60.0, 60.0, 55.1e6, 50e6, 80.0, False),
+    (60.0, 60.0, 50e6, 44.9e6, 80.0, True),
+    (60.0, 60.0, 50e6, 50e6, 80.8, False),
+    (60.0, 60.0, 50e6, 50e6, 80.9, True),
+    (60.0, 60.0, 50e6, 50e6, 79.0, True),
 ])
-def test_table_marks_rows_beyond_the_tolerances(pm_ng, pm_mo, ugb_ng, ugb_mo, off):
-    text, misses = model_vs_ac.table([_row(pm_ng, pm_mo, ugb_ng, ugb_mo)], "fit.toml")
+def test_table_marks_rows_beyond_the_tolerances(pm_ng, pm_mo, ugb_ng, ugb_mo, a0_mo, off):
+    print(f"row: PM {pm_ng}/{pm_mo}, UGB {ugb_ng:g}/{ugb_mo:g}, A0 80/{a0_mo}")
+    lines, misses = model_vs_ac.comparison_table([_row(pm_ng, pm_mo, ugb_ng, ugb_mo, a0_mo=a0_mo)])
     assert misses == (1 if off else 0)
-    assert text.splitlines()[-3].endswith("| yes |" if off else "|  |")
+    assert lines[-1].endswith("| yes |" if off else "|  |")
+
+
+def test_record_refuses_a_fit_without_the_hash_of_todays_sources():
+    case = ROOT / "tests" / "cases" / "nodal_two_pole.toml"
+    with pytest.raises(model_vs_ac.sources.SourceError, match="records no hash"):
+        model_vs_ac.record(case, {})

@@ -92,8 +92,7 @@ def _linear_large(lev, level=1.65):
         i_out_n_A=1e-3 + out["gmn_S"] * (gate - 0.8), i_out_p_A=1e-3 - out["gmp_S"] * (gate - 2.5),
         points={level: {"v_gn": 0.8, "v_gp": 2.5, "v_out": level, "v_vmid": 1.6}},
         inn_V=inn, inp_V=inp, i_tail_n_2d_A=np.full((5, 7), 1e3),
-        i_tail_p_2d_A=np.full((5, 7), 1e3), vmid_V=vmid, i_vmid_A=-1e3 * (vmid - 1.6),
-        c_vmid_F=1e-12).check()
+        i_tail_p_2d_A=np.full((5, 7), 1e3), vmid_V=vmid, i_vmid_A=-1e3 * (vmid - 1.6)).check()
 
 
 def test_small_step_matches_the_linear_network():
@@ -122,7 +121,7 @@ def test_large_signal_check_refuses_garbled_data():
     good = _linear_large(ss.level_at(p, 1.65))
     for field, value in (("gm_n_S", np.full(23, 1e-3)), ("error_V", np.full(24, np.nan)),
                          ("i_tail_gma2_A", 0.0), ("points", {}),
-                         ("i_tail_n_2d_A", np.ones((4, 7))), ("c_vmid_F", 0.0),
+                         ("i_tail_n_2d_A", np.ones((4, 7))),
                          ("i_out_n_A", -good.i_out_n_A)):
         bad = largesignal.LargeSignal(**{**good.__dict__, field: value})
         with pytest.raises(largesignal.LargeSignalError):
@@ -254,10 +253,10 @@ def test_open_loop_sees_vmid():
 
 def test_missing_sweep_files_fail(tmp_path):
     with pytest.raises(largesignal.LargeSignalError):
-        largesignal.read_sweeps(tmp_path, {}, {}, (1e-4, 1e-4), 1e-12)
+        largesignal.read_sweeps(tmp_path, {}, {}, (1e-4, 1e-4))
     (tmp_path / "sweep_level.txt").write_text("v-sweep v(src) v(out)\n0.5 0.5 0.49\n0.6 0.6 x\n")
     with pytest.raises(largesignal.LargeSignalError):
-        largesignal.read_sweeps(tmp_path, {}, {}, (1e-4, 1e-4), 1e-12)
+        largesignal.read_sweeps(tmp_path, {}, {}, (1e-4, 1e-4))
 
 
 def test_copy_path_refuses_a_device_outside_the_input_stage():

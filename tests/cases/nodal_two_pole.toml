@@ -5,6 +5,7 @@
 #   f_b = (g_cbo + gds_cbo)/(g_cbo + gds_cbo + gds_mio), the share that passes the bottom cascode
 #   gm_X = gm(in_n1) (1 + f_b)/2 + gm(in_p1) f_b, the pairs' tails floating,  A0 = gm_X R_X (gmn + gmp)/gds
 #   p1 = 1/(R_X C_X), C_X = C_XGN + C_XGP;  p2 = gds/CL
+# VMID is held by 1 kS, like the input nodes.
 [meta]
 source = "tests/cases/nodal_two_pole.toml"
 
@@ -117,6 +118,9 @@ Cout_F = 0.0
 [level.gma]
 C_fb1_F = 1e-18
 C_fb2_F = 1e-18
+[level.vmid]
+g_VMID_S = 1e3
+C_VMID_F = 1e-12
 [level.network]
 Cc_F = 0.0
 CXN_F = 0.0
