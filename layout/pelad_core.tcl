@@ -14,8 +14,8 @@ array set size {
 
 # MIM sides (w l, um) and rsil bodies (w l, um)
 array set mim {
-    CD1 {18 18}  CD2 {18 18}  Cm {18.2 18.2}  CXP {63.2 63.2}  CXN {63.2 63.2}
-    Cc {18.3 18.3}  Ca1 {18.3 18.3}  CB1 {25.8 25.8}  Ca2 {51 51}
+    CD1 {18 18}  CD2 {18 18}  Cm {18.2 18.2}  CXP {63.2 63.2}  CXN {68.3 68.3}
+    Cc {22.4 22.4}  Ca1 {25.8 25.8}  CB1 {25.8 25.8}  Ca2 {51 51}
 }
 array set rsil {Rm {1 70} RB1 {1 142.9} RB2 {4 66.8}}
 

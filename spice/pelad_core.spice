@@ -7,8 +7,8 @@ xout VDD VSS GP GN OUT pelad_out
 xgma VDD VSS FB1 FB2 VMID FTM FTO CCS FBO NB PB HOLD_H HOLDB_H pelad_gma
 
 * current buffer and damping of the summing nodes
-XCc GN CCS cap_cmim w=18.3u l=18.3u m=1 ; Cc 0.5 pF
-XCXN XGN VSS cap_cmim w=63.2u l=63.2u m=1 ; CXN 6 pF
+XCc GN CCS cap_cmim w=22.4u l=22.4u m=1 ; Cc 0.75 pF: with CXN, keeps the PMP local loop above 45 deg at fast, 2 pF
+XCXN XGN VSS cap_cmim w=68.3u l=68.3u m=1 ; CXN 7 pF
 XCXP XGP VSS cap_cmim w=63.2u l=63.2u m=1 ; CXP 6 pF
 
 * Rm-Cm across FVF1
@@ -16,7 +16,7 @@ XRm XGP RMC VSS rsil w=1u l=70u m=1 b=0 ; Rm 500 Ohm
 XCm RMC GP cap_cmim w=18.2u l=18.2u m=1 ; Cm 0.5 pF
 
 * PMB: Ca1 into gma1, RB1 to VMID
-XCa1 OUT FB1 cap_cmim w=18.3u l=18.3u m=1 ; Ca1 0.5 pF
+XCa1 OUT FB1 cap_cmim w=25.8u l=25.8u m=1 ; Ca1 1 pF: PMB carries part of Ceff, which lifts the output pole at 20 pF without loading FB2
 XCB1 FB1 VMID cap_cmim w=25.8u l=25.8u m=1 ; CB1 1 pF
 XRB1 FB1 VMID VSS rsil w=1u l=142.9u m=1 b=0 ; RB1 1000 Ohm
 
