@@ -122,7 +122,7 @@ script, `layout/pelad_core.tcl`, from the kit's devices. `signoff run signoff/pe
 judges it: zero DRC errors, an LVS match (36 devices, 20 ports), 1.79 pF of wiring and
 74,700 um2, and the row core_iq (output NMOS quiescent current, 0.96 to 1.08 mA over the four
 corners). Its verdict is SIGNOFF PASS. `make layout-rules` measures two of the kit's rules with the
-project's own script (`tools/layout_rules.py`): the farthest N+ lies 11.95 um from a substrate tie
+project's own script (`tools/layout_rules.py`): the farthest N+ lies 10.95 um from a substrate tie
 (at most 20 um), and the least space beside a wide line is 2.0 um on Metal1 and 0.8 um on Metal2
 to Metal5.
 
