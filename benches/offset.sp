@@ -26,12 +26,22 @@ XCL out 0 cap_cmim w={wload} l={wload} m=4
 .control
 set num_threads=1
 
-* sweep the three levels
-dc VIN 0.65 2.65 1.0
-let vos = (v(out) - v(inp))*1e3
-let vos_lo_mv = vos[0]
-let vos_mv = vos[1]
-let vos_hi_mv = vos[2]
+* sweep out from the mid level
+* The input is swept from 1.65 V down and then from 1.65 V up, so that 0.65 V and 2.65 V each start
+* from the mid level's solution. From scratch at 0.65 V a mismatch sample at typical fell back to
+* the end of a 10 us transient, and on the schematic at fast no operating point was found at all.
+dc VIN 1.65 0.65 -1.0
+let vos_down = (v(out) - v(inp))*1e3
+set down_plot = $curplot
+dc VIN 1.65 2.65 1.0
+let vos_up = (v(out) - v(inp))*1e3
+let vos_lo_mv = {$down_plot}.vos_down[1]
+let vos_mv = vos_up[0]
+let vos_hi_mv = vos_up[1]
+let vos = vector(3)
+let vos[0] = vos_lo_mv
+let vos[1] = vos_mv
+let vos[2] = vos_hi_mv
 
 * take the pair step and swing
 let dvos_np_mv = vos_hi_mv - vos_lo_mv

@@ -67,7 +67,7 @@ role with no device, an ngspice error or a failed measure fails the run.
 | pd | power-down current | off mode with the clock stopped, 2 us transient, mean over the last 500 ns | `i_pd_ua` | pd_current |
 | iq | enabled supply current | run mode at 1.65 V, 500 ns transient, mean over the last 100 ns | `i_vdd_ma` | supply_current |
 | noise | input-referred noise and each block's share | `.noise` from 1 kHz to 100 MHz, every device's noise kept | `vn_1mhz_nv`, `vn_<group>_nv`, `vn_rest_nv` | input_noise |
-| offset | untrimmed offset at three input levels | one dc sweep of the input over 0.65, 1.65 and 2.65 V | `vos_mv`, `vos_lo_mv`, `vos_hi_mv`, `dvos_np_mv`, `dvos_swing_mv` | input_offset, offset_swing |
+| offset | untrimmed offset at three input levels | two dc sweeps of the input from 1.65 V, one to 0.65 V and one to 2.65 V | `vos_mv`, `vos_lo_mv`, `vos_hi_mv`, `dvos_np_mv`, `dvos_swing_mv` | input_offset, offset_swing |
 | gmcm | gm1 of the input stage over the common mode | pelad_input alone, its outputs held at the buffer's levels, two dc sweeps at +-0.5 mV | `gm1_mid_ms`, `gm1_min_ms`, `gm1_max_ms`, `gm1_var_pct`, `gm1_xgn_mid_ms`, `gm1_xgp_mid_ms` | gm1_flatness |
 | outstage | the class-AB output stage | a dc sweep of VDD from 3.0 to 3.6 V, then 1 V steps at the corner's supply, then each way at full drive (`run_deck.py`) | `iq_out_min_ma`, `iq_out_max_ma`, `ipeak_src_ma`, `ipeak_snk_ma`, margins in V, `ioff_min_ua` | out_iq_low, out_iq_high, out_peak_source, out_peak_sink |
 | localloop | margin of the two local active loops | main loop open, each loop broken at its Ca by double injection, `.ac` at three levels (`run_deck.py`) | `ll_pm_deg`, `ll1_pm_deg`, `ll2_pm_deg`, `ll1_peak_db`, `ll2_peak_db` | local_loop_pm |
@@ -190,8 +190,11 @@ device, or when two plain prefixes nest.
 
 ## offset
 
-One dc sweep sets the input to 0.65, 1.65 and 2.65 V, and a failed operating point stops the sweep
-with an error. At 0.65 V only the pMOS pair conducts and at 2.65 V only the nMOS pair, so
+Two dc sweeps start at 1.65 V, and one steps the input down to 0.65 V and the other up to 2.65 V,
+so that each outer level starts from the mid level's solution. A sweep that starts at 0.65 V can
+find no operating point by gmin or source stepping (one mismatch sample at typical), and ngspice
+then silently takes the end of a 10 us transient, which leaves the steering mirror's input SDH
+off its DC level. At 0.65 V only the pMOS pair conducts and at 2.65 V only the nMOS pair, so
 `vos_lo_mv` and `vos_hi_mv` are the two pairs' offsets and `dvos_np_mv` is the step at the
 handover. `dvos_swing_mv` is the largest change of the offset over the three levels, which is the
 error that turns into distortion over a 2 Vpp swing. The input_offset row reports 3 sigma of 30
