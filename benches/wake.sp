@@ -25,11 +25,20 @@ xamp vdd 0 vddl inp out out ibias en en_n hold hold_n pelad_amp
 XCL out 0 cap_cmim w={wload} l={wload} m=4
 SOUT out 0 pd 0 pdsw
 .model pdsw sw(vt={vddl/2} vh=0.05 ron=10 roff=1e12)
-.option method=gear reltol=1e-4
+
+* start in power-down
+* The bridges give all four enables low at the operating point, before Icarus has run, so neither
+* pull-down of a level shifter is on and its latch has no state. LEN and LHD are held at VSS for
+* the operating point, as EN_N and HOLD_N hold them from 0.3 ns on.
+.ic v(xamp.xbias.len)=0 v(xamp.xbias.lhd)=0
+* In power-down the input stage, the replica stacks and the folding nodes see only off devices,
+* whose leakage at -40 C is below gmin. A 1 TOhm shunt on every node gives each a defined level
+* (3.6 pA at most), and itl1=1000 lets the last gmin step at typical converge.
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=1000
 
 .control
 set num_threads=1
-save v(out) v(en) v(hold) v(ready) v(pd) v(vddl)
+save v(out) v(en) v(hold) v(ready) v(pd) v(vddl) v(vdd) v(xamp.enb_h) v(xamp.holdb_h)
 tran 0.2n 1800n 0 0.5n
 * the waveforms for the datasheet's plot (make plots); the run folder is never committed
 set wr_singlescale
@@ -53,6 +62,13 @@ else
   let t_wake_ns = (t_last - trel)*1e9
 end
 let ready_margin_ns = t_ready_ns - t_wake_ns
-print t_wake_ns t_en_ns t_ready_ns ready_margin_ns
+
+* check the power-down start
+let off_level = 0.9*v(vdd)[0]
+if (v(xamp.enb_h)[0] < off_level) or (v(xamp.holdb_h)[0] < off_level)
+  echo "error: ENB_H or HOLDB_H is not at VDD at time zero, so the bias did not start in power-down"
+else
+  print t_wake_ns t_en_ns t_ready_ns ready_margin_ns
+end
 .endc
 .end

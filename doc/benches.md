@@ -150,6 +150,14 @@ by hand outside signoff, the project's root must therefore be spelt in lower cas
 reset on an edge of PD, and a PD that is high from time zero gives none. The wrapper passes PD
 through an AND with a signal that rises at 10 ps, so that the reset is seen.
 
+The operating point is the power-down state. At that point the bridges give all four enables
+low, because Icarus has not yet run, so neither pull-down of a level shifter is on and its latch
+has no state. A `.ic` therefore holds LEN and LHD at VSS for the operating point, as EN_N and
+HOLD_N do from 0.3 ns on. In power-down the input stage, the bias replica stacks and the folding
+nodes see only off devices, and at -40 C their leakage is below gmin, so `.option rshunt=1e12`
+puts 1 TOhm from every node to ground (3.6 pA at most) and `itl1=1000` lets the last gmin step
+converge at typical. The deck prints no figure unless ENB_H and HOLDB_H are at VDD at time zero.
+
 ## pd and iq
 
 Both take the current from a transient, after the circuit has settled, because a failed operating
