@@ -221,9 +221,8 @@ model-thdn: netlists seq layout core-netlist $(VENV)
 	$(SIGNOFF) sim $(CONFIG) model_thdn --corner typ --samples 0
 	cp $(THDN_RUN)/model_thdn.md doc/model_thdn.md
 
-# record each block's shortest bench at the crossings of the specification's ranges; the gma
-# bench has no row, so its figures stay in build/crossings.gma.log
-CROSS_BENCHES := gmcm outstage vmid settle
+# record each block's shortest bench at the crossings of the specification's ranges
+CROSS_BENCHES := gmcm outstage vmid settle gma
 crossings: netlists seq layout core-netlist $(VENV)
 	for bench in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim tools/crossings.toml $$bench --samples 0 -j 2 > build/crossings.$$bench.log 2>&1 || true; \

@@ -11,6 +11,11 @@ IRNC vdd nc 10u
 XMNC nc nc 0 0 sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 IRPC pc 0 10u
 XMPC pc pc vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+* servo units at their typical current
+IRNS vdd ns 10u
+XMNS ns ns 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+IRPS ps 0 10u
+XMPS ps ps vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=1
 
 * Summing nodes from replica stacks, one finger of each device at its own current density, so
 * that the output devices should carry 1 mA. Narrower replicas read low: a 0.47 um copy of M21 put
@@ -40,7 +45,7 @@ VHOLDH hold_h 0 0
 VHOLDBH holdb_h 0 {vdd}
 VOUT out 0 {vdd/2}
 
-xcore vdd 0 xgn xgp ccs ftm fto fbo out nb nc pb pc abn abp vmid en_h enb_h hold_h holdb_h pelad_core
+xcore vdd 0 xgn xgp ccs ftm fto fbo out nb nc pb pc ns ps abn abp vmid en_h enb_h hold_h holdb_h pelad_core
 
 .option method=gear reltol=1e-4
 

@@ -7,6 +7,8 @@
 .param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
 .include spice/pelad_core.spice
 .include spice/pelad_amp.spice
+* pelad_gma is drawn inside the core and is not a cell of its own here
+.include build/cells/pelad_gma.spice
 
 VDD vdd 0 {vdd}
 VL vddl 0 {vddl}
@@ -26,16 +28,13 @@ xref vdd 0 vddl rin rout rout ibias1 en en_n hold hold_n pelad_amp
 XCL rout 0 cap_cmim w={wload} l={wload} m=4
 
 * the input stage under test, its own bias block
-xb vdd 0 vddl ibias2 nb nc pb pc abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
+xb vdd 0 vddl ibias2 nb nc pb pc ns ps abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
 VCM cm 0 1.65
 VDP inp cm 0.25m
 VDN cm inn 0.25m
 xdut vdd 0 inp inn nb nc pb pc xgn xgp ccs ftm fto fbo pelad_input
-* the gma pairs' currents at balance, into the folding nodes
-I2M ftm 0 350u
-I2O fto 0 350u
-I1C vdd ccs 50u
-I1F vdd fbo 50u
+* the gma pairs at balance, their tails from the servo, into the folding nodes
+xgma vdd 0 vmid vmid vmid ftm fto ccs fbo ns ps hold_h holdb_h pelad_gma
 VXGN xgn 0 1.6
 VXGP xgp 0 1.6
 

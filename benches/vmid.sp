@@ -22,14 +22,14 @@ VEN en 0 dc {vddl} pwl(0 0 {ten} 0 {ten+1n} {vddl})
 VENN en_n 0 dc 0 pwl(0 {vddl} {ten} {vddl} {ten+1n} 0)
 VH hold 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddl} {ten+800n} {vddl} {ten+801n} 0)
 VHN hold_n 0 dc {vddl} pwl(0 {vddl} {ten} {vddl} {ten+1n} 0 {ten+800n} 0 {ten+801n} {vddl})
-xb vddb 0 vddl ibias nb nc pb pc abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
+xb vddb 0 vddl ibias nb nc pb pc ns ps abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
 
 * load: both gma pairs and the compensation branches to OUT, which is held at mid-rail
 VFTM ftm 0 {vdd-vtop}
 VFTO fto 0 {vdd-vtop}
 VCCS ccs 0 {vbot}
 VFBO fbo 0 {vbot}
-xgma vdd 0 fb1 fb2 vmid ftm fto ccs fbo nb pb hold_h holdb_h pelad_gma
+xgma vdd 0 fb1 fb2 vmid ftm fto ccs fbo ns ps hold_h holdb_h pelad_gma
 VOUT out 0 {vdd/2}
 XRB2 vmid fb2 0 rsil w=4u l=66.8u m=1 b=0
 XCA2 out fb2 cap_cmim w=51u l=51u m=1

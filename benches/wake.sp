@@ -29,7 +29,7 @@ SOUT out 0 pd 0 pdsw
 
 .control
 set num_threads=1
-save v(out) v(en) v(hold) v(ready) v(pd) v(vddl)
+save v(out) v(en) v(hold) v(ready) v(pd) v(vddl) v(xamp.xcore.fb1) v(xamp.xcore.fb2) v(xamp.vmid)
 tran 0.2n 1800n 0 0.5n
 * the waveforms for the datasheet's plot (make plots); the run folder is never committed
 set wr_singlescale
@@ -54,5 +54,17 @@ else
 end
 let ready_margin_ns = t_ready_ns - t_wake_ns
 print t_wake_ns t_en_ns t_ready_ns ready_margin_ns
+
+* FB1 and FB2 against VMID over the last 100 ns of the hold
+meas tran t_hold_abs when v(hold)=$&vth fall=1
+let t_hold_ns = (t_hold_abs - trel)*1e9
+let hold_from = t_hold_abs - 100e-9
+let dfb1 = abs(v(xamp.xcore.fb1) - v(xamp.vmid))
+let dfb2 = abs(v(xamp.xcore.fb2) - v(xamp.vmid))
+meas tran dfb1_max max dfb1 from=$&hold_from to=$&t_hold_abs
+meas tran dfb2_max max dfb2 from=$&hold_from to=$&t_hold_abs
+let fb1_hold_mv = dfb1_max*1e3
+let fb2_hold_mv = dfb2_max*1e3
+print t_hold_ns fb1_hold_mv fb2_hold_mv
 .endc
 .end

@@ -1,17 +1,43 @@
 * pelad_bias: B5, bias lines, VMID and level shifters
-.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
+.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC NS PS ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
 * IBIAS input, opened in off
 XMSW IBIAS EN_H NB VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; series switch, a few mV at 10 uA
 XMNB NB NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; unit NMOS diode: NB
 * PB from an NB unit; NC is made from PB, so PB is not cascoded (no start-up loop)
-XMPB PB PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; unit PMOS diode: PB
-XMP1 PB NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit, 10 uA
+XMPB PB PB VDD VDD sg13_hv_pmos w=32u l=1u ng=4 m=1 ; four PMOS units: PB
+XMP1 PB NB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; four NB units, 40 uA
 * NC diode
 XMNC NC NC VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1 ; NC diode: cascode sources 0.5 V above VSS
 XMNCS NC PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; PB unit, 10 uA
 * PC diode
 XMPC PC PC VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1 ; PC diode
 XMPCS PC NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit, 10 uA
+* gma tail servo: a constant-gm loop of gma2's device against an rsil
+XSA SA SG VSS VSS sg13_hv_nmos w=50u l=0.6u ng=5 m=1 ; five fingers of the gma2 pair at its current density, 30 uA
+XSB SB SG SR VSS sg13_hv_nmos w=200u l=0.6u ng=20 m=1 ; four times XSA
+XRS SR VSS VSS rsil w=1u l=260u m=1 b=0 ; RS: gm(XSA) RS is fixed, so gma2 follows 1/RB2
+XSAC SG NC SA VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1 ; cascode: XSA's drain at XSB's level
+XSBC PS NC SB VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1 ; cascode: XSB's drain stays put as VDD moves
+XSP1 S1 PS VDD VDD sg13_hv_pmos w=24u l=1u ng=3 m=1 ; three PB-sized units, 10 uA each
+XSC1 PS PC S1 VDD sg13_hv_pmos w=12u l=0.5u ng=1 m=1 ; cascode: XSP1 at a folding source's Vds
+XSP2 S2 PS VDD VDD sg13_hv_pmos w=24u l=1u ng=3 m=1 ; feeds XSA
+XSC2 SG PC S2 VDD sg13_hv_pmos w=12u l=0.5u ng=1 m=1 ; cascode, as XSC1
+XSP3 S3 PS VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; one unit into the NS branch
+XSC3 NQ PC S3 VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; cascode, at XSC1's current density
+XSNP NQ VMID NT VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1 ; two gma2 pair fingers on VMID: NT sits at the pair's source level
+XSNS NT NS VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NS unit at the gma2 tail's Vds, an NB unit's size
+XSNF VDD NQ NS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; follower closes the NS loop with headroom over NT
+XSNB NS NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; NB unit biases the follower
+* servo start-up: STG stays high until XSA conducts
+XSU1 PS STG VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1 ; draws PS down at start
+XSU2 STG PB VDD VDD sg13_hv_pmos w=1u l=8u ng=1 m=1 ; about 0.2 uA from PB, so nothing without IBIAS
+XSU3 STG SG VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; turns XSU1 off once SG is up
+XSU4 STG ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; start-up off
+* servo power-down
+XSDP PS EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PS to VDD
+XSDG SG ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; SG to VSS
+XSDN NS ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; NS to VSS
+XSDQ NQ ENB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; follower off
 * ABN replica stack: VDD - |Vgs(out P)| - |Vgs(FVF1 follower)| + Vgs(floating N)
 XMR1 Z1 Z1 VDD VDD sg13_hv_pmos w=8.25u l=0.5u ng=1 m=1 ; replica of the output PMOS, 20 uA
 XMR2 Z2 Z2 Z1 Z1 sg13_hv_pmos w=3.56u l=0.5u ng=1 m=1 ; replica of FVF1's follower at its current density

@@ -1,5 +1,5 @@
 * pelad_input: complementary input pairs, steered tails, folded-cascode summing
-.subckt pelad_input VDD VSS INP INN NB NC PB PC XGN XGP CCS FTM FTO FBO
+.subckt pelad_input VDD VSS INP INN NB NC PB PC PS XGN XGP CCS FTM FTO FBO
 * nMOS pair
 XMN1 FTO INP TN VSS sg13_hv_nmos w=16u l=2u ng=2 m=1 ; 60 uA a side, gm/Id about 5 for slew; INP side folds into the output branch
 XMN2 FTM INN TN VSS sg13_hv_nmos w=16u l=2u ng=2 m=1 ; INN side folds into the mirror branch
@@ -31,8 +31,10 @@ XMRL3 RLS VRL VSS VSS sg13_hv_nmos w=5.5u l=1u ng=1 m=1 ; in triode, RLS holds T
 XMRL2 VRL PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; one PB unit
 
 * top folding sources and cascodes
-XMP3 FTM PB VDD VDD sg13_hv_pmos w=536u l=1u ng=67 m=1 ; 670 uA: the steered nMOS pair (up to 200 uA a side) and gma2 (350 uA a side) leave the cascode 0.17 to 0.22 mA
-XMP4 FTO PB VDD VDD sg13_hv_pmos w=536u l=1u ng=67 m=1 ; as XMP3
+XMP3 FTM PB VDD VDD sg13_hv_pmos w=280u l=1u ng=35 m=1 ; 350 uA less the steered nMOS pair (up to 200 uA a side) leaves the cascode 0.17 to 0.22 mA
+XMP4 FTO PB VDD VDD sg13_hv_pmos w=280u l=1u ng=35 m=1 ; as XMP3
+XMS3 FTM PS VDD VDD sg13_hv_pmos w=280u l=1u ng=35 m=1 ; gma2's side current from the servo, 35 PS units, so it moves with gma2's tail over the corners
+XMS4 FTO PS VDD VDD sg13_hv_pmos w=280u l=1u ng=35 m=1 ; as XMS3
 XMP5 MIR PC FTM VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; cascode, mirror side
 XMP6 XGN PC FTO VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; cascode, output side: R1 at XGN
 

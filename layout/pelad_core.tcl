@@ -19,7 +19,7 @@ array set mim {
 }
 array set rsil {Rm {1 70} RB1 {1 142.9} RB2 {4 66.8}}
 
-set ports {VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC ABN ABP VMID EN_H ENB_H HOLD_H HOLDB_H}
+set ports {VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC NS PS ABN ABP VMID EN_H ENB_H HOLD_H HOLDB_H}
 set wide {VDD 2.0 VSS 2.0 OUT 2.0}
 
 # Geometry helpers, in um on the 5 nm grid
@@ -248,7 +248,7 @@ proc row_n {} {
     set x [fet H2N nmos $x FB2 HOLD_H VMID]
     set x [fet H1N nmos [expr {$x + 1.5}] FB1 HOLD_H VMID]
     set x [pair M2A M2B nmos [expr {$x + 1.5}] FTM FB2 FTO VMID T2]
-    set x [fet M2T nmos [expr {$x + 1.5}] T2 NB VSS 0 2]
+    set x [fet M2T nmos [expr {$x + 1.5}] T2 NS VSS 0 2]
     set x [fet MFN nmos [expr {$x + 1.5}] XGN ABN XGP]
     set x [fet M21 nmos [expr {$x + 1.5}] D2 XGN GN]
     set x [fet M22 nmos [expr {$x + 1.5}] GN D2 VSS]
@@ -287,7 +287,7 @@ proc row_p {} {
         pair M1A M1B pmos $x CCS FB1 FBO VMID T1
     }]
     set x [well VDD [expr {$x + 6}] {
-        set x [fet M1T pmos $x T1 PB VDD]
+        set x [fet M1T pmos $x T1 PS VDD]
         set x [fet H1P pmos [expr {$x + 1.5}] FB1 HOLDB_H VMID]
         set x [fet H2P pmos [expr {$x + 1.5}] FB2 HOLDB_H VMID]
         set x [fet MKP1 pmos [expr {$x + 1.5}] GP EN_H VDD]

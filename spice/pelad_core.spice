@@ -1,10 +1,10 @@
 * PELAD core
-.subckt pelad_core VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC ABN ABP VMID EN_H ENB_H HOLD_H HOLDB_H
+.subckt pelad_core VDD VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC NS PS ABN ABP VMID EN_H ENB_H HOLD_H HOLDB_H
 xfvf VDD VSS XGN XGP GN GP NB NC PB PC ABN ABP EN_H ENB_H HOLD_H HOLDB_H pelad_fvf
 xout VDD VSS GP GN OUT pelad_out
 
 * active-feedback transconductors, folded into stage 1
-xgma VDD VSS FB1 FB2 VMID FTM FTO CCS FBO NB PB HOLD_H HOLDB_H pelad_gma
+xgma VDD VSS FB1 FB2 VMID FTM FTO CCS FBO NS PS HOLD_H HOLDB_H pelad_gma
 
 * current buffer and damping of the summing nodes
 XCc GN CCS cap_cmim w=18.3u l=18.3u m=1 ; Cc 0.5 pF
