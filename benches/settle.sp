@@ -33,5 +33,19 @@ set wr_singlescale
 set wr_vecnames
 tran 0.1n 1507n 0 0.5n
 wrdata settle.txt v(src) v(out)
+
+* FB1 and FB2 against VMID, and VMID itself, over the steps
+let dfb1 = abs(v(xamp.xcore.fb1) - v(xamp.vmid))
+let dfb2 = abs(v(xamp.xcore.fb2) - v(xamp.vmid))
+meas tran dfb1_max max dfb1 from=100n to=1507n
+meas tran dfb2_max max dfb2 from=100n to=1507n
+meas tran vmid_hi max v(xamp.vmid) from=100n to=1507n
+meas tran vmid_lo min v(xamp.vmid) from=100n to=1507n
+meas tran vmid_rest avg v(xamp.vmid) from=50n to=100n
+let fb1_swing_mv = dfb1_max*1e3
+let fb2_swing_mv = dfb2_max*1e3
+let vmid_up_mv = (vmid_hi - vmid_rest)*1e3
+let vmid_down_mv = (vmid_rest - vmid_lo)*1e3
+print fb1_swing_mv fb2_swing_mv vmid_up_mv vmid_down_mv
 .endc
 .end
