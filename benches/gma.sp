@@ -23,7 +23,7 @@ VEN en 0 dc {vddl} pwl(0 0 {ten} 0 {ten+1n} {vddl} {ten+1u} {vddl} {ten+1u+1n} 0
 VENN en_n 0 dc 0 pwl(0 {vddl} {ten} {vddl} {ten+1n} 0 {ten+1u} 0 {ten+1u+1n} {vddl} {ten+1.5u} {vddl} {ten+1.5u+1n} 0)
 VH hold 0 0
 VHN hold_n 0 {vddl}
-xb vdd 0 vddl ibias nb nc pb pc ns ps abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
+xb vdd 0 vddl ibias nb nc pb pc ns ps abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h xgn xgp pelad_bias
 
 * folding nodes held at their levels in the amplifier
 VFTM ftm 0 {vdd-vtop}

@@ -28,7 +28,7 @@ xref vdd 0 vddl rin rout rout ibias1 en en_n hold hold_n pelad_amp
 XCL rout 0 cap_cmim w={wload} l={wload} m=4
 
 * the input stage under test, its own bias block
-xb vdd 0 vddl ibias2 nb nc pb pc ns ps abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
+xb vdd 0 vddl ibias2 nb nc pb pc ns ps abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h xgn xgp pelad_bias
 VCM cm 0 1.65
 VDP inp cm 0.25m
 VDN cm inn 0.25m

@@ -22,7 +22,7 @@ VEN en 0 dc {vddl} pwl(0 0 {ten} 0 {ten+1n} {vddl})
 VENN en_n 0 dc 0 pwl(0 {vddl} {ten} {vddl} {ten+1n} 0)
 VH hold 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddl} {ten+800n} {vddl} {ten+801n} 0)
 VHN hold_n 0 dc {vddl} pwl(0 {vddl} {ten} {vddl} {ten+1n} 0 {ten+800n} 0 {ten+801n} {vddl})
-xb vddb 0 vddl ibias nb nc pb pc ns ps abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h pelad_bias
+xb vddb 0 vddl ibias nb nc pb pc ns ps abn abp vmid en en_n hold hold_n en_h enb_h hold_h holdb_h xgn xgp pelad_bias
 
 * load: both gma pairs and the compensation branches to OUT, which is held at mid-rail
 VFTM ftm 0 {vdd-vtop}
@@ -36,6 +36,10 @@ XCA2 out fb2 cap_cmim w=51u l=51u m=1
 XRB1 vmid fb1 0 rsil w=1u l=142.9u m=1 b=0
 XCA1 out fb1 cap_cmim w=18.3u l=18.3u m=1
 XCB1 fb1 vmid cap_cmim w=25.8u l=25.8u m=1
+
+* CXN and CXP: the hold clamps drive the summing nodes' capacitors
+XCXN xgn 0 cap_cmim w=68.3u l=68.3u m=1
+XCXP xgp 0 cap_cmim w=63.2u l=63.2u m=1
 
 * test current into VMID: ac for the impedance, pulses for the Ca currents
 IT 0 vmid dc 0 ac 1 pwl(0 0 1u 0 1.001u {ipulse} 1.01u {ipulse} 1.011u 0 1.3u 0 1.301u {-ipulse} 1.31u {-ipulse} 1.311u 0)

@@ -1,5 +1,5 @@
 * pelad_bias: B5, bias lines, VMID and level shifters
-.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC NS PS ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H
+.subckt pelad_bias VDD VSS VDDL IBIAS NB NC PB PC NS PS ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H XGN XGP
 * IBIAS input, opened in off
 XMSW IBIAS EN_H NB VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; series switch, a few mV at 10 uA
 XMNB NB NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1 ; unit NMOS diode: NB
@@ -58,6 +58,45 @@ XMDPB PB EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PB to VDD
 XMDPC PC EN_H VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; PC to VDD
 XMDAP ABP ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; ABP to VSS, not VDD: at VDD the drain of the
 * ABP replica XMR6 forward-biases into its own well at Y2 and 70 uA runs down the stack (notes)
+* hold clamps: XGN on Y2 and XGP on Z2 while the output pair is parked
+* Stage 1 stays up in the hold with its inputs apart, so each node needs 0.2 to 0.25 mA to stay
+* within 0.15 V of its level. Each clamp runs at 0.4 mA in the hold only. The clamps take their
+* levels and tail bias from their own copies, because the switching at the release would otherwise
+* kick Y2, Z2, NB and PB, and with them ABN, ABP and every tail, for some 100 ns.
+* XGN clamp: own copy of Y2
+XKY1 Y4 Y4 VSS VSS sg13_hv_nmos w=22u l=0.5u ng=2 m=1 ; as XMR4, 110 uA
+XKY2 Y3 Y3 Y4 VSS sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; as XMR5: Y3 copies Y2
+XKYS Y3S PB VDD VDD sg13_hv_pmos w=88u l=1u ng=11 m=1 ; 11 PB units
+XKYW Y3 HOLDB_H Y3S VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=1 ; switch in the drain
+* XGN clamp: tail bias
+XKNS KNS PB VDD VDD sg13_hv_pmos w=32u l=1u ng=4 m=1 ; four PB units, 40 uA
+XKNW KNB HOLDB_H KNS VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; switch in the drain
+XKNB KNB KNB KTS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; diode of four NB units on the tail's source
+* XGN clamp: NMOS pair as a unity follower of Y3
+XKA KM Y3 KT VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; 200 uA a side
+XKB XGN XGN KT VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; sinks from XGN
+XKM1 KM KM VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 m=1 ; mirror input
+XKM2 XGN KM VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 m=1 ; sources into XGN
+XKT KT KNB KTS VSS sg13_hv_nmos w=80u l=1u ng=40 m=1 ; ten times XKNB, 400 uA
+XKTS KTS HOLD_H VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; tail switch
+XKMO KM HOLD_H VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; mirror off outside the hold
+* XGP clamp: own copy of Z2
+XKZ1 Z4 Z4 VDD VDD sg13_hv_pmos w=8.25u l=0.5u ng=1 m=1 ; as XMR1, 20 uA
+XKZ2 Z3 Z3 Z4 Z4 sg13_hv_pmos w=3.56u l=0.5u ng=1 m=1 ; as XMR2: Z3 copies Z2
+XKZS Z3S NB VSS VSS sg13_hv_nmos w=4u l=1u ng=2 m=1 ; two NB units
+XKZW Z3 HOLD_H Z3S VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; switch in the drain
+* XGP clamp: tail bias
+XKPS KPS NB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; four NB units, 40 uA
+XKPW KPB HOLD_H KPS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; switch in the drain
+XKPB KPB KPB KSS VDD sg13_hv_pmos w=32u l=1u ng=4 m=1 ; diode of four PB units on the tail's source
+* XGP clamp: PMOS pair as a unity follower of Z3
+XKC KN Z3 KS KS sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; own well: XGP sits near 0.9 V at slow_cold
+XKD XGP XGP KS KS sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; sources into XGP
+XKN1 KN KN VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 m=1 ; mirror input
+XKN2 XGP KN VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 m=1 ; sinks from XGP
+XKS KS KPB KSS VDD sg13_hv_pmos w=320u l=1u ng=40 m=1 ; ten times XKPB, 400 uA
+XKSS KSS HOLDB_H VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; tail switch
+XKNO KN HOLDB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; mirror off outside the hold
 * VMID reference: two equal PMOS diodes, each in its own well, halve VDD
 XVRS VS ENB_H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; opens the divider in off
 XVR1 VH VH VS VS sg13_hv_pmos w=4u l=2u ng=2 m=1 ; about 40 uA: XCVRP charges through it at enable

@@ -14,3 +14,6 @@ the nodes still went to the rails and the release took 150 ns longer to recover.
 
 Fix: the clamps and the tail switches were withdrawn; wake is 912 ns at typical again. Holding
 the summing nodes needs a reference that can sink and source about 0.1 mA, which is not built.
+
+Such a reference is now built: a unity-follower pair for each node, at 0.4 mA in the hold only
+(see `wake-slow-summing-nodes.md`).

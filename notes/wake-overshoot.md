@@ -9,3 +9,6 @@ sit at a limit with the input 2.65 V above OUT. Released, the output stage start
 
 No fix is made yet. One way is to clamp XGN and XGP at their quiescent levels during the hold, so
 that the output starts from a balanced drive.
+
+The clamps are now built, and OUT no longer runs to VDD after the release (see
+`wake-slow-summing-nodes.md`).

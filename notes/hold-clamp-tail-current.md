@@ -1,0 +1,34 @@
+# Hold clamps: tail current, and kicks on the bias lines at the release
+
+The hold clamps in pelad_bias are two unity followers. An NMOS pair holds XGN on a copy of Y2, and a
+PMOS pair in its own well holds XGP on a copy of Z2. Each runs only while HOLD_H is high. Outside
+the hold, every tail and copy is open, and each mirror's gate is at its rail.
+
+## First cut: 0.2 mA tails
+
+Seen: wake at slow went from 1007.8 to 922.4 ns. In the hold, though, XGN sat at 1.09 V against
+Y2 at 2.16 V, and OUT still reached 2.998 V (VDD 3.0 V) for some 30 ns after the release.
+
+Cause: with the inputs 2.1 V apart, the nMOS pair and its steered tail draw the top folding node
+down, and the mirror sinks more from the bottom one. The floating NMOS keeps its current from XGN
+to XGP, so XGN must be given 0.2 to 0.25 mA to stay near its level. A 0.2 mA tail gives at most
+0.18 mA, so XGN fell until the floating pair went into triode.
+
+Fix: 0.4 mA tails. In a DC run of the hold at every corner, with the input at 2.65 V and OUT at
+0.57 V, and also with the input at 0.65 V and OUT at 2.9 V, both nodes stay within 0.06 to 0.13 V of
+their levels.
+
+## Second cut: the clamps on Y2, Z2, NB and PB
+
+Seen: OUT now rose without overshoot, to 4 mV short of its final value within 40 ns of the release
+at slow, but took another 60 ns to come within 1 mV (wake 929.6 ns at slow).
+
+Cause: the clamps took their levels from Y2 and Z2 and their tails from NB and PB. When the tails
+opened at the release, charge through the gate capacitance of the pairs and tails moved NB by
++56 mV, PB by -26 mV, Z2 by -233 mV and ABN by -265 mV. Those lines recovered with a time
+constant of about 30 ns, and every bias current in the amplifier moved with them.
+
+Fix: each clamp has its own copy of Y2 or Z2 (the same devices at the same currents as XMR4 and
+XMR5, or XMR1 and XMR2) and its own tail diode, each fed from NB or PB through a switch in its
+drain. The copies are within 5 mV of Y2 and 20 mV of Z2 at slow and fast. The only load left on
+the shared lines is the gates of a few bias units.
