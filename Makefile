@@ -234,7 +234,7 @@ model-thdn: netlists seq layout core-netlist $(VENV)
 	cp $(THDN_RUN)/model_thdn.md doc/model_thdn.md
 
 # record each block's shortest bench at the crossings of the specification's ranges
-CROSS_BENCHES := gmcm outstage vmid settle gma
+CROSS_BENCHES := gmcm outstage vmid settle gma localloop
 crossings: netlists seq layout core-netlist $(VENV)
 	for bench in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim tools/crossings.toml $$bench --samples 0 -j 2 > build/crossings.$$bench.log 2>&1 || true; \

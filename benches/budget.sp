@@ -9,7 +9,7 @@
 * pelad_amp with one supply for each block; the whole amplifier beside it checks the split
 .subckt pelad_amp_split VDDIN VDDB VDDC VSS VDDL INP INN OUT IBIAS EN EN_N HOLD HOLD_N
 xin VDDIN VSS INP INN NB NC PB PC PS XGN XGP CCS FTM FTO FBO pelad_input
-xbias VDDB VSS VDDL IBIAS NB NC PB PC NS PS ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H pelad_bias
+xbias VDDB VSS VDDL IBIAS NB NC PB PC NS PS ABN ABP VMID EN EN_N HOLD HOLD_N EN_H ENB_H HOLD_H HOLDB_H XGN XGP pelad_bias
 xcore VDDC VSS XGN XGP CCS FTM FTO FBO OUT NB NC PB PC NS PS ABN ABP VMID EN_H ENB_H HOLD_H HOLDB_H pelad_core
 .ends pelad_amp_split
 
