@@ -63,6 +63,8 @@ XMDAP ABP ENB_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; ABP to VSS, not VDD:
 * within 0.15 V of its level. Each clamp runs at 0.4 mA in the hold only. The clamps take their
 * levels and tail bias from their own copies, because the switching at the release would otherwise
 * kick Y2, Z2, NB and PB, and with them ABN, ABP and every tail, for some 100 ns.
+* Outside the hold every node of the clamps is held at a rail, and each pair's common source is put
+* where the pair device on the summing node is off: a floating common source stalled the DC sweeps.
 * XGN clamp: own copy of Y2
 XKY1 Y4 Y4 VSS VSS sg13_hv_nmos w=22u l=0.5u ng=2 m=1 ; as XMR4, 110 uA
 XKY2 Y3 Y3 Y4 VSS sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; as XMR5: Y3 copies Y2
@@ -71,15 +73,18 @@ XKYW Y3 HOLDB_H Y3S VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=1 ; switch in the drain
 * XGN clamp: tail bias
 XKNS KNS PB VDD VDD sg13_hv_pmos w=32u l=1u ng=4 m=1 ; four PB units, 40 uA
 XKNW KNB HOLDB_H KNS VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; switch in the drain
-XKNB KNB KNB KTS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; diode of four NB units on the tail's source
+XKNB KNB KNB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; diode of four NB units
 * XGN clamp: NMOS pair as a unity follower of Y3
 XKA KM Y3 KT VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; 200 uA a side
 XKB XGN XGN KT VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; sinks from XGN
 XKM1 KM KM VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 m=1 ; mirror input
 XKM2 XGN KM VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 m=1 ; sources into XGN
-XKT KT KNB KTS VSS sg13_hv_nmos w=80u l=1u ng=40 m=1 ; ten times XKNB, 400 uA
-XKTS KTS HOLD_H VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 m=1 ; tail switch
-XKMO KM HOLD_H VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; mirror off outside the hold
+XKT KT KNB VSS VSS sg13_hv_nmos w=80u l=1u ng=40 m=1 ; ten times XKNB, 400 uA
+* XGN clamp: off outside the hold
+XKYO Y3 HOLDB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; copy to VSS
+XKBO KNB HOLDB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; tail off
+XKMO KM HOLD_H VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; mirror off
+XKTO KT HOLD_H VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; common source to VDD, so XKB stays off
 * XGP clamp: own copy of Z2
 XKZ1 Z4 Z4 VDD VDD sg13_hv_pmos w=8.25u l=0.5u ng=1 m=1 ; as XMR1, 20 uA
 XKZ2 Z3 Z3 Z4 Z4 sg13_hv_pmos w=3.56u l=0.5u ng=1 m=1 ; as XMR2: Z3 copies Z2
@@ -88,15 +93,18 @@ XKZW Z3 HOLD_H Z3S VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1 ; switch in the drain
 * XGP clamp: tail bias
 XKPS KPS NB VSS VSS sg13_hv_nmos w=8u l=1u ng=4 m=1 ; four NB units, 40 uA
 XKPW KPB HOLD_H KPS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1 ; switch in the drain
-XKPB KPB KPB KSS VDD sg13_hv_pmos w=32u l=1u ng=4 m=1 ; diode of four PB units on the tail's source
+XKPB KPB KPB VDD VDD sg13_hv_pmos w=32u l=1u ng=4 m=1 ; diode of four PB units
 * XGP clamp: PMOS pair as a unity follower of Z3
-XKC KN Z3 KS KS sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; own well: XGP sits near 0.9 V at slow_cold
-XKD XGP XGP KS KS sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; sources into XGP
+XKC KN Z3 KS VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; 200 uA a side
+XKD XGP XGP KS VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; sources into XGP
 XKN1 KN KN VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 m=1 ; mirror input
 XKN2 XGP KN VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 m=1 ; sinks from XGP
-XKS KS KPB KSS VDD sg13_hv_pmos w=320u l=1u ng=40 m=1 ; ten times XKPB, 400 uA
-XKSS KSS HOLDB_H VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8 m=1 ; tail switch
-XKNO KN HOLDB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; mirror off outside the hold
+XKS KS KPB VDD VDD sg13_hv_pmos w=320u l=1u ng=40 m=1 ; ten times XKPB, 400 uA
+* XGP clamp: off outside the hold
+XKZO Z3 HOLD_H VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; copy to VDD
+XKPO KPB HOLD_H VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; tail off
+XKNO KN HOLDB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; mirror off
+XKSO KS HOLDB_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; common source to VSS, so XKD stays off
 * VMID reference: two equal PMOS diodes, each in its own well, halve VDD
 XVRS VS ENB_H VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 ; opens the divider in off
 XVR1 VH VH VS VS sg13_hv_pmos w=4u l=2u ng=2 m=1 ; about 40 uA: XCVRP charges through it at enable

@@ -19,5 +19,5 @@ into triode and the levels they gave were wrong by 0.3 V.
 
 Fix: each clamp is a small differential pair wired as a unity follower (see
 `hold-clamp-tail-current.md`). An NMOS pair works for XGN, because its common source sits about
-1 V below the node. A PMOS pair in its own well works for XGP, because its common source sits about
-1 V above the node.
+1 V below the node. A PMOS pair works for XGP, because its common source sits 1.0 to 1.35 V above the
+node and its tail still has 0.7 V from VDD at slow_cold.

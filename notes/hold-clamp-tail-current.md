@@ -1,8 +1,8 @@
 # Hold clamps: tail current, and kicks on the bias lines at the release
 
 The hold clamps in pelad_bias are two unity followers. An NMOS pair holds XGN on a copy of Y2, and a
-PMOS pair in its own well holds XGP on a copy of Z2. Each runs only while HOLD_H is high. Outside
-the hold, every tail and copy is open, and each mirror's gate is at its rail.
+PMOS pair holds XGP on a copy of Z2. Each runs only while HOLD_H is high. Outside the hold every
+node of the clamps is at a rail.
 
 ## First cut: 0.2 mA tails
 
@@ -32,3 +32,20 @@ Fix: each clamp has its own copy of Y2 or Z2 (the same devices at the same curre
 XMR5, or XMR1 and XMR2) and its own tail diode, each fed from NB or PB through a switch in its
 drain. The copies are within 5 mV of Y2 and 20 mV of Z2 at slow and fast. The only load left on
 the shared lines is the gates of a few bias units.
+
+## Third cut: a floating common source stalled the outstage bench
+
+Seen: the outstage bench, which keeps HOLD low, ran for more than 20 minutes without a result. It
+stalled in gmin stepping at the first points of its supply sweep. Before the clamps it ran in
+under 2 minutes.
+
+Cause: outside the hold the tails were opened by series switches, which left each pair's common
+source, the tail's source and the tail bias line floating. Each of those nodes was held only by a
+pair device in subthreshold, with its gate on a summing node.
+
+Fix: the series switches were taken out. Each tail is turned off by its own bias diode's line,
+which is held at its rail outside the hold, and each copy goes to a rail too. The XGN pair's common
+source is held at VDD, and the XGP pair's common source at VSS, so the pair device on the summing
+node is off with its gate on that node. For that, the XGP pair's wells moved from its common source
+to VDD. Its common source then sits 1.35 V above XGP at slow_cold, which leaves the tail 0.73 V. The
+outstage bench runs in 95 s again, and its figures are unchanged to the last digit.
