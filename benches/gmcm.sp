@@ -32,7 +32,7 @@ xb vdd 0 vddl ibias2 nb nc pb pc ns ps abn abp vmid en en_n hold hold_n en_h enb
 VCM cm 0 1.65
 VDP inp cm 0.25m
 VDN cm inn 0.25m
-xdut vdd 0 inp inn nb nc pb pc xgn xgp ccs ftm fto fbo pelad_input
+xdut vdd 0 inp inn nb nc pb pc ps xgn xgp ccs ftm fto fbo pelad_input
 * the gma pairs at balance, their tails from the servo, into the folding nodes
 xgma vdd 0 vmid vmid vmid ftm fto ccs fbo ns ps hold_h holdb_h pelad_gma
 VXGN xgn 0 1.6

@@ -135,6 +135,9 @@ def write_deck(folder, header, netlist_path, devices, deck_net, levels=LEVELS):
 .include {ROOT}/spice/pelad_amp.spice
 .param lev=1.65
 {buffer_cards("{lev}")}
+* Without a shunt, gmin and source stepping failed at 2.65 V at typ and slow_cold, and the
+* transient fallback failed too. 1 TOhm on every node (3.6 pA at most) lets gmin stepping converge.
+.option rshunt=1e12 itl1=1000
 
 .control
 set num_threads=1
