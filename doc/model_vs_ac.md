@@ -2,22 +2,22 @@
 
 The nodal model of `model/smallsignal.py`, fitted at typical, is set here beside the open loop of the transistors from the ac bench at typical (extracted core). The loop is broken at INN with INP at AC ground, and the local loops stay closed. A row is marked when the model's PM differs from ngspice's by more than 5 deg, or its UGB or its A0 by more than 10%.
 
-The fit is `model/fit/typ.toml`, made on sources with SHA-256 `6c990ee599d049b6`. You can remake this page with `make model-vs-ac`, or refit every corner and remake it with `make fits`.
+The fit is `model/fit/typ.toml`, made on sources with SHA-256 `ec9fac8ca90cc3ef`. You can remake this page with `make model-vs-ac`, or refit every corner and remake it with `make fits`.
 
 | load pF | level V | A0 dB ngspice | A0 dB model | UGB MHz ngspice | UGB MHz model | PM deg ngspice | PM deg model | RHP poles, model | off |
 |---|---|---|---|---|---|---|---|---|---|
-| 2 | 0.65 | 80.6 | 80.6 | 28.1 | 28.7 | 85.8 | 86.9 | 0 |  |
-| 2 | 1.65 | 85.9 | 85.9 | 29.1 | 29.8 | 84.2 | 85.2 | 0 |  |
-| 2 | 2.65 | 88.0 | 88.0 | 26.3 | 27.0 | 83.6 | 82.2 | 0 |  |
-| 5 | 0.65 | 80.6 | 80.6 | 27.9 | 28.5 | 79.9 | 80.7 | 0 |  |
-| 5 | 1.65 | 85.9 | 85.9 | 28.9 | 29.5 | 77.9 | 78.5 | 0 |  |
-| 5 | 2.65 | 88.0 | 88.0 | 26.1 | 26.7 | 77.2 | 75.5 | 0 |  |
-| 10 | 0.65 | 80.6 | 80.6 | 27.0 | 27.5 | 71.0 | 71.4 | 0 |  |
-| 10 | 1.65 | 85.9 | 85.9 | 27.8 | 28.3 | 68.7 | 68.8 | 0 |  |
-| 10 | 2.65 | 88.0 | 88.0 | 25.0 | 25.6 | 67.9 | 65.8 | 0 |  |
-| 20 | 0.65 | 80.6 | 80.6 | 24.3 | 24.6 | 58.2 | 58.2 | 0 |  |
-| 20 | 1.65 | 85.9 | 85.9 | 24.8 | 25.2 | 55.7 | 55.5 | 0 |  |
-| 20 | 2.65 | 88.0 | 88.0 | 22.3 | 22.7 | 54.9 | 52.7 | 0 |  |
+| 2 | 0.65 | 80.7 | 81.3 | 25.2 | 25.7 | 88.5 | 89.1 | 0 |  |
+| 2 | 1.65 | 86.1 | 86.8 | 25.9 | 26.6 | 86.7 | 87.1 | 0 |  |
+| 2 | 2.65 | 88.1 | 88.8 | 23.3 | 24.0 | 85.2 | 83.8 | 0 |  |
+| 5 | 0.65 | 80.7 | 81.3 | 25.1 | 25.5 | 83.1 | 83.5 | 0 |  |
+| 5 | 1.65 | 86.1 | 86.8 | 25.8 | 26.4 | 81.0 | 81.2 | 0 |  |
+| 5 | 2.65 | 88.1 | 88.8 | 23.1 | 23.8 | 79.5 | 77.8 | 0 |  |
+| 10 | 0.65 | 80.7 | 81.3 | 24.4 | 24.8 | 74.9 | 75.0 | 0 |  |
+| 10 | 1.65 | 86.1 | 86.8 | 25.0 | 25.6 | 72.4 | 72.3 | 0 |  |
+| 10 | 2.65 | 88.1 | 88.8 | 22.3 | 23.0 | 71.0 | 68.9 | 0 |  |
+| 20 | 0.65 | 80.7 | 81.3 | 22.3 | 22.6 | 62.4 | 62.3 | 0 |  |
+| 20 | 1.65 | 86.1 | 86.8 | 22.6 | 23.1 | 59.8 | 59.3 | 0 |  |
+| 20 | 2.65 | 88.1 | 88.8 | 20.2 | 20.7 | 58.5 | 56.2 | 0 |  |
 
 0 of 12 rows are off.
 
@@ -27,20 +27,20 @@ Each complex pole pair of the model's buffer below 1 GHz is listed with its resi
 
 | level V | f_n MHz | zeta | residue in the step % | marked |
 |---|---|---|---|---|
-| 0.65 | 110.0 | 0.964 | 23.73 |  |
-| 0.65 | 150.9 | 0.223 | 20.88 | yes |
-| 0.65 | 186.5 | 0.698 | 3.43 |  |
-| 0.65 | 581.4 | 0.513 | 2.43 |  |
-| 1.65 | 110.1 | 0.962 | 26.24 |  |
-| 1.65 | 145.0 | 0.220 | 21.59 | yes |
-| 1.65 | 178.4 | 0.696 | 0.93 |  |
-| 1.65 | 518.7 | 0.503 | 2.32 |  |
-| 2.65 | 71.5 | 0.997 | 35.00 |  |
-| 2.65 | 107.8 | 0.965 | 21.95 |  |
-| 2.65 | 129.8 | 0.249 | 24.90 | yes |
-| 2.65 | 167.8 | 0.681 | 3.07 |  |
-| 2.65 | 419.1 | 0.506 | 2.62 |  |
-| 2.65 | 935.2 | 0.976 | 0.19 |  |
+| 0.65 | 105.5 | 0.952 | 27.33 |  |
+| 0.65 | 147.4 | 0.228 | 20.20 | yes |
+| 0.65 | 179.0 | 0.654 | 3.55 |  |
+| 0.65 | 528.8 | 0.494 | 2.85 |  |
+| 1.65 | 104.3 | 0.949 | 30.41 |  |
+| 1.65 | 141.4 | 0.229 | 20.71 | yes |
+| 1.65 | 172.5 | 0.652 | 1.20 |  |
+| 1.65 | 471.6 | 0.484 | 2.91 |  |
+| 2.65 | 62.8 | 0.993 | 15.62 |  |
+| 2.65 | 102.1 | 0.944 | 23.86 |  |
+| 2.65 | 127.2 | 0.259 | 23.52 | yes |
+| 2.65 | 163.0 | 0.643 | 1.87 |  |
+| 2.65 | 378.2 | 0.490 | 3.42 |  |
+| 2.65 | 931.0 | 0.982 | 0.24 |  |
 
 3 pairs are marked.
 
@@ -48,334 +48,330 @@ Each complex pole pair of the model's buffer below 1 GHz is listed with its resi
 
 For each case, the model's open-loop poles and zeros are listed with the phase that each gives at the model's crossing, as the change of arg(1 - s/r) from DC. A conjugate pair is one row, and so is a pole and zero of one kind within 5% of each other in frequency (a doublet, at the first one's frequency). Rows below 1 deg are summed in one, and the last row is the phase of the loop itself, so that PM is 180 deg plus that sum.
 
-### 2 pF, 0.65 V: UGB 28.7 MHz, PM 86.9 deg
+### 2 pF, 0.65 V: UGB 25.7 MHz, PM 89.1 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.00252 |  | -90.0 |
-| zero | 49.06 |  | +30.4 |
-| pole | 57.45 |  | -26.6 |
-| zero | 94.9 |  | +16.9 |
-| pole pair | 112 | 0.986 | -28.4 |
-| pole pair | 158.9 | 0.306 | -6.5 |
-| zero pair | 170.5 | 0.766 | +14.9 |
-| pole pair | 184 | 0.688 | -12.4 |
-| zero pair | 233.3 | 0.991 | +13.9 |
-| pole | 237.6 |  | -6.9 |
-| zero | 279 |  | +5.9 |
-| zero pair | 320.6 | 0.296 | +3.1 |
-| pole | 366.7 |  | -4.5 |
-| zero pair | 453.9 | 1.000 | +7.2 |
-| zero, RHP | 479.4 |  | -3.4 |
-| pole pair | 590.2 | 0.521 | -2.9 |
-| pole | 916.3 |  | -1.8 |
-| zero | 969.7 |  | +1.7 |
-| zero | 1013 |  | +1.6 |
-| pole pair | 1057 | 0.941 | -2.9 |
-| pole | 1073 |  | -1.5 |
-| pole | 1370 |  | -1.2 |
-| 7 further rows | | | +0.5 |
-| sum: the phase of the loop | | | -93.1 |
+| pole | 0.002065 |  | -90.0 |
+| zero | 47.77 |  | +28.2 |
+| pole | 57.3 |  | -24.1 |
+| zero | 75.07 |  | +18.9 |
+| pole pair | 104.2 | 0.986 | -27.3 |
+| pole pair | 155.2 | 0.306 | -5.9 |
+| doublet (zero pair, pole pair) | 172.4 |  | +1.8 |
+| zero pair | 225.3 | 0.991 | +12.9 |
+| pole | 237.6 |  | -6.2 |
+| zero | 278.5 |  | +5.3 |
+| zero pair | 281.8 | 0.301 | +3.2 |
+| pole | 347.1 |  | -4.2 |
+| zero | 405.2 |  | +3.6 |
+| zero, RHP | 427.4 |  | -3.4 |
+| zero | 464.3 |  | +3.2 |
+| pole pair | 538.4 | 0.503 | -2.8 |
+| pole | 914.2 |  | -1.6 |
+| zero | 978.9 |  | +1.5 |
+| zero | 1015 |  | +1.4 |
+| pole pair | 1051 | 0.944 | -2.6 |
+| pole | 1078 |  | -1.4 |
+| pole | 1378 |  | -1.1 |
+| 7 further rows | | | -0.3 |
+| sum: the phase of the loop | | | -90.9 |
 
-### 2 pF, 1.65 V: UGB 29.8 MHz, PM 85.2 deg
-
-| root | f MHz | zeta | phase deg |
-|---|---|---|---|
-| pole | 0.001413 |  | -90.0 |
-| zero | 49.07 |  | +31.3 |
-| pole | 57.6 |  | -27.3 |
-| zero | 94.8 |  | +17.4 |
-| pole pair | 111.4 | 0.985 | -29.6 |
-| pole pair | 155.2 | 0.295 | -6.7 |
-| zero | 167.1 |  | +10.1 |
-| zero | 295.7 |  | +5.8 |
-| zero pair | 317.5 | 0.159 | +1.7 |
-| zero | 332.9 |  | +5.1 |
-| pole | 366.9 |  | -4.6 |
-| pole | 371.8 |  | -4.6 |
-| zero pair | 414.6 | 0.999 | +8.2 |
-| pole | 458.8 |  | -3.7 |
-| pole pair | 526.5 | 0.513 | -3.3 |
-| zero, RHP | 722.1 |  | -2.4 |
-| zero | 813.4 |  | +2.1 |
-| pole pair | 1014 | 0.955 | -3.2 |
-| zero | 1024 |  | +1.7 |
-| pole | 1119 |  | -1.5 |
-| pole | 1188 |  | -1.4 |
-| zero | 1504 |  | +1.1 |
-| 8 further rows | | | -0.9 |
-| sum: the phase of the loop | | | -94.8 |
-
-### 2 pF, 2.65 V: UGB 27.0 MHz, PM 82.2 deg
+### 2 pF, 1.65 V: UGB 26.6 MHz, PM 87.1 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.001018 |  | -90.0 |
-| zero | 49.07 |  | +28.8 |
-| pole | 57.92 |  | -25.0 |
-| zero | 94.47 |  | +16.0 |
-| pole pair | 107 | 0.984 | -27.9 |
-| zero | 135.2 |  | +11.3 |
-| pole pair | 141.9 | 0.312 | -7.0 |
-| zero pair | 324.4 | 0.999 | +9.5 |
-| pole | 336.5 |  | -4.6 |
-| pole pair | 421.7 | 0.518 | -3.8 |
-| zero | 529.3 |  | +2.9 |
-| zero pair, RHP | 674.7 | -0.397 | -1.8 |
-| pole | 690.5 |  | -2.2 |
-| pole pair | 925.8 | 0.979 | -3.3 |
-| pole | 949.2 |  | -1.6 |
-| zero pair | 978.9 | 0.996 | +3.1 |
-| zero | 1048 |  | +1.5 |
-| pole pair | 1056 | 0.995 | -2.9 |
-| zero | 1289 |  | +1.2 |
-| 8 further rows | | | -1.9 |
-| sum: the phase of the loop | | | -97.8 |
+| pole | 0.001143 |  | -90.0 |
+| zero | 47.77 |  | +29.1 |
+| pole | 57.51 |  | -24.8 |
+| zero | 75.03 |  | +19.5 |
+| pole | 84.29 |  | -17.5 |
+| zero | 93.42 |  | +15.9 |
+| pole pair | 103.1 | 0.983 | -28.5 |
+| pole pair | 151.6 | 0.297 | -6.1 |
+| zero | 160.7 |  | +9.4 |
+| zero pair | 277 | 0.152 | +1.7 |
+| zero | 294.1 |  | +5.2 |
+| zero | 412.5 |  | +3.7 |
+| pole | 444.1 |  | -3.4 |
+| pole pair | 479.9 | 0.496 | -3.2 |
+| zero, RHP | 633.4 |  | -2.4 |
+| zero | 788.6 |  | +1.9 |
+| pole pair | 1007 | 0.959 | -2.9 |
+| zero | 1025 |  | +1.5 |
+| pole | 1123 |  | -1.4 |
+| pole | 1195 |  | -1.3 |
+| zero | 1511 |  | +1.0 |
+| 9 further rows | | | -0.3 |
+| sum: the phase of the loop | | | -92.9 |
 
-### 5 pF, 0.65 V: UGB 28.5 MHz, PM 80.7 deg
-
-| root | f MHz | zeta | phase deg |
-|---|---|---|---|
-| pole | 0.00252 |  | -90.0 |
-| zero | 49.06 |  | +30.2 |
-| pole | 60.78 |  | -25.1 |
-| zero | 94.9 |  | +16.7 |
-| pole pair | 98.41 | 0.969 | -31.5 |
-| pole pair | 151.5 | 0.428 | -9.5 |
-| zero pair | 170.5 | 0.766 | +14.8 |
-| pole pair | 182.2 | 0.729 | -13.2 |
-| zero pair | 233.3 | 0.991 | +13.8 |
-| pole | 237.6 |  | -6.8 |
-| zero | 279 |  | +5.8 |
-| zero pair | 320.6 | 0.296 | +3.0 |
-| pole | 367.4 |  | -4.4 |
-| zero pair | 453.9 | 1.000 | +7.2 |
-| zero, RHP | 479.4 |  | -3.4 |
-| pole pair | 563 | 0.587 | -3.4 |
-| pole pair | 911.7 | 0.929 | -3.3 |
-| zero | 1013 |  | +1.6 |
-| pole | 1069 |  | -1.5 |
-| pole | 1398 |  | -1.2 |
-| 8 further rows | | | +0.9 |
-| sum: the phase of the loop | | | -99.3 |
-
-### 5 pF, 1.65 V: UGB 29.5 MHz, PM 78.5 deg
+### 2 pF, 2.65 V: UGB 24.0 MHz, PM 83.8 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.001413 |  | -90.0 |
-| zero | 49.07 |  | +31.0 |
-| pole | 61.09 |  | -25.8 |
-| zero | 94.8 |  | +17.3 |
-| pole pair | 98.84 | 0.970 | -32.5 |
-| pole pair | 148.7 | 0.427 | -10.0 |
-| zero | 167.1 |  | +10.0 |
-| zero | 295.7 |  | +5.7 |
-| zero pair | 317.5 | 0.159 | +1.7 |
-| zero | 332.9 |  | +5.1 |
-| pole | 367.6 |  | -4.6 |
-| pole | 371.8 |  | -4.5 |
-| zero pair | 414.6 | 0.999 | +8.1 |
-| pole | 458.8 |  | -3.7 |
-| pole pair | 499.2 | 0.568 | -3.9 |
-| zero, RHP | 722.1 |  | -2.3 |
-| zero | 813.4 |  | +2.1 |
-| pole pair | 876.6 | 0.946 | -3.7 |
-| zero | 917.8 |  | +1.8 |
-| pole | 970.6 |  | -1.7 |
-| zero | 1024 |  | +1.7 |
-| pole | 1086 |  | -1.6 |
-| pole | 1247 |  | -1.4 |
-| zero | 1504 |  | +1.1 |
-| 7 further rows | | | -1.6 |
-| sum: the phase of the loop | | | -101.5 |
+| pole | 0.0008337 |  | -90.0 |
+| zero | 47.78 |  | +26.7 |
+| pole pair | 60.07 | 1.000 | -43.6 |
+| zero pair | 73.68 | 1.000 | +36.1 |
+| pole pair | 97.96 | 0.970 | -26.8 |
+| zero | 126.4 |  | +10.8 |
+| pole pair | 139 | 0.312 | -6.3 |
+| zero pair | 319.8 | 0.999 | +8.6 |
+| pole | 326.5 |  | -4.2 |
+| pole pair | 381.2 | 0.505 | -3.7 |
+| zero | 524.6 |  | +2.6 |
+| zero pair, RHP | 674.2 | -0.398 | -1.6 |
+| pole | 690.4 |  | -2.0 |
+| pole pair | 922.4 | 0.985 | -2.9 |
+| pole | 937 |  | -1.5 |
+| zero pair | 981.1 | 0.996 | +2.8 |
+| zero | 1048 |  | +1.3 |
+| pole pair | 1060 | 0.995 | -2.6 |
+| zero | 1294 |  | +1.1 |
+| 7 further rows | | | -0.9 |
+| sum: the phase of the loop | | | -96.2 |
 
-### 5 pF, 2.65 V: UGB 26.7 MHz, PM 75.5 deg
+### 5 pF, 0.65 V: UGB 25.5 MHz, PM 83.5 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.001018 |  | -90.0 |
-| zero | 49.07 |  | +28.6 |
-| pole | 64.04 |  | -22.7 |
-| pole | 70.85 |  | -20.7 |
-| zero | 78 |  | +18.9 |
-| zero | 94.47 |  | +15.8 |
-| pole pair | 97.34 | 0.969 | -29.9 |
-| zero | 135.2 |  | +11.2 |
-| pole pair | 139.1 | 0.468 | -10.6 |
-| pole pair | 163.2 | 0.715 | -13.5 |
-| zero pair | 172.5 | 0.638 | +11.5 |
-| zero pair | 324.4 | 0.999 | +9.4 |
-| pole | 336.5 |  | -4.5 |
-| pole pair | 396.9 | 0.556 | -4.3 |
-| zero | 529.3 |  | +2.9 |
-| zero pair, RHP | 674.7 | -0.397 | -1.8 |
-| pole | 690.4 |  | -2.2 |
-| pole pair | 800.2 | 0.971 | -3.7 |
-| zero pair | 978.9 | 0.996 | +3.1 |
-| pole | 989.2 |  | -1.5 |
-| zero | 1048 |  | +1.5 |
-| pole pair | 1072 | 0.998 | -2.9 |
-| zero | 1289 |  | +1.2 |
-| 6 further rows | | | -0.2 |
-| sum: the phase of the loop | | | -104.5 |
+| pole | 0.002065 |  | -90.0 |
+| zero | 47.77 |  | +28.1 |
+| pole | 60.14 |  | -23.0 |
+| zero | 75.07 |  | +18.8 |
+| pole pair | 86.5 | 0.956 | -31.7 |
+| zero | 94.65 |  | +15.1 |
+| pole | 104.4 |  | -13.7 |
+| pole pair | 150.7 | 0.433 | -8.6 |
+| doublet (zero pair, pole pair) | 172.4 |  | +1.3 |
+| zero pair | 225.3 | 0.991 | +12.8 |
+| pole | 237.6 |  | -6.1 |
+| zero | 278.5 |  | +5.2 |
+| zero pair | 281.8 | 0.301 | +3.1 |
+| pole | 347.7 |  | -4.2 |
+| zero | 405.2 |  | +3.6 |
+| zero, RHP | 427.4 |  | -3.4 |
+| zero | 464.3 |  | +3.1 |
+| pole | 489.2 |  | -3.0 |
+| pole pair | 508.1 | 0.575 | -3.3 |
+| zero | 513 |  | +2.8 |
+| pole pair | 913.2 | 0.931 | -3.0 |
+| zero | 1015 |  | +1.4 |
+| pole | 1073 |  | -1.4 |
+| pole | 1408 |  | -1.0 |
+| 6 further rows | | | +0.5 |
+| sum: the phase of the loop | | | -96.5 |
 
-### 10 pF, 0.65 V: UGB 27.5 MHz, PM 71.4 deg
-
-| root | f MHz | zeta | phase deg |
-|---|---|---|---|
-| pole | 0.002519 |  | -90.0 |
-| zero | 49.06 |  | +29.2 |
-| pole pair | 66.19 | 0.945 | -43.5 |
-| pole | 83.96 |  | -18.1 |
-| zero | 94.9 |  | +16.1 |
-| pole pair | 158.5 | 0.524 | -10.6 |
-| zero pair | 170.5 | 0.766 | +14.2 |
-| pole pair | 186.8 | 0.795 | -13.4 |
-| zero pair | 233.3 | 0.991 | +13.3 |
-| pole | 237.6 |  | -6.6 |
-| zero | 279 |  | +5.6 |
-| zero pair | 320.6 | 0.296 | +2.9 |
-| pole | 368.5 |  | -4.3 |
-| zero pair | 453.9 | 1.000 | +6.9 |
-| zero, RHP | 479.4 |  | -3.3 |
-| pole pair | 545.8 | 0.656 | -3.8 |
-| pole pair | 815.8 | 0.917 | -3.5 |
-| zero | 1013 |  | +1.6 |
-| pole | 1066 |  | -1.5 |
-| pole | 1409 |  | -1.1 |
-| 8 further rows | | | +1.1 |
-| sum: the phase of the loop | | | -108.6 |
-
-### 10 pF, 1.65 V: UGB 28.3 MHz, PM 68.8 deg
+### 5 pF, 1.65 V: UGB 26.4 MHz, PM 81.2 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.001413 |  | -90.0 |
-| zero | 49.07 |  | +30.0 |
-| pole pair | 65.86 | 0.942 | -44.8 |
-| pole | 84.94 |  | -18.4 |
-| zero | 94.8 |  | +16.6 |
-| pole pair | 157.6 | 0.524 | -11.0 |
-| zero | 167.1 |  | +9.6 |
-| doublet (zero pair, pole pair) | 173.7 |  | -1.6 |
-| zero | 295.7 |  | +5.5 |
-| zero pair | 317.5 | 0.159 | +1.6 |
-| zero | 332.9 |  | +4.9 |
-| pole | 368.8 |  | -4.4 |
-| pole | 371.9 |  | -4.4 |
-| zero pair | 414.6 | 0.999 | +7.8 |
-| pole | 458.8 |  | -3.5 |
-| pole pair | 479.1 | 0.623 | -4.2 |
-| zero, RHP | 722.1 |  | -2.2 |
-| pole pair | 792.2 | 0.941 | -3.9 |
-| zero | 813.4 |  | +2.0 |
-| zero | 917.8 |  | +1.8 |
-| pole | 1076 |  | -1.5 |
-| pole | 1264 |  | -1.3 |
-| zero | 1504 |  | +1.1 |
-| 7 further rows | | | -0.8 |
-| sum: the phase of the loop | | | -111.2 |
+| pole | 0.001143 |  | -90.0 |
+| zero | 47.77 |  | +29.0 |
+| pole | 60.74 |  | -23.5 |
+| zero | 75.03 |  | +19.4 |
+| pole pair | 86.94 | 0.960 | -32.8 |
+| pole pair | 147.9 | 0.431 | -9.0 |
+| zero | 160.7 |  | +9.3 |
+| zero pair | 277 | 0.152 | +1.7 |
+| zero | 294.1 |  | +5.1 |
+| zero | 412.5 |  | +3.7 |
+| pole | 444.1 |  | -3.4 |
+| pole pair | 450.6 | 0.557 | -3.8 |
+| zero, RHP | 633.4 |  | -2.4 |
+| zero | 788.6 |  | +1.9 |
+| pole pair | 875.2 | 0.949 | -3.3 |
+| zero | 1025 |  | +1.5 |
+| pole | 1089 |  | -1.4 |
+| pole | 1256 |  | -1.2 |
+| zero | 1511 |  | +1.0 |
+| 10 further rows | | | -0.7 |
+| sum: the phase of the loop | | | -98.8 |
 
-### 10 pF, 2.65 V: UGB 25.6 MHz, PM 65.8 deg
+### 5 pF, 2.65 V: UGB 23.8 MHz, PM 77.8 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.001018 |  | -90.0 |
-| zero | 49.07 |  | +27.5 |
-| pole pair | 61.16 | 0.939 | -43.6 |
-| zero | 78 |  | +18.2 |
-| pole pair | 83.07 | 0.994 | -34.1 |
-| zero | 94.47 |  | +15.2 |
-| zero | 135.2 |  | +10.7 |
-| pole pair | 155.6 | 0.550 | -10.5 |
-| pole pair | 162 | 0.811 | -14.7 |
-| zero pair | 172.5 | 0.638 | +11.0 |
-| zero pair | 324.4 | 0.999 | +9.0 |
-| pole | 336.5 |  | -4.3 |
-| pole | 372.1 |  | -3.9 |
-| pole pair | 376.4 | 0.595 | -4.6 |
-| zero | 383.3 |  | +3.8 |
-| zero | 529.3 |  | +2.8 |
-| zero pair, RHP | 674.7 | -0.397 | -1.7 |
-| pole | 690.4 |  | -2.1 |
-| pole pair | 731.4 | 0.972 | -3.9 |
-| zero pair | 978.9 | 0.996 | +3.0 |
-| pole pair | 1073 | 0.999 | -2.7 |
-| zero | 1289 |  | +1.1 |
-| 6 further rows | | | -0.1 |
-| sum: the phase of the loop | | | -114.2 |
+| pole | 0.0008337 |  | -90.0 |
+| zero | 47.78 |  | +26.5 |
+| pole pair | 60.58 | 0.994 | -42.8 |
+| zero pair | 73.68 | 1.000 | +35.8 |
+| pole pair | 89.51 | 0.945 | -28.4 |
+| zero | 126.4 |  | +10.7 |
+| pole pair | 138.8 | 0.467 | -9.4 |
+| doublet (pole pair, zero pair) | 158.7 |  | -1.3 |
+| zero pair | 319.8 | 0.999 | +8.5 |
+| pole | 326.5 |  | -4.2 |
+| pole | 350.4 |  | -3.9 |
+| pole pair | 354.7 | 0.550 | -4.2 |
+| zero | 362 |  | +3.8 |
+| zero | 524.6 |  | +2.6 |
+| zero pair, RHP | 674.2 | -0.398 | -1.6 |
+| pole | 690.4 |  | -2.0 |
+| pole pair | 796.6 | 0.976 | -3.3 |
+| zero pair | 981.1 | 0.996 | +2.8 |
+| pole | 989.6 |  | -1.4 |
+| zero | 1048 |  | +1.3 |
+| pole pair | 1076 | 0.998 | -2.5 |
+| zero | 1294 |  | +1.1 |
+| 5 further rows | | | -0.2 |
+| sum: the phase of the loop | | | -102.2 |
 
-### 20 pF, 0.65 V: UGB 24.6 MHz, PM 58.2 deg
-
-| root | f MHz | zeta | phase deg |
-|---|---|---|---|
-| pole | 0.002518 |  | -90.0 |
-| pole pair | 45.21 | 0.940 | -55.5 |
-| zero | 49.06 |  | +26.6 |
-| zero | 110.3 |  | +12.6 |
-| pole | 116.3 |  | -11.9 |
-| doublet (pole pair, zero pair) | 166.6 |  | +3.3 |
-| pole pair | 204.4 | 0.848 | -11.7 |
-| zero pair | 233.3 | 0.991 | +11.9 |
-| pole | 237.6 |  | -5.9 |
-| zero | 279 |  | +5.0 |
-| zero pair | 320.6 | 0.296 | +2.6 |
-| pole | 371 |  | -3.8 |
-| zero pair | 453.9 | 1.000 | +6.2 |
-| zero, RHP | 479.4 |  | -2.9 |
-| pole pair | 535 | 0.739 | -3.9 |
-| pole pair | 732.3 | 0.898 | -3.5 |
-| 10 further rows | | | -1.0 |
-| sum: the phase of the loop | | | -121.8 |
-
-### 20 pF, 1.65 V: UGB 25.2 MHz, PM 55.5 deg
+### 10 pF, 0.65 V: UGB 24.8 MHz, PM 75.0 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.001412 |  | -90.0 |
-| pole pair | 44.77 | 0.940 | -57.1 |
-| zero | 49.07 |  | +27.1 |
-| pole pair | 166.1 | 0.549 | -9.7 |
-| zero | 167.1 |  | +8.6 |
-| zero pair | 173.7 | 0.688 | +11.5 |
-| pole pair | 197.6 | 0.855 | -12.5 |
-| zero | 295.7 |  | +4.9 |
-| zero pair | 317.5 | 0.159 | +1.4 |
-| zero | 332.9 |  | +4.3 |
-| pole | 371.1 |  | -3.9 |
-| pole | 372.1 |  | -3.9 |
-| zero pair | 414.6 | 0.999 | +6.9 |
-| pole | 458.8 |  | -3.1 |
-| pole pair | 461.3 | 0.684 | -4.3 |
-| zero, RHP | 722.1 |  | -2.0 |
-| pole pair | 722.7 | 0.937 | -3.7 |
-| zero | 813.4 |  | +1.8 |
-| zero | 917.8 |  | +1.6 |
+| pole | 0.002064 |  | -90.0 |
+| zero | 47.77 |  | +27.4 |
+| pole pair | 64.42 | 0.912 | -39.5 |
+| pole | 67.14 |  | -20.3 |
+| zero | 75.07 |  | +18.3 |
+| zero | 94.65 |  | +14.7 |
+| pole | 107.8 |  | -13.0 |
+| pole pair | 160 | 0.523 | -9.4 |
+| zero pair | 225.3 | 0.991 | +12.5 |
+| pole | 237.6 |  | -6.0 |
+| zero | 278.5 |  | +5.1 |
+| zero pair | 281.8 | 0.301 | +3.1 |
+| pole | 348.9 |  | -4.1 |
+| zero | 405.2 |  | +3.5 |
+| zero, RHP | 427.4 |  | -3.3 |
+| zero | 464.3 |  | +3.1 |
+| pole pair | 484.6 | 0.651 | -3.8 |
+| pole pair | 823.7 | 0.919 | -3.2 |
+| zero | 1015 |  | +1.4 |
 | pole | 1069 |  | -1.3 |
-| pole | 1273 |  | -1.1 |
-| 9 further rows | | | -0.0 |
-| sum: the phase of the loop | | | -124.5 |
+| pole | 1419 |  | -1.0 |
+| 8 further rows | | | +0.9 |
+| sum: the phase of the loop | | | -105.0 |
 
-### 20 pF, 2.65 V: UGB 22.7 MHz, PM 52.7 deg
+### 10 pF, 1.65 V: UGB 25.6 MHz, PM 72.3 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.001018 |  | -90.0 |
-| pole pair | 41.9 | 0.954 | -55.6 |
-| zero | 49.07 |  | +24.8 |
-| pole | 88.84 |  | -14.3 |
-| zero | 94.47 |  | +13.5 |
-| zero | 135.2 |  | +9.5 |
-| pole pair | 180.9 | 0.874 | -12.5 |
-| zero pair | 324.4 | 0.999 | +8.0 |
-| pole | 336.6 |  | -3.9 |
-| pole pair | 356.2 | 0.633 | -4.6 |
-| zero | 529.3 |  | +2.5 |
-| doublet (zero pair, RHP, pole pair) | 674.7 |  | -5.3 |
-| pole | 690.4 |  | -1.9 |
-| zero pair | 978.9 | 0.996 | +2.6 |
-| pole pair | 1072 | 0.999 | -2.4 |
-| zero | 1289 |  | +1.0 |
-| 9 further rows | | | +1.3 |
-| sum: the phase of the loop | | | -127.3 |
+| pole | 0.001143 |  | -90.0 |
+| zero | 47.77 |  | +28.2 |
+| pole pair | 63.57 | 0.915 | -41.3 |
+| pole | 68.53 |  | -20.5 |
+| zero | 75.03 |  | +18.8 |
+| zero | 93.42 |  | +15.3 |
+| pole | 99.55 |  | -14.4 |
+| pole pair | 159.1 | 0.521 | -9.8 |
+| zero | 160.7 |  | +9.0 |
+| doublet (zero pair, pole pair) | 170.5 |  | -1.2 |
+| zero pair | 277 | 0.152 | +1.6 |
+| zero | 294.1 |  | +5.0 |
+| zero | 331.6 |  | +4.4 |
+| pole | 349.2 |  | -4.2 |
+| zero | 412.5 |  | +3.5 |
+| pole pair | 426.2 | 0.621 | -4.3 |
+| pole | 444.1 |  | -3.3 |
+| zero, RHP | 633.4 |  | -2.3 |
+| zero | 788.6 |  | +1.9 |
+| pole pair | 794.4 | 0.943 | -3.5 |
+| zero | 938.4 |  | +1.6 |
+| pole | 1078 |  | -1.4 |
+| pole | 1274 |  | -1.2 |
+| 8 further rows | | | +0.1 |
+| sum: the phase of the loop | | | -107.7 |
+
+### 10 pF, 2.65 V: UGB 23.0 MHz, PM 68.9 deg
+
+| root | f MHz | zeta | phase deg |
+|---|---|---|---|
+| pole | 0.0008336 |  | -90.0 |
+| zero | 47.78 |  | +25.7 |
+| pole pair | 60.64 | 0.947 | -40.0 |
+| pole pair | 70.06 | 0.973 | -35.6 |
+| zero pair | 73.68 | 1.000 | +34.7 |
+| zero | 126.4 |  | +10.3 |
+| pole pair | 156.7 | 0.536 | -9.1 |
+| pole pair | 157.4 | 0.760 | -12.8 |
+| zero pair | 166.1 | 0.620 | +9.9 |
+| zero pair | 319.8 | 0.999 | +8.2 |
+| pole | 326.5 |  | -4.0 |
+| pole pair | 330.7 | 0.595 | -4.8 |
+| zero | 524.6 |  | +2.5 |
+| zero pair, RHP | 674.2 | -0.398 | -1.6 |
+| pole | 690.3 |  | -1.9 |
+| pole pair | 729.9 | 0.976 | -3.5 |
+| zero pair | 981.1 | 0.996 | +2.7 |
+| pole pair | 1078 | 0.999 | -2.4 |
+| zero | 1294 |  | +1.0 |
+| 7 further rows | | | -0.4 |
+| sum: the phase of the loop | | | -111.1 |
+
+### 20 pF, 0.65 V: UGB 22.6 MHz, PM 62.3 deg
+
+| root | f MHz | zeta | phase deg |
+|---|---|---|---|
+| pole | 0.002064 |  | -90.0 |
+| pole pair | 44.69 | 0.921 | -51.3 |
+| zero | 47.77 |  | +25.3 |
+| zero | 94.65 |  | +13.4 |
+| pole | 109.2 |  | -11.7 |
+| doublet (pole pair, zero pair) | 167.8 |  | +2.7 |
+| pole pair | 195.8 | 0.783 | -10.4 |
+| zero pair | 225.3 | 0.991 | +11.3 |
+| pole | 237.6 |  | -5.4 |
+| zero | 278.5 |  | +4.6 |
+| zero pair | 281.8 | 0.301 | +2.8 |
+| pole | 351.4 |  | -3.7 |
+| zero | 405.2 |  | +3.2 |
+| zero, RHP | 427.4 |  | -3.0 |
+| pole pair | 461.1 | 0.743 | -4.2 |
+| zero | 464.3 |  | +2.8 |
+| pole pair | 751.7 | 0.902 | -3.1 |
+| zero | 1015 |  | +1.3 |
+| pole | 1066 |  | -1.2 |
+| 9 further rows | | | -1.2 |
+| sum: the phase of the loop | | | -117.7 |
+
+### 20 pF, 1.65 V: UGB 23.1 MHz, PM 59.3 deg
+
+| root | f MHz | zeta | phase deg |
+|---|---|---|---|
+| pole | 0.001143 |  | -90.0 |
+| pole pair | 44 | 0.924 | -53.2 |
+| zero | 47.77 |  | +25.8 |
+| zero | 93.42 |  | +13.9 |
+| pole | 101.5 |  | -12.8 |
+| zero | 160.7 |  | +8.2 |
+| doublet (pole pair, zero pair) | 167.3 |  | +1.7 |
+| pole pair | 190.8 | 0.793 | -11.0 |
+| zero pair | 277 | 0.152 | +1.5 |
+| zero | 294.1 |  | +4.5 |
+| zero | 331.6 |  | +4.0 |
+| pole | 351.9 |  | -3.8 |
+| pole pair | 400.8 | 0.694 | -4.6 |
+| zero | 412.5 |  | +3.2 |
+| pole | 444.1 |  | -3.0 |
+| zero, RHP | 633.4 |  | -2.1 |
+| pole pair | 729.4 | 0.939 | -3.4 |
+| zero | 788.6 |  | +1.7 |
+| zero | 938.4 |  | +1.4 |
+| pole | 1071 |  | -1.2 |
+| pole | 1282 |  | -1.0 |
+| 9 further rows | | | -0.4 |
+| sum: the phase of the loop | | | -120.7 |
+
+### 20 pF, 2.65 V: UGB 20.7 MHz, PM 56.2 deg
+
+| root | f MHz | zeta | phase deg |
+|---|---|---|---|
+| pole | 0.0008335 |  | -90.0 |
+| pole pair | 41.14 | 0.952 | -52.0 |
+| zero | 47.78 |  | +23.4 |
+| zero | 126.4 |  | +9.3 |
+| doublet (pole pair, zero pair) | 165.2 |  | +1.0 |
+| pole pair | 178.9 | 0.825 | -10.9 |
+| pole pair | 303.3 | 0.640 | -5.0 |
+| zero pair | 319.8 | 0.999 | +7.4 |
+| pole | 326.5 |  | -3.6 |
+| zero | 524.6 |  | +2.3 |
+| doublet (zero pair, RHP, pole pair) | 674.2 |  | -4.8 |
+| pole | 690.3 |  | -1.7 |
+| zero pair | 981.1 | 0.996 | +2.4 |
+| pole pair | 1077 | 0.999 | -2.2 |
+| 9 further rows | | | +0.8 |
+| sum: the phase of the loop | | | -123.8 |
