@@ -34,7 +34,7 @@ VOUT out 0 {vdd/2}
 XRB2 vmid fb2 0 rsil w=4u l=66.8u m=1 b=0
 XCA2 out fb2 cap_cmim w=51u l=51u m=1
 XRB1 vmid fb1 0 rsil w=1u l=142.9u m=1 b=0
-XCA1 out fb1 cap_cmim w=18.3u l=18.3u m=1
+XCA1 out fb1 cap_cmim w=25.8u l=25.8u m=1
 XCB1 fb1 vmid cap_cmim w=25.8u l=25.8u m=1
 
 * CXN and CXP: the hold clamps drive the summing nodes' capacitors
@@ -44,7 +44,9 @@ XCXP xgp 0 cap_cmim w=63.2u l=63.2u m=1
 * test current into VMID: ac for the impedance, pulses for the Ca currents
 IT 0 vmid dc 0 ac 1 pwl(0 0 1u 0 1.001u {ipulse} 1.01u {ipulse} 1.011u 0 1.3u 0 1.301u {-ipulse} 1.31u {-ipulse} 1.311u 0)
 
-.option method=gear reltol=1e-4
+* Outside the hold XGN and XGP carry only their capacitors and off clamp devices. Without a
+* shunt the operating point failed at fast, so 1 TOhm goes on every node, as in the wake deck.
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=1000
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ XMPT TP PB VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 ; tail 120 uA, 12 bias unit
 * high steering: the pMOS tail into the nMOS pair as TP nears VDD
 XMSP SDH VRH TP VDD sg13_hv_pmos w=288u l=1u ng=24 m=1 ; 5 uA a finger at full steer, near weak inversion, so it turns from a few uA to the whole tail within about 0.2 V of TP
 XMSH1 SDH SDH VSS VSS sg13_hv_nmos w=12u l=1u ng=3 m=1 ; mirror input
-XMSH2 TN SDH VSS VSS sg13_hv_nmos w=28u l=1u ng=7 m=1 ; 3:7, below 1:3 because the nMOS gm grows faster than the root of its current at fast
+XMSH2 TN SDH VSS VSS sg13_hv_nmos w=30.8u l=1u ng=7 m=1 ; 3:7.7, below 1:3 because the nMOS gm grows faster than the root of its current at fast; 4.4 um fingers hold gm1 within 15 % at slow and at fast
 
 * low steering: the nMOS tail into the pMOS pair as TN nears VSS
 XMSN SDL VRL TN VSS sg13_hv_nmos w=192u l=1u ng=24 m=1 ; 5 uA a finger at full steer, as XMSP
