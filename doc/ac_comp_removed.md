@@ -8,11 +8,11 @@ unstable in a transient.
 
 | removed | what it does | UGB (MHz) | PM (deg) | 0 dB crossings | A0 (dB) |
 |---|---|---|---|---|---|
-| nothing | the circuit as it is | 31.37 | 70.65 | 1 | 87.62 |
-| Cc | current buffer GN -> CCS: loads XGP with about Cc (part 1) | 32.01 | 70.75 | 1 | 87.62 |
-| Rm-Cm | damps FVF1's output resonance with the PMOS gate (part 2) | 31.36 | 70.7 | 1 | 87.62 |
-| Ca1 | PMB with gma1 into the bottom folding nodes (part 3) | 34.61 | 63.26 | 1 | 87.62 |
-| CB1 | the designed capacitor at FB1, sets z3 (part 3) | 30.74 | 70.21 | 1 | 87.62 |
-| Ca2 | PMP with gma2 into the top folding nodes: most of the Miller-like effect (part 4) | 49.96 | 2.925 | 1 | 87.62 |
-| CXN | damping capacitance of XGN (second review, case 4) | 31.09 | 79.68 | 1 | 87.62 |
-| CXP | damping capacitance of XGP beside Cc | 31.62 | 75.4 | 3 | 87.62 |
+| nothing | the circuit as it is | 24.97 | 72.44 | 1 | 86.07 |
+| Cc | current buffer GN -> CCS: loads XGP with about Cc (part 1) | 25.52 | 73.26 | 1 | 86.07 |
+| Rm-Cm | damps FVF1's output resonance with the PMOS gate (part 2) | 24.97 | 72.42 | 1 | 86.07 |
+| Ca1 | PMB with gma1 into the bottom folding nodes (part 3) | 29.53 | 60.85 | 1 | 86.07 |
+| CB1 | the designed capacitor at FB1, sets z3 (part 3) | 24.38 | 71.66 | 1 | 86.07 |
+| Ca2 | PMP with gma2 into the top folding nodes: most of the Miller-like effect (part 4) | 45.22 | 17.81 | 1 | 86.07 |
+| CXN | damping capacitance of XGN (second review, case 4) | 27.37 | 84.58 | 1 | 86.07 |
+| CXP | damping capacitance of XGP beside Cc | 24.83 | -106.1 | 3 | 86.07 |

@@ -2,22 +2,22 @@
 
 The nodal model of `model/smallsignal.py`, fitted at typical, is set here beside the open loop of the transistors from the ac bench at typical (extracted core). The loop is broken at INN with INP at AC ground, and the local loops stay closed. A row is marked when the model's PM differs from ngspice's by more than 5 deg, or its UGB or its A0 by more than 10%.
 
-The fit is `model/fit/typ.toml`, made on sources with SHA-256 `ec9fac8ca90cc3ef`. You can remake this page with `make model-vs-ac`, or refit every corner and remake it with `make fits`.
+The fit is `model/fit/typ.toml`, made on sources with SHA-256 `f055d02ae01ab98c`. You can remake this page with `make model-vs-ac`, or refit every corner and remake it with `make fits`.
 
 | load pF | level V | A0 dB ngspice | A0 dB model | UGB MHz ngspice | UGB MHz model | PM deg ngspice | PM deg model | RHP poles, model | off |
 |---|---|---|---|---|---|---|---|---|---|
 | 2 | 0.65 | 80.7 | 81.3 | 25.2 | 25.7 | 88.5 | 89.1 | 0 |  |
 | 2 | 1.65 | 86.1 | 86.8 | 25.9 | 26.6 | 86.7 | 87.1 | 0 |  |
-| 2 | 2.65 | 88.1 | 88.8 | 23.3 | 24.0 | 85.2 | 83.8 | 0 |  |
+| 2 | 2.65 | 88.7 | 89.4 | 24.1 | 24.9 | 84.8 | 83.2 | 0 |  |
 | 5 | 0.65 | 80.7 | 81.3 | 25.1 | 25.5 | 83.1 | 83.5 | 0 |  |
 | 5 | 1.65 | 86.1 | 86.8 | 25.8 | 26.4 | 81.0 | 81.2 | 0 |  |
-| 5 | 2.65 | 88.1 | 88.8 | 23.1 | 23.8 | 79.5 | 77.8 | 0 |  |
+| 5 | 2.65 | 88.7 | 89.4 | 23.9 | 24.7 | 78.8 | 76.9 | 0 |  |
 | 10 | 0.65 | 80.7 | 81.3 | 24.4 | 24.8 | 74.9 | 75.0 | 0 |  |
 | 10 | 1.65 | 86.1 | 86.8 | 25.0 | 25.6 | 72.4 | 72.3 | 0 |  |
-| 10 | 2.65 | 88.1 | 88.8 | 22.3 | 23.0 | 71.0 | 68.9 | 0 |  |
+| 10 | 2.65 | 88.7 | 89.4 | 23.0 | 23.7 | 69.9 | 67.7 | 0 |  |
 | 20 | 0.65 | 80.7 | 81.3 | 22.3 | 22.6 | 62.4 | 62.3 | 0 |  |
 | 20 | 1.65 | 86.1 | 86.8 | 22.6 | 23.1 | 59.8 | 59.3 | 0 |  |
-| 20 | 2.65 | 88.1 | 88.8 | 20.2 | 20.7 | 58.5 | 56.2 | 0 |  |
+| 20 | 2.65 | 88.7 | 89.4 | 20.7 | 21.2 | 57.3 | 54.9 | 0 |  |
 
 0 of 12 rows are off.
 
@@ -31,16 +31,16 @@ Each complex pole pair of the model's buffer below 1 GHz is listed with its resi
 | 0.65 | 147.4 | 0.228 | 20.20 | yes |
 | 0.65 | 179.0 | 0.654 | 3.55 |  |
 | 0.65 | 528.8 | 0.494 | 2.85 |  |
-| 1.65 | 104.3 | 0.949 | 30.41 |  |
-| 1.65 | 141.4 | 0.229 | 20.71 | yes |
-| 1.65 | 172.5 | 0.652 | 1.20 |  |
+| 1.65 | 104.3 | 0.949 | 30.42 |  |
+| 1.65 | 141.4 | 0.229 | 20.70 | yes |
+| 1.65 | 172.5 | 0.653 | 1.21 |  |
 | 1.65 | 471.6 | 0.484 | 2.91 |  |
-| 2.65 | 62.8 | 0.993 | 15.62 |  |
-| 2.65 | 102.1 | 0.944 | 23.86 |  |
-| 2.65 | 127.2 | 0.259 | 23.52 | yes |
-| 2.65 | 163.0 | 0.643 | 1.87 |  |
-| 2.65 | 378.2 | 0.490 | 3.42 |  |
-| 2.65 | 931.0 | 0.982 | 0.24 |  |
+| 2.65 | 61.5 | 0.992 | 15.03 |  |
+| 2.65 | 102.1 | 0.942 | 24.77 |  |
+| 2.65 | 124.9 | 0.258 | 25.12 | yes |
+| 2.65 | 162.3 | 0.642 | 1.91 |  |
+| 2.65 | 368.6 | 0.490 | 3.61 |  |
+| 2.65 | 923.0 | 0.984 | 0.48 |  |
 
 3 pairs are marked.
 
@@ -86,50 +86,53 @@ For each case, the model's open-loop poles and zeros are listed with the phase t
 | pole | 57.51 |  | -24.8 |
 | zero | 75.03 |  | +19.5 |
 | pole | 84.29 |  | -17.5 |
-| zero | 93.42 |  | +15.9 |
+| zero | 93.43 |  | +15.9 |
 | pole pair | 103.1 | 0.983 | -28.5 |
 | pole pair | 151.6 | 0.297 | -6.1 |
 | zero | 160.7 |  | +9.4 |
-| zero pair | 277 | 0.152 | +1.7 |
-| zero | 294.1 |  | +5.2 |
-| zero | 412.5 |  | +3.7 |
+| zero pair | 277.1 | 0.152 | +1.7 |
+| zero | 293.6 |  | +5.2 |
+| zero | 330.6 |  | +4.6 |
+| pole | 347.2 |  | -4.4 |
+| zero | 412.8 |  | +3.7 |
 | pole | 444.1 |  | -3.4 |
 | pole pair | 479.9 | 0.496 | -3.2 |
-| zero, RHP | 633.4 |  | -2.4 |
-| zero | 788.6 |  | +1.9 |
+| zero, RHP | 633.7 |  | -2.4 |
+| zero | 789.1 |  | +1.9 |
 | pole pair | 1007 | 0.959 | -2.9 |
 | zero | 1025 |  | +1.5 |
 | pole | 1123 |  | -1.4 |
 | pole | 1195 |  | -1.3 |
 | zero | 1511 |  | +1.0 |
-| 9 further rows | | | -0.3 |
+| 8 further rows | | | -0.5 |
 | sum: the phase of the loop | | | -92.9 |
 
-### 2 pF, 2.65 V: UGB 24.0 MHz, PM 83.8 deg
+### 2 pF, 2.65 V: UGB 24.9 MHz, PM 83.2 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.0008337 |  | -90.0 |
-| zero | 47.78 |  | +26.7 |
-| pole pair | 60.07 | 1.000 | -43.6 |
-| zero pair | 73.68 | 1.000 | +36.1 |
-| pole pair | 97.96 | 0.970 | -26.8 |
-| zero | 126.4 |  | +10.8 |
-| pole pair | 139 | 0.312 | -6.3 |
-| zero pair | 319.8 | 0.999 | +8.6 |
-| pole | 326.5 |  | -4.2 |
-| pole pair | 381.2 | 0.505 | -3.7 |
-| zero | 524.6 |  | +2.6 |
-| zero pair, RHP | 674.2 | -0.398 | -1.6 |
-| pole | 690.4 |  | -2.0 |
-| pole pair | 922.4 | 0.985 | -2.9 |
-| pole | 937 |  | -1.5 |
-| zero pair | 981.1 | 0.996 | +2.8 |
-| zero | 1048 |  | +1.3 |
-| pole pair | 1060 | 0.995 | -2.6 |
-| zero | 1294 |  | +1.1 |
+| pole | 0.0008048 |  | -90.0 |
+| zero | 47.78 |  | +27.5 |
+| pole pair | 58.91 | 0.999 | -45.8 |
+| zero | 69.76 |  | +19.6 |
+| zero | 74.52 |  | +18.5 |
+| pole pair | 97.3 | 0.969 | -27.9 |
+| zero | 124.9 |  | +11.3 |
+| pole pair | 137.3 | 0.315 | -6.7 |
+| zero pair | 314 | 0.999 | +9.1 |
+| pole | 314.3 |  | -4.5 |
+| pole pair | 371.5 | 0.506 | -3.9 |
+| zero | 536.9 |  | +2.7 |
+| zero pair, RHP | 664.6 | -0.398 | -1.7 |
+| pole | 708.6 |  | -2.0 |
+| pole pair | 912 | 0.987 | -3.1 |
+| pole | 945.5 |  | -1.5 |
+| zero pair | 970.3 | 0.996 | +2.9 |
+| pole pair | 1032 | 0.995 | -2.8 |
+| zero | 1049 |  | +1.4 |
+| zero | 1259 |  | +1.1 |
 | 7 further rows | | | -0.9 |
-| sum: the phase of the loop | | | -96.2 |
+| sum: the phase of the loop | | | -96.8 |
 
 ### 5 pF, 0.65 V: UGB 25.5 MHz, PM 83.5 deg
 
@@ -173,49 +176,51 @@ For each case, the model's open-loop poles and zeros are listed with the phase t
 | pole pair | 86.94 | 0.960 | -32.8 |
 | pole pair | 147.9 | 0.431 | -9.0 |
 | zero | 160.7 |  | +9.3 |
-| zero pair | 277 | 0.152 | +1.7 |
-| zero | 294.1 |  | +5.1 |
-| zero | 412.5 |  | +3.7 |
+| zero pair | 277.1 | 0.152 | +1.7 |
+| zero | 293.6 |  | +5.1 |
+| zero | 330.6 |  | +4.6 |
+| pole | 347.9 |  | -4.3 |
+| zero | 412.8 |  | +3.7 |
 | pole | 444.1 |  | -3.4 |
 | pole pair | 450.6 | 0.557 | -3.8 |
-| zero, RHP | 633.4 |  | -2.4 |
-| zero | 788.6 |  | +1.9 |
+| zero, RHP | 633.7 |  | -2.4 |
+| zero | 789.1 |  | +1.9 |
 | pole pair | 875.2 | 0.949 | -3.3 |
 | zero | 1025 |  | +1.5 |
 | pole | 1089 |  | -1.4 |
 | pole | 1256 |  | -1.2 |
 | zero | 1511 |  | +1.0 |
-| 10 further rows | | | -0.7 |
+| 9 further rows | | | -0.9 |
 | sum: the phase of the loop | | | -98.8 |
 
-### 5 pF, 2.65 V: UGB 23.8 MHz, PM 77.8 deg
+### 5 pF, 2.65 V: UGB 24.7 MHz, PM 76.9 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.0008337 |  | -90.0 |
-| zero | 47.78 |  | +26.5 |
-| pole pair | 60.58 | 0.994 | -42.8 |
-| zero pair | 73.68 | 1.000 | +35.8 |
-| pole pair | 89.51 | 0.945 | -28.4 |
-| zero | 126.4 |  | +10.7 |
-| pole pair | 138.8 | 0.467 | -9.4 |
-| doublet (pole pair, zero pair) | 158.7 |  | -1.3 |
-| zero pair | 319.8 | 0.999 | +8.5 |
-| pole | 326.5 |  | -4.2 |
-| pole | 350.4 |  | -3.9 |
-| pole pair | 354.7 | 0.550 | -4.2 |
-| zero | 362 |  | +3.8 |
-| zero | 524.6 |  | +2.6 |
-| zero pair, RHP | 674.2 | -0.398 | -1.6 |
-| pole | 690.4 |  | -2.0 |
-| pole pair | 796.6 | 0.976 | -3.3 |
-| zero pair | 981.1 | 0.996 | +2.8 |
-| pole | 989.6 |  | -1.4 |
-| zero | 1048 |  | +1.3 |
-| pole pair | 1076 | 0.998 | -2.5 |
-| zero | 1294 |  | +1.1 |
-| 5 further rows | | | -0.2 |
-| sum: the phase of the loop | | | -102.2 |
+| pole | 0.0008047 |  | -90.0 |
+| zero | 47.78 |  | +27.3 |
+| pole pair | 59.29 | 0.994 | -45.0 |
+| zero | 69.76 |  | +19.5 |
+| zero | 74.52 |  | +18.3 |
+| pole pair | 89.13 | 0.942 | -29.4 |
+| zero | 124.9 |  | +11.2 |
+| pole pair | 137.4 | 0.474 | -10.0 |
+| pole pair | 157.6 | 0.663 | -12.0 |
+| zero pair | 165.6 | 0.621 | +10.7 |
+| zero pair | 314 | 0.999 | +9.0 |
+| pole | 314.3 |  | -4.5 |
+| pole pair | 345.6 | 0.549 | -4.5 |
+| zero | 536.9 |  | +2.6 |
+| zero pair, RHP | 664.6 | -0.398 | -1.7 |
+| pole | 708.5 |  | -2.0 |
+| pole pair | 785.9 | 0.977 | -3.5 |
+| zero pair | 970.3 | 0.996 | +2.9 |
+| pole | 988.8 |  | -1.4 |
+| zero | 1049 |  | +1.3 |
+| pole pair | 1055 | 0.998 | -2.7 |
+| zero | 1259 |  | +1.1 |
+| 6 further rows | | | -0.3 |
+| sum: the phase of the loop | | | -103.1 |
 
 ### 10 pF, 0.65 V: UGB 24.8 MHz, PM 75.0 deg
 
@@ -254,52 +259,53 @@ For each case, the model's open-loop poles and zeros are listed with the phase t
 | pole pair | 63.57 | 0.915 | -41.3 |
 | pole | 68.53 |  | -20.5 |
 | zero | 75.03 |  | +18.8 |
-| zero | 93.42 |  | +15.3 |
+| zero | 93.43 |  | +15.3 |
 | pole | 99.55 |  | -14.4 |
 | pole pair | 159.1 | 0.521 | -9.8 |
 | zero | 160.7 |  | +9.0 |
 | doublet (zero pair, pole pair) | 170.5 |  | -1.2 |
-| zero pair | 277 | 0.152 | +1.6 |
-| zero | 294.1 |  | +5.0 |
-| zero | 331.6 |  | +4.4 |
+| zero pair | 277.1 | 0.152 | +1.6 |
+| zero | 293.6 |  | +5.0 |
+| zero | 330.6 |  | +4.4 |
 | pole | 349.2 |  | -4.2 |
-| zero | 412.5 |  | +3.5 |
+| zero | 412.8 |  | +3.5 |
 | pole pair | 426.2 | 0.621 | -4.3 |
 | pole | 444.1 |  | -3.3 |
-| zero, RHP | 633.4 |  | -2.3 |
-| zero | 788.6 |  | +1.9 |
+| zero, RHP | 633.7 |  | -2.3 |
+| zero | 789.1 |  | +1.9 |
 | pole pair | 794.4 | 0.943 | -3.5 |
-| zero | 938.4 |  | +1.6 |
+| zero | 938.1 |  | +1.6 |
 | pole | 1078 |  | -1.4 |
 | pole | 1274 |  | -1.2 |
 | 8 further rows | | | +0.1 |
 | sum: the phase of the loop | | | -107.7 |
 
-### 10 pF, 2.65 V: UGB 23.0 MHz, PM 68.9 deg
+### 10 pF, 2.65 V: UGB 23.7 MHz, PM 67.7 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.0008336 |  | -90.0 |
-| zero | 47.78 |  | +25.7 |
-| pole pair | 60.64 | 0.947 | -40.0 |
-| pole pair | 70.06 | 0.973 | -35.6 |
-| zero pair | 73.68 | 1.000 | +34.7 |
-| zero | 126.4 |  | +10.3 |
-| pole pair | 156.7 | 0.536 | -9.1 |
-| pole pair | 157.4 | 0.760 | -12.8 |
-| zero pair | 166.1 | 0.620 | +9.9 |
-| zero pair | 319.8 | 0.999 | +8.2 |
-| pole | 326.5 |  | -4.0 |
-| pole pair | 330.7 | 0.595 | -4.8 |
-| zero | 524.6 |  | +2.5 |
-| zero pair, RHP | 674.2 | -0.398 | -1.6 |
-| pole | 690.3 |  | -1.9 |
-| pole pair | 729.9 | 0.976 | -3.5 |
-| zero pair | 981.1 | 0.996 | +2.7 |
-| pole pair | 1078 | 0.999 | -2.4 |
-| zero | 1294 |  | +1.0 |
+| pole | 0.0008047 |  | -90.0 |
+| zero | 47.78 |  | +26.4 |
+| pole pair | 60.89 | 0.958 | -41.3 |
+| pole pair | 67.76 | 0.964 | -37.5 |
+| zero | 69.76 |  | +18.8 |
+| zero | 74.52 |  | +17.6 |
+| zero | 124.9 |  | +10.7 |
+| pole pair | 155.7 | 0.763 | -13.4 |
+| pole pair | 156.4 | 0.539 | -9.5 |
+| zero pair | 165.6 | 0.621 | +10.3 |
+| zero pair | 314 | 0.999 | +8.6 |
+| pole | 314.3 |  | -4.3 |
+| pole pair | 321.7 | 0.592 | -5.0 |
+| zero | 536.9 |  | +2.5 |
+| zero pair, RHP | 664.6 | -0.398 | -1.6 |
+| pole | 708.5 |  | -1.9 |
+| pole pair | 720.4 | 0.977 | -3.7 |
+| zero pair | 970.3 | 0.996 | +2.8 |
+| pole pair | 1058 | 0.999 | -2.6 |
+| zero | 1259 |  | +1.1 |
 | 7 further rows | | | -0.4 |
-| sum: the phase of the loop | | | -111.1 |
+| sum: the phase of the loop | | | -112.3 |
 
 ### 20 pF, 0.65 V: UGB 22.6 MHz, PM 62.3 deg
 
@@ -334,44 +340,47 @@ For each case, the model's open-loop poles and zeros are listed with the phase t
 | pole | 0.001143 |  | -90.0 |
 | pole pair | 44 | 0.924 | -53.2 |
 | zero | 47.77 |  | +25.8 |
-| zero | 93.42 |  | +13.9 |
+| zero | 93.43 |  | +13.9 |
 | pole | 101.5 |  | -12.8 |
 | zero | 160.7 |  | +8.2 |
 | doublet (pole pair, zero pair) | 167.3 |  | +1.7 |
 | pole pair | 190.8 | 0.793 | -11.0 |
-| zero pair | 277 | 0.152 | +1.5 |
-| zero | 294.1 |  | +4.5 |
-| zero | 331.6 |  | +4.0 |
+| zero pair | 277.1 | 0.152 | +1.5 |
+| zero | 293.6 |  | +4.5 |
+| zero | 330.6 |  | +4.0 |
 | pole | 351.9 |  | -3.8 |
 | pole pair | 400.8 | 0.694 | -4.6 |
-| zero | 412.5 |  | +3.2 |
+| zero | 412.8 |  | +3.2 |
 | pole | 444.1 |  | -3.0 |
-| zero, RHP | 633.4 |  | -2.1 |
+| zero, RHP | 633.7 |  | -2.1 |
 | pole pair | 729.4 | 0.939 | -3.4 |
-| zero | 788.6 |  | +1.7 |
-| zero | 938.4 |  | +1.4 |
+| zero | 789.1 |  | +1.7 |
+| zero | 938.1 |  | +1.4 |
 | pole | 1071 |  | -1.2 |
 | pole | 1282 |  | -1.0 |
 | 9 further rows | | | -0.4 |
 | sum: the phase of the loop | | | -120.7 |
 
-### 20 pF, 2.65 V: UGB 20.7 MHz, PM 56.2 deg
+### 20 pF, 2.65 V: UGB 21.2 MHz, PM 54.9 deg
 
 | root | f MHz | zeta | phase deg |
 |---|---|---|---|
-| pole | 0.0008335 |  | -90.0 |
-| pole pair | 41.14 | 0.952 | -52.0 |
-| zero | 47.78 |  | +23.4 |
-| zero | 126.4 |  | +9.3 |
-| doublet (pole pair, zero pair) | 165.2 |  | +1.0 |
-| pole pair | 178.9 | 0.825 | -10.9 |
-| pole pair | 303.3 | 0.640 | -5.0 |
-| zero pair | 319.8 | 0.999 | +7.4 |
-| pole | 326.5 |  | -3.6 |
-| zero | 524.6 |  | +2.3 |
-| doublet (zero pair, RHP, pole pair) | 674.2 |  | -4.8 |
-| pole | 690.3 |  | -1.7 |
-| zero pair | 981.1 | 0.996 | +2.4 |
-| pole pair | 1077 | 0.999 | -2.2 |
-| 9 further rows | | | +0.8 |
-| sum: the phase of the loop | | | -123.8 |
+| pole | 0.0008045 |  | -90.0 |
+| pole pair | 40.84 | 0.957 | -53.6 |
+| zero | 47.78 |  | +23.9 |
+| zero | 69.76 |  | +16.9 |
+| pole pair | 71.99 | 0.992 | -32.6 |
+| zero | 74.52 |  | +15.9 |
+| zero | 124.9 |  | +9.6 |
+| doublet (pole pair, zero pair) | 165 |  | +1.1 |
+| pole pair | 177.6 | 0.829 | -11.3 |
+| pole pair | 294.5 | 0.634 | -5.2 |
+| zero pair | 314 | 0.999 | +7.7 |
+| pole | 314.3 |  | -3.9 |
+| zero | 536.9 |  | +2.3 |
+| doublet (zero pair, RHP, pole pair) | 664.6 |  | -5.0 |
+| pole | 708.4 |  | -1.7 |
+| zero pair | 970.3 | 0.996 | +2.5 |
+| pole pair | 1058 | 0.999 | -2.3 |
+| 8 further rows | | | +0.7 |
+| sum: the phase of the loop | | | -125.1 |

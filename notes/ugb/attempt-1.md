@@ -1,6 +1,7 @@
 # UGB attempt 1: input pairs at half their length
 
-The circuit is today's (gma tails servoed, Cc 0.75 pF, CXN 7 pF, Ca1 1 pF, Ca2 3.9 pF), with
+The circuit is the one with the gma tails servoed (Cc 0.75 pF, CXN 7 pF, Ca1 1 pF, Ca2 3.9 pF, commit
+f2f89fd, before the hold clamps and the trim of the high steering mirror), with
 both input pairs at half their length and the same width and tail current, so gm1 rises at no
 cost in current:
 
@@ -16,8 +17,8 @@ cost in current:
 ```
 
 Fit: `fit/attempt-1-slow.toml`, written by `make fit CORNER=slow` on these sources. gm1 at slow
-is 0.673 to 0.750 mS over the three levels against 0.467 to 0.545 mS with today's pairs (the fit
-of attempt 3, whose input stage is today's). The model gives 22.8 MHz at 10 pF and a worst
+is 0.673 to 0.750 mS over the three levels against 0.467 to 0.545 mS with the original pairs (the fit
+of attempt 3, whose input stage is unchanged). The model gives 22.8 MHz at 10 pF and a worst
 margin of 49.9 deg (`python -m model.smallsignal notes/ugb/fit/attempt-1-slow.toml`).
 
 Transistors, `signoff sim signoff/pelad.toml ac --corner C --samples 0` on the extracted core:

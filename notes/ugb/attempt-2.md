@@ -1,6 +1,7 @@
 # UGB attempt 2: input tails at 160 uA
 
-The circuit is today's, with both input tails raised from 120 to 160 uA and the top folding
+The circuit is that of commit f2f89fd (gma tails servoed, before the hold clamps and the trim of
+the high steering mirror), with both input tails raised from 120 to 160 uA and the top folding
 sources from 350 to 400 uA, so the cascodes keep their current at full steer. The supply rises
 by about 0.18 mA, within the headroom under the 6 mA row:
 

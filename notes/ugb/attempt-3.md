@@ -1,6 +1,7 @@
 # UGB attempt 3: Ca2 of 3.0 pF
 
-The circuit is today's, with Ca2 cut from 3.9 to 3.0 pF (drawn as a 44.7 um square, and the
+The circuit is that of commit f2f89fd (gma tails servoed, before the hold clamps and the trim of
+the high steering mirror), with Ca2 cut from 3.9 to 3.0 pF (drawn as a 44.7 um square, and the
 core's layout passes DRC and LVS with it), so the PMP path's Miller capacitance gma2 RB2 Ca2
 falls and the UGB rises at no cost in current:
 
@@ -10,7 +11,7 @@ falls and the UGB rises at no cost in current:
 ```
 
 Fit: `fit/attempt-3-slow.toml`, written by `make fit CORNER=slow` on these sources. gm1 at slow
-is 0.467 to 0.545 mS, as today. The model gives 18.4 MHz at 10 pF and a worst margin of
+is 0.467 to 0.545 mS, as on the base circuit. The model gives 18.4 MHz at 10 pF and a worst margin of
 48.9 deg.
 
 Transistors, `signoff sim signoff/pelad.toml ac --corner C --samples 0` on the extracted core:

@@ -28,12 +28,12 @@ Ca2 lowers the right side, and the margin at 20 pF falls.
 
 ## Three attempts
 
-Each attempt changes one thing on today's circuit, is fitted at slow on its own sources, and is
+Each attempt changes one thing on the circuit with the servo (commit f2f89fd), is fitted at slow on its own sources, and is
 measured by the ac bench on the extracted core (`attempt-1.md` to `attempt-3.md`):
 
 | attempt | change | UGB at slow, 10 pF (MHz) | worst PM at slow (deg) | worst PM at fast (deg) |
 |---|---|---|---|---|
-| today | none | 15.4 | 56.9 | 56.8 |
+| base | none | 15.4 | 56.9 | 56.8 |
 | 1 | input pairs at half their length | 21.9 | 50.8 | 48.4 |
 | 2 | input tails 160 uA, folding 400 uA | 17.4 | 53.2 | 53.0 |
 | 3 | Ca2 3.0 pF | 17.8 | 48.3 | 48.2 |
