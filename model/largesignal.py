@@ -21,7 +21,7 @@ GATE_TOP = 3.6                  # the highest supply of the corners
 VMID_SPAN, VMID_STEP = 0.4, 0.002   # VMID about its operating point
 
 # the copy of the input stage: its ports after INP and INN, held at the buffer's levels
-INPUT_HELD = ("nb", "nc", "pb", "pc", "xgn", "xgp", "ccs", "ftm", "fto", "fbo")
+INPUT_HELD = ("nb", "nc", "pb", "pc", "ps", "xgn", "xgp", "ccs", "ftm", "fto", "fbo")
 COPY_INSTANCE = "xcin"
 
 
