@@ -38,7 +38,10 @@ xdut vdd 0 fb1 fb2 vmid ftm fto ccs fbo ns ps hold_h holdb_h pelad_gma
 XRB1 fb1 vmid 0 rsil w=1u l=142.9u m=1 b=0
 XRB2 fb2 vmid 0 rsil w=4u l=66.8u m=1 b=0
 
-.option method=gear reltol=1e-4
+* The constant-gm servo has a state with no current. Without a shunt the operating point came from
+* the transient fallback at slow_cold, with the level shifters half set and the servo off. 1 TOhm
+* on every node lets gmin stepping find the enabled point, as in the wake deck.
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=1000
 
 .control
 set num_threads=1

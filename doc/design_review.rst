@@ -39,8 +39,10 @@ notes under ``notes/`` give each attempt.
      - The tail of the pair that leaves its range is steered into the other pair, holding gm1
        within 15 % over 0.65 to 2.65 V.
      - gmcm bench (gm1_flatness row), ac at three input levels, thd
-     - Open. gm1 varies by 15.9 % at typ and 39.6 % at slow_cold. THD is -68.8 dBc at typ and
-       -60.0 dBc at slow, where the UGB is also lowest.
+     - Met at the four corners, in part at the crossings. gm1 varies by 11.3 to 14.7 % over the
+       corners (the whole run of 9df6b25), with the high steering mirror at 3:7.7 (notes: gm1 flatness lost at slow with
+       the gma servo), and by 15.3 % at the ss, 105 C, bcs crossing (``make crossings``). THD is
+       -71.6 dBc at typ and -66.5 dBc at slow.
    * - R2
      - At fast (3.6 V, -40 C) the floating pair leaves saturation and Iq follows VDD, and at
        slow_cold XGP is too low for the NMOS cascodes.
@@ -48,10 +50,10 @@ notes under ``notes/`` give each attempt.
      - Node levels are held as inequalities at 3.0 and 3.6 V, with FVF inputs near 0.4 V
        overdrive and a 2.5 mA peak each way. A minimum selector is the fallback.
      - outstage bench over VDD 3.0 to 3.6 V at every corner
-     - Partly met. Iq stays within 0.65 to 1.92 mA and the peak current is at least 7.4 mA each
-       way (see R14). The floating pair leaves saturation at fast (-0.128 V), and at the fast,
-       105 C, 3.0 V crossing Iq reaches 2.74 mA (``make crossings``). The minimum selector is not
-       built.
+     - Met at the four corners. Iq stays within 1.21 to 1.83 mA, the peak current is at least
+       7.3 mA each way, and float_sat is +0.055 V at fast (the whole run of 9df6b25). At the ff, 105 C, 3.0 V crossing
+       the floating pair leaves saturation (-0.125 V), and the outstage bench does not converge at
+       the fs, -40 C, 3.6 V crossing (``make crossings``). The minimum selector is not built.
    * - R3
      - With gma1 into GP the PMB loop gain is about 0.1 at 10 pF, so there is no pole splitting
        and Rm-Cm across the 300 Ohm follower does almost nothing.
@@ -61,7 +63,7 @@ notes under ``notes/`` give each attempt.
      - the recorded run ``make comp-removed``, the model's pole-zero table against ngspice ac
      - Shown. The gma currents enter the input stage's folding nodes. ``make comp-removed``
        records the open loop without each element, and the fitted model's pole-zero table
-       agrees with ngspice ac at typ (``make model-vs-ac``, 8 of 9 cases within 5 deg and 10 %).
+       agrees with ngspice ac at typ (``make model-vs-ac``, all 12 cases within 5 deg and 10 %).
    * - R4
      - At 2 pF the loop X, OUT, Ca2, gma2 is a double integrator above z1, and the main loop
        crosses 0 dB a second time near 500 MHz.
@@ -69,9 +71,8 @@ notes under ``notes/`` give each attempt.
      - Sizing is done on the nodal model first (no right-half-plane open-loop pole at 2, 10 and
        20 pF, damping at least 0.4 below 1 GHz). A margin counts only on a stable open loop.
      - localloop bench (local_loop_pm row), ac closed-loop step, settle overshoot
-     - Fixed. The local margin is 61.2 deg at worst (slow, 2 pF; row 45), with the FVF
-       followers at 450 uA and RB2 at 117 Ohm (notes: The PMP loop rang at fast, 2 pF). The
-       closed-loop step is quiet at every corner and load from 2 to 20 pF.
+     - Fixed. The local margin is 62.2 deg at worst (fast, 2 pF; row 45, the whole run of 9df6b25). The ac bench's
+       closed-loop 10 mV step does not ring at any corner and load from 2 to 20 pF.
    * - R5
      - At typ a 3 mV difference between the pairs' offsets gives a three-level error locked to
        the signal, -66 to -70 dBc, which a thd run without mismatch cannot see.
@@ -79,8 +80,8 @@ notes under ``notes/`` give each attempt.
      - Large input devices and long folding sources hold the offset difference to 0.5 mV
        (1 sigma). The model carries Vos(vcm).
      - offset bench under mismatch, thd_mismatch row
-     - Open. The offset is -22.6 to 23.5 mV (mean and 3 sigma), now set by gma2's pair over gm1
-       (S1). thd_mismatch is -57.0 dBc at worst of 5 samples.
+     - Open. The offset is -19.6 to 28.4 mV (mean and 3 sigma), set by gma2's pair over gm1
+       (S1). thd_mismatch is -63.7 dBc at worst of 5 samples (the whole run of 9df6b25).
    * - R6
      - In off mode at fast, 105 C, a bias source off the 3.3 V rail hid the 10 uA that a
        product draws, five times the 2 uA limit.
@@ -88,8 +89,9 @@ notes under ``notes/`` give each attempt.
      - A series switch opens IBIAS in off, and the bench's 10 uA comes from VDD through a
        PMOS mirror that cuts off.
      - pd bench (fast, 105 C, clock stopped), wake bench with the bias from zero
-     - Met. Power-down current is 0.027 uA, VMID off included. Wake takes 908.6 to 979.0 ns over
-       the corners, with the bias and VMID starting from zero.
+     - Met. Power-down current is 0.061 uA at fast, 105 C, VMID and the servo off included. Wake
+       takes 899.8 to 933.5 ns over the corners, with the bias and VMID starting from zero
+       (the whole run of 9df6b25).
    * - R7
      - At slow the gma paths and the folding sources bring the input noise at 1 MHz to about
        14 nV/rtHz, over the 12 nV/rtHz stretch row.
@@ -106,11 +108,10 @@ notes under ``notes/`` give each attempt.
      - The model is the nodal network in time, with tail-limited currents, gm1(vcm), Vos(vcm)
        and the class-AB law, integrated with solve_ivp.
      - model bench (settle_error_pct), extractor tests on synthetic waveforms
-     - Open again. Before the steering rework the model's settling was 3.5 % (rising) and
-       5.9 % (falling) from the transistors' at typ. With the non-overlapping steering the
-       falling edge agrees within 11.9 %, but the rising edge reads 38.3 against 21.9 ns
-       (75 %), because the transistors' slow tail peaks just inside the 1 mV band (notes: The
-       model's rising edge lost its match with the transistors' tail).
+     - Open. model_settling is 29.4 % at typ (the whole run of 9df6b25; row 15 %). Before the steering rework
+       it was 5.9 %. The transistors' slow tail after the rising edge, which the model misses
+       (notes: The model's rising edge lost its match with the transistors' tail), is the
+       subject of the next issue.
    * - R9
      - At fast with 2 and 5 pF the closed-loop step rings on, and at slow the UGB is
        24.5 MHz, because gm1 spreads 2.1:1 and FB2 carries six gate loads.
@@ -118,13 +119,10 @@ notes under ``notes/`` give each attempt.
      - The nodal model is fitted to the block benches at each corner and sized over the real
        gm1 spread, with one pair per gma.
      - model against ngspice ac at typ, ugb, phase_margin and settling at every corner
-     - Partly fixed. The model is fitted at each corner (``make fit``) and agrees with ngspice
-       ac within 5 deg and 10 % in 8 of 9 cases at typ (``make model-vs-ac``, before the rework
-       of the steering, the FVFs and RB2). The step no longer rings at any corner and load,
-       including fast, 2 pF (74.6 deg there, ``signoff sim signoff/pelad.toml ac --corner
-       fast``), but the UGB is 15.4 MHz at slow and the margin 42.7 deg at fast, 20 pF. The
-       sizing search on the four corners' fits found no network meeting both rows (notes:
-       Unity-gain bandwidth, four attempts).
+     - Partly fixed. The fits of the four corners are of today's circuit, and the model agrees
+       with ngspice ac within 5 deg and 10 % in all 12 cases at typ (``make model-vs-ac``). The
+       step does not ring at any corner and load, and phase_margin is met at every corner (55.1
+       deg at worst, slow_cold, 20 pF, the whole run of 9df6b25), but the UGB is 15.9 MHz at slow (R22).
    * - R10
      - At slow_cold, input 1.15 to 1.9 V, both steering switches conduct and regenerate with a
        loop gain of 9.
@@ -135,7 +133,7 @@ notes under ``notes/`` give each attempt.
      - Partly fixed. Each steering switch is 24 fingers near weak inversion, and its reference
        is one switch finger (not a replica of the pair) on a triode self-cascode device. The
        windows are apart at typ, slow_cold and fast, and at slow they still meet at 1.43 V with
-       3.2 uA in each switch, under 3 % of the tail, without regenerating (gmcm bench). gm1 varies by 10.7 to 14.4 % over the corners (notes: Steering windows
+       3.2 uA in each switch, under 3 % of the tail, without regenerating (gmcm bench). gm1 varies by 11.3 to 14.7 % over the corners (notes: Steering windows
        still overlapped at slow).
    * - R11
      - At typ, each gma unit puts 3.3 uA (1 sigma) into its summing node, so the offset moves
@@ -145,13 +143,13 @@ notes under ``notes/`` give each attempt.
        only the pair's own offset remains.
      - offset_swing and thd_mismatch rows, noise bench, supply_current
      - Fixed in the cell (one pair per path, RB to VMID, no DC current). offset_swing stays
-       12.6 mV, now set by gma2's own pair (5.3 uA, 1 sigma, ``make gma-mismatch``) over gm1.
+       12.3 mV, now set by gma2's own pair (5.3 uA, 1 sigma, ``make gma-mismatch``) over gm1.
    * - R12
      - Six gma2 outputs put 255 kOhm on XGN, so the DC gain is 70 to 76 dB at every corner.
      - medium
      - Each gma's current enters a folding node of B1, so that B1's cascodes alone set R1.
      - ac (a0_db), B1's output resistance with the gma cells connected
-     - Fixed. The gma currents enter the folding nodes. a0_db is 80.6 dB at typ and 66.1 dB at
+     - Fixed. The gma currents enter the folding nodes. a0_db is 80.8 dB at typ and 67.0 dB at
        slow; the cascodes, not the gma cell, now set R1.
    * - R13
      - At typ wake the parked output sits below VSS and runs to VDD for about 50 ns after the
@@ -161,10 +159,10 @@ notes under ``notes/`` give each attempt.
        rises a few cycles after the release.
      - wake bench (ready_margin_ns with the wake row) at every corner; seq_sim (READY exactly
        nine cycles after HOLD falls, never before the stand-in output has settled)
-     - Partly fixed. READY rises nine cycles after HOLD falls, after the output has settled at
-       every corner (ready_margin at least 9.5 ns, at slow). The clamps on the summing nodes
-       were tried and withdrawn (notes: Summing nodes held on the replica levels), so the
-       overshoot after the release stays.
+     - Fixed. During the hold two follower amplifiers in pelad_bias, 0.4 mA each in the hold
+       only, hold XGN and XGP on copies of their quiescent levels (notes: wake missed at slow:
+       the summing nodes started the release from the bottom rail). The output no longer runs to a rail at the release, and
+       ready_margin is 72.0 ns at worst (slow, the whole run of 9df6b25).
    * - R14
      - The output pair's peak current was read behind stage 1's slew (1.69 and 1.35 mA), and
        the floating pair had 74 mV across it at fast.
@@ -186,8 +184,8 @@ notes under ``notes/`` give each attempt.
      - settle and wake benches printing VMID, settling and wake at every corner
      - Partly fixed. VMID comes from a diamond follower with no loop of its own (a
        follower with one rang with the Ca load), its output pair at 0.66 mA with its gates held
-       by 0.5 pF each, and 40 pF on VMID. The vmid bench gives 31.1 to 36.8 Ohm at 100 MHz, and
-       VMID settles within 244 ns of EN. Below a few MHz the impedance is 56 to 86 Ohm (notes:
+       by 0.5 pF each, and 40 pF on VMID. The vmid bench gives 30.9 to 36.6 Ohm at 100 MHz, and
+       VMID settles within 197 ns of EN (the whole run of 9df6b25). Below a few MHz the impedance is 56 to 86 Ohm (notes:
        VMID's diamond follower lost its output gates near 100 MHz).
    * - R16
      - At fast, 2 pF, the FB2 pole stays near 220 MHz with one pair per gma, and a starved
@@ -196,11 +194,10 @@ notes under ``notes/`` give each attempt.
      - z1, z3 and every folding pole that a gma enters lie at least three times above the PMP
        crossing, and those cascodes keep 0.1 to 0.15 mA.
      - fitted model and localloop bench at fast, 2 pF, three levels, phase_margin
-     - Open. The fitted model checks z1, z3 and each folding pole against three times the PMP
-       loop's crossing at 2 pF: at fast z3 (174 MHz, designed near the crossover) and FTO at
-       2.65 V (351 MHz against 366 MHz) fell short, before the rework of the FVFs and RB2,
-       which has not been fitted again. Broken at FB2, FVF2 took 31 deg at the crossing and the
-       FB2 pole 30 deg (notes: The PMP loop rang at fast, 2 pF).
+     - Open in the model, met on the transistors. On today's fit at fast every folding pole and
+       z1 lie more than three times above the PMP loop's crossing at 2 pF, but z3 (128 MHz,
+       placed near the crossover on purpose) does not (``python -m model.smallsignal
+       model/fit/fast.toml``). The localloop bench gives 62.2 deg at fast, 2 pF (the whole run of 9df6b25).
    * - R17
      - RB = 1/gma adds 7.0 and 2.9 nV/rtHz at typ, so the input noise is 13 to 14 nV/rtHz at
        typ and 17 to 18 at slow.
@@ -208,8 +205,9 @@ notes under ``notes/`` give each attempt.
      - gma RB is set between 0.5 and 1 with Ca and CB scaled to keep z1 and z3, and gm1 moves
        towards 2 mS.
      - noise bench, each share at every corner
-     - Open. The noise bench lists RB1 and RB2 as a group of their own. gma2 RB2 is about 0.75
-       and gma1 RB1 about 1, and the input noise is 45.1 nV/rtHz at typ.
+     - Open. The noise bench lists RB1 and RB2 as a group of their own, and the servo beside
+       the bias block. gma2 RB2 is 0.75 and gma1 RB1 0.88, and the input noise is 44.0 nV/rtHz
+       at typ (the whole run of 9df6b25).
    * - R18
      - The pairs' 0.5 mV allocation alone is 1.5 mV at 3 sigma, above the 0.4 mV offset_swing
        row, before each gma adds 1.0 to 2.3 mV.
@@ -217,7 +215,67 @@ notes under ``notes/`` give each attempt.
      - The budget is a root sum, and thd_mismatch is the figure it serves. The offset_swing row
        is kept and is expected to need analysis and three recorded attempts.
      - offset bench, thd_mismatch row
-     - Open, as expected: offset_swing is 12.6 mV against 0.4 mV, thd_mismatch -57.0 dBc.
+     - Open, as expected: offset_swing is 12.3 mV against 0.4 mV, thd_mismatch -63.7 dBc
+       (the whole run of 9df6b25).
+   * - R19
+     - The rsil RB moves 2.08:1 over the corners while gma moves 1.47:1 the other way, so the UGB
+       rises 2.63 times from slow to fast and the margin at fast, 20 pF falls to 42.7 deg.
+     - high
+     - gma RB is held within 5 % over the corners: RB stays an rsil, and a constant-gm loop of
+       gma2's device against an rsil of RB's kind (pelad_bias) sets both gma tails and gma2's
+       folding current, so gma follows 1/RB.
+     - gma bench (gma_rb_tracking row) at every corner and in ``make crossings``, ac at every
+       corner
+     - Fixed. gma1 RB1 and gma2 RB2 stay within 0.05 to 2.3 % of their typical values at the
+       four corners and within 4.6 % at every crossing (gma bench, ``make crossings``). In the whole run of 9df6b25
+       the gma bench read 99.99 % at slow_cold, because its operating point came from the
+       transient fallback with the servo off; the bench now sets a 1 TOhm node shunt and finds
+       the enabled point (notes: The fit lost its operating point at 2.65 V, for the same cure).
+       gma2's offset current stays 5.3 uA (1 sigma, ``make gma-mismatch``).
+   * - R20
+     - At 20 pF the output pole p2 = gm3 Ceff/(C_X CL), with C_X four times Ceff, costs 37 to 43
+       deg at the crossing.
+     - high
+     - C_X no larger than the local loops need, part of Ceff carried by PMB, the folding nodes'
+       parasitics cut.
+     - ac at every corner, 2 to 20 pF, three levels, extracted core
+     - Fixed. With Cc 0.75 pF, CXN 7 pF and Ca1 1 pF (PMB carries part of Ceff), phase_margin
+       is met at every corner, load and level: 57.3, 56.3, 55.1 and 55.5 deg at worst at typ,
+       slow, slow_cold and fast, all at 20 pF (the whole run of 9df6b25). The variants tried are in the note on the
+       phase margin with gma RB held.
+   * - R21
+     - The plan's damping rule rejects a closed-loop pair near 175 MHz at fast, 2 pF (zeta 0.16)
+       that the step barely sees.
+     - medium
+     - A pair counts by its residue in the unit step (rule b); the localloop bench and the
+       step's overshoot judge it on the transistors.
+     - the model's residue table (``doc/model_vs_ac.md``), localloop at 2 pF at every corner, the
+       ac bench's 10 mV step
+     - Judged on the transistors. The model marks a pair at 2 pF with zeta 0.23 to 0.26 and
+       a residue of 20 to 24 % (``doc/model_vs_ac.md``), which the transistors do not show: the
+       localloop bench gives 62.2 deg at worst and the ac bench's 10 mV step at 2 pF overshoots
+       by 0.6 % at most, at fast, 2.65 V (``signoff sim signoff/pelad.toml ac --corner fast``).
+   * - R22
+     - UGB >= 40 MHz at slow does not fit in 6 mA with this architecture: the PMP trade needs the
+       loop 2.35 to 2.6 times faster in every non-dominant block.
+     - high
+     - None within the specification. phase_margin is closed first, then the UGB at slow is taken
+       as high as the margin allows and the limit is recorded.
+     - ``notes/ugb/`` (three attempts, ``limit.md``, ``make ugb-limit``), the sizing search with
+       gma RB held, the budget bench
+     - Recorded, ugb stays pending. The UGB at slow is 15.9 MHz (the whole run of 9df6b25). Three attempts reach
+       17.4 to 21.9 MHz at slow and lose the margin at 20 pF, the sizing search with gma RB held
+       reaches 26.5 MHz at 51.5 deg, and 40 MHz would need about 6.2 mA more against 0.62 mA of
+       headroom (``notes/ugb/limit.md``).
+   * - R23
+     - The fitted model was older than the circuit by four changes, so it read 7 to 9 deg below the
+       transistors at 20 pF.
+     - high
+     - Each fit records a SHA-256 of the sources it was fitted on, and a test fails on a stale
+       fit.
+     - ``tests/test_sources.py``, ``make fits``, ``make model-vs-ac``
+     - Fixed. The fits of the four corners and ``doc/model_vs_ac.md`` are of today's sources,
+       and ``tests/test_sources.py`` fails on a stale fit.
    * - S1
      - A gma cell's offset current is divided by gm1(vcm), so with gma2 near 5 gm1 it changes
        over the swing and gives HD2 near -62 dBc.
@@ -226,8 +284,8 @@ notes under ``notes/`` give each attempt.
        R11.
      - offset_swing and thd_mismatch rows, the recorded run ``make gma-mismatch``
      - Open. The gma cell is reworked (R11): gma2's pair puts 5.3 uA (1 sigma) into the folding
-       nodes and gma1's 1.2 uA (``make gma-mismatch``). offset_swing is 12.6 mV and thd_mismatch
-       -57.0 dBc.
+       nodes and gma1's 1.0 uA (``make gma-mismatch``). offset_swing is 12.3 mV and thd_mismatch
+       -63.7 dBc (the whole run of 9df6b25).
    * - S2
      - The phase-margin row can pass on an amplifier that oscillates, because an .ac around an
        unstable point gives smooth curves.

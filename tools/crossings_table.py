@@ -26,7 +26,13 @@ def pivot(values_csv):
 
 def section(bench, folder):
     spec = Path(folder) / "spec"
-    rows, corners = pivot(spec / "values.csv")
+    values = spec / "values.csv"
+    if len(values.read_text().strip().splitlines()) == 1:
+        lines = [f"## {bench}", "", "The run recorded no value, because one of its runs failed "
+                 "(signoff sim records a row's values only when every run gives one):", ""]
+        lines += (spec / "table.md").read_text().strip().splitlines()
+        return lines
+    rows, corners = pivot(values)
     lines = [f"## {bench}", "", "| row | unit | " + " | ".join(corners) + " |",
              "|---|---|" + "---|" * len(corners)]
     for (row, unit), vals in rows.items():

@@ -12,16 +12,16 @@ so no window is used.
 
 The noise part is an estimate. ngspice has no periodic noise analysis and its devices are silent
 in a transient, so the input-referred density from the noise bench's `.noise` at the same corner
-(41.0 nV/rtHz at 1 MHz) is turned into a seeded Gaussian record and added to the
+(44.0 nV/rtHz at 1 MHz) is turned into a seeded Gaussian record and added to the
 model's output. The buffer's gain is one far beyond 2.5 MHz, so the density is added
 unshaped.
 
 | figure | value |
 |---|---|
-| THD+N, 0 to 2.5 MHz | -69.7 dB |
-| THD, harmonics and spurs of the model alone | -70.2 dBc |
-| input noise integrated to 2.5 MHz | 76.3 uV rms |
-| SNR of the noise alone | 79.3 dB |
-| model record | 314 s |
+| THD+N, 0 to 2.5 MHz | -70.9 dB |
+| THD, harmonics and spurs of the model alone | -71.7 dBc |
+| input noise integrated to 2.5 MHz | 83.1 uV rms |
+| SNR of the noise alone | 78.6 dB |
+| model record | 628 s |
 
 The thd row is judged on the transistors by the thd bench, which this page does not run.

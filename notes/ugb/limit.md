@@ -2,8 +2,8 @@
 
 With gma RB held by the tail servo and the network of today (Cc 0.75 pF, CXN 7 pF, CXP 6 pF,
 Ca1 1 pF, CB1 1 pF, Ca2 3.9 pF), phase_margin is met at every corner, load and level on the
-extracted core, at 55.6 deg at worst (slow_cold, 20 pF, 1.65 V). The UGB at 10 pF is 15.4 MHz at
-slow (2.65 V), against the row's 40 MHz. This note gives the analysis on the refitted model that
+extracted core, at 55.1 deg at worst (slow_cold, 20 pF, the whole run of 9df6b25). The UGB at
+10 pF is 15.9 MHz at slow (2.65 V), against the row's 40 MHz. This note gives the analysis on the refitted model that
 keeps the ugb row in `signoff/pending` with that best figure. The figures it quotes are in
 `limit-figures.md`, which `make ugb-limit` writes from the committed fits (`model/fit/*.toml`)
 and the runs that it names.
@@ -18,12 +18,12 @@ capacitance at FB2 (Ca2, CB2 and the pair's gate). Eliminating gm3, C_X and RB2 
     (p2(20 pF)/UGB) 4 zeta(2 pF)^2 = (gma2/gm1) (Ca2/Ca2') (2 pF/20 pF)
 
 The left side is what the margins need: p2 well above the UGB at 20 pF for phase_margin, zeta
-near 0.5 at 2 pF for a quiet step. The right side is set by the design: gma2/gm1 is 8.3 to 9.7 at
-slow and 9.6 to 13.2 at the other corners, and Ca2/Ca2' is 0.94. `limit-figures.md` prints both
+near 0.5 at 2 pF for a quiet step. The right side is set by the design: gma2/gm1 is 8.2 to 9.4 at
+slow and 9.5 to 13.2 at the other corners, and Ca2/Ca2' is 0.94. `limit-figures.md` prints both
 sides at every corner and level, the left side from the model's own roots (the open-loop pole
 nearest p2 at 20 pF, the closed-loop pair nearest w0 at 2 pF and the UGB at 10 pF). The model's
-left side is 1.4 to 2.6 times the formula's right side, because PMB and the FVF zeros carry part
-of the phase, but it moves with the right side: raising the UGB by raising gm1 or by lowering
+left side is 1.3 to 3.1 times the formula's right side (the formula leaves out PMB, the FVFs
+and their zeros), but the attempts below move both sides the same way: raising the UGB by raising gm1 or by lowering
 Ca2 lowers the right side, and the margin at 20 pF falls.
 
 ## Three attempts
@@ -54,26 +54,26 @@ not reach 40 MHz, and what it gains in UGB it pays in margin.
 
 ## The current that 40 MHz at slow would need
 
-Holding both sides of the trade while the loop runs 40/15.4 = 2.60 times faster means scaling
+Holding both sides of the trade while the loop runs 40/15.9 = 2.52 times faster means scaling
 gm1, gma2 and gma1 (so that gma2/gm1 and the PMB share stay), and gm3 with the FVFs that drive the
 output gates (so that p2/UGB stays with C_X held by the local loops), each at its own current
 density. With the currents of today at typ (budget, gma and outstage benches):
 
 | block | today (mA) | at 40 MHz (mA) |
 |---|---|---|
-| B1 input pairs, steering and folding | 0.91 | 2.35 |
-| B4 gma2 tail, drawn through B1's folding sources | 0.69 | 1.79 |
-| B4 gma1 tail | 0.10 | 0.26 |
-| B2 FVFs | 0.91 | 2.35 |
-| B3 output pair, quiescent | 1.49 | 3.87 |
+| B1 input pairs, steering and folding | 0.91 | 2.28 |
+| B4 gma2 tail, drawn through B1's folding sources | 0.69 | 1.74 |
+| B4 gma1 tail | 0.10 | 0.25 |
+| B2 FVFs | 0.91 | 2.29 |
+| B3 output pair, quiescent | 1.49 | 3.76 |
 | B5 bias, VMID, servo, level shifters | 1.06 | 1.06 |
-| total | 5.16 | 11.69 |
+| total | 5.16 | 11.38 |
 
-The target needs about 6.5 mA more, against 0.64 mA of headroom under the 6 mA row at the worst
-of 20 mismatch samples (5.36 mA). The headroom buys a loop 1.16 times faster if every block
-grows together, about 17.8 MHz at slow, and attempt 2 shows that current put into one block alone
+The target needs about 6.2 mA more, against 0.62 mA of headroom under the 6 mA row at the worst
+of 20 mismatch samples (5.38 mA). The headroom buys a loop 1.15 times faster if every block
+grows together, about 18.3 MHz at slow, and attempt 2 shows that current put into one block alone
 buys less and costs margin. The review's estimate (about 4.3 mA more) counted only gma2, the
 cascodes and the FVFs.
 
-The ugb row keeps its limit and stays in `signoff/pending` with its best figure, 15.4 MHz at
+The ugb row keeps its limit and stays in `signoff/pending` with its best figure, 15.9 MHz at
 slow, 10 pF.
