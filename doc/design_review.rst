@@ -40,7 +40,7 @@ notes under ``notes/`` give each attempt.
        within 15 % over 0.65 to 2.65 V.
      - gmcm bench (gm1_flatness row), ac at three input levels, thd
      - Met at the four corners, in part at the crossings. gm1 varies by 11.3 to 14.7 % over the
-       corners (the whole run of 9df6b25), with the high steering mirror at 3:7.7 (notes: gm1 flatness lost at slow with
+       corners (the whole run of 538f9fe), with the high steering mirror at 3:7.7 (notes: gm1 flatness lost at slow with
        the gma servo), and by 15.3 % at the ss, 105 C, bcs crossing (``make crossings``). THD is
        -71.6 dBc at typ and -66.5 dBc at slow.
    * - R2
@@ -51,7 +51,7 @@ notes under ``notes/`` give each attempt.
        overdrive and a 2.5 mA peak each way. A minimum selector is the fallback.
      - outstage bench over VDD 3.0 to 3.6 V at every corner
      - Met at the four corners. Iq stays within 1.21 to 1.83 mA, the peak current is at least
-       7.3 mA each way, and float_sat is +0.055 V at fast (the whole run of 9df6b25). At the ff, 105 C, 3.0 V crossing
+       7.3 mA each way, and float_sat is +0.055 V at fast (the whole run of 538f9fe). At the ff, 105 C, 3.0 V crossing
        the floating pair leaves saturation (-0.125 V), and the outstage bench does not converge at
        the fs, -40 C, 3.6 V crossing (``make crossings``). The minimum selector is not built.
    * - R3
@@ -71,7 +71,7 @@ notes under ``notes/`` give each attempt.
      - Sizing is done on the nodal model first (no right-half-plane open-loop pole at 2, 10 and
        20 pF, damping at least 0.4 below 1 GHz). A margin counts only on a stable open loop.
      - localloop bench (local_loop_pm row), ac closed-loop step, settle overshoot
-     - Fixed. The local margin is 62.2 deg at worst (fast, 2 pF; row 45, the whole run of 9df6b25). The ac bench's
+     - Fixed. The local margin is 62.2 deg at worst (fast, 2 pF; row 45, the whole run of 538f9fe). The ac bench's
        closed-loop 10 mV step does not ring at any corner and load from 2 to 20 pF.
    * - R5
      - At typ a 3 mV difference between the pairs' offsets gives a three-level error locked to
@@ -81,7 +81,7 @@ notes under ``notes/`` give each attempt.
        (1 sigma). The model carries Vos(vcm).
      - offset bench under mismatch, thd_mismatch row
      - Open. The offset is -19.6 to 28.4 mV (mean and 3 sigma), set by gma2's pair over gm1
-       (S1). thd_mismatch is -63.7 dBc at worst of 5 samples (the whole run of 9df6b25).
+       (S1). thd_mismatch is -63.7 dBc at worst of 5 samples (the whole run of 538f9fe).
    * - R6
      - In off mode at fast, 105 C, a bias source off the 3.3 V rail hid the 10 uA that a
        product draws, five times the 2 uA limit.
@@ -91,7 +91,7 @@ notes under ``notes/`` give each attempt.
      - pd bench (fast, 105 C, clock stopped), wake bench with the bias from zero
      - Met. Power-down current is 0.061 uA at fast, 105 C, VMID and the servo off included. Wake
        takes 899.8 to 933.5 ns over the corners, with the bias and VMID starting from zero
-       (the whole run of 9df6b25).
+       (the whole run of 538f9fe).
    * - R7
      - At slow the gma paths and the folding sources bring the input noise at 1 MHz to about
        14 nV/rtHz, over the 12 nV/rtHz stretch row.
@@ -108,7 +108,7 @@ notes under ``notes/`` give each attempt.
      - The model is the nodal network in time, with tail-limited currents, gm1(vcm), Vos(vcm)
        and the class-AB law, integrated with solve_ivp.
      - model bench (settle_error_pct), extractor tests on synthetic waveforms
-     - Open. model_settling is 29.4 % at typ (the whole run of 9df6b25; row 15 %). Before the steering rework
+     - Open. model_settling is 29.4 % at typ (the whole run of 538f9fe; row 15 %). Before the steering rework
        it was 5.9 %. The transistors' slow tail after the rising edge, which the model misses
        (notes: The model's rising edge lost its match with the transistors' tail), is the
        subject of the next issue.
@@ -122,7 +122,7 @@ notes under ``notes/`` give each attempt.
      - Partly fixed. The fits of the four corners are of today's circuit, and the model agrees
        with ngspice ac within 5 deg and 10 % in all 12 cases at typ (``make model-vs-ac``). The
        step does not ring at any corner and load, and phase_margin is met at every corner (55.1
-       deg at worst, slow_cold, 20 pF, the whole run of 9df6b25), but the UGB is 15.9 MHz at slow (R22).
+       deg at worst, slow_cold, 20 pF, the whole run of 538f9fe), but the UGB is 15.9 MHz at slow (R22).
    * - R10
      - At slow_cold, input 1.15 to 1.9 V, both steering switches conduct and regenerate with a
        loop gain of 9.
@@ -162,7 +162,7 @@ notes under ``notes/`` give each attempt.
      - Fixed. During the hold two follower amplifiers in pelad_bias, 0.4 mA each in the hold
        only, hold XGN and XGP on copies of their quiescent levels (notes: wake missed at slow:
        the summing nodes started the release from the bottom rail). The output no longer runs to a rail at the release, and
-       ready_margin is 72.0 ns at worst (slow, the whole run of 9df6b25).
+       ready_margin is 72.0 ns at worst (slow, the whole run of 538f9fe).
    * - R14
      - The output pair's peak current was read behind stage 1's slew (1.69 and 1.35 mA), and
        the floating pair had 74 mV across it at fast.
@@ -185,7 +185,7 @@ notes under ``notes/`` give each attempt.
      - Partly fixed. VMID comes from a diamond follower with no loop of its own (a
        follower with one rang with the Ca load), its output pair at 0.66 mA with its gates held
        by 0.5 pF each, and 40 pF on VMID. The vmid bench gives 30.9 to 36.6 Ohm at 100 MHz, and
-       VMID settles within 197 ns of EN (the whole run of 9df6b25). Below a few MHz the impedance is 56 to 86 Ohm (notes:
+       VMID settles within 197 ns of EN (the whole run of 538f9fe). Below a few MHz the impedance is 56 to 86 Ohm (notes:
        VMID's diamond follower lost its output gates near 100 MHz).
    * - R16
      - At fast, 2 pF, the FB2 pole stays near 220 MHz with one pair per gma, and a starved
@@ -197,7 +197,7 @@ notes under ``notes/`` give each attempt.
      - Open in the model, met on the transistors. On today's fit at fast every folding pole and
        z1 lie more than three times above the PMP loop's crossing at 2 pF, but z3 (128 MHz,
        placed near the crossover on purpose) does not (``python -m model.smallsignal
-       model/fit/fast.toml``). The localloop bench gives 62.2 deg at fast, 2 pF (the whole run of 9df6b25).
+       model/fit/fast.toml``). The localloop bench gives 62.2 deg at fast, 2 pF (the whole run of 538f9fe).
    * - R17
      - RB = 1/gma adds 7.0 and 2.9 nV/rtHz at typ, so the input noise is 13 to 14 nV/rtHz at
        typ and 17 to 18 at slow.
@@ -207,7 +207,7 @@ notes under ``notes/`` give each attempt.
      - noise bench, each share at every corner
      - Open. The noise bench lists RB1 and RB2 as a group of their own, and the servo beside
        the bias block. gma2 RB2 is 0.75 and gma1 RB1 0.88, and the input noise is 44.0 nV/rtHz
-       at typ (the whole run of 9df6b25).
+       at typ (the whole run of 538f9fe).
    * - R18
      - The pairs' 0.5 mV allocation alone is 1.5 mV at 3 sigma, above the 0.4 mV offset_swing
        row, before each gma adds 1.0 to 2.3 mV.
@@ -216,7 +216,7 @@ notes under ``notes/`` give each attempt.
        is kept and is expected to need analysis and three recorded attempts.
      - offset bench, thd_mismatch row
      - Open, as expected: offset_swing is 12.3 mV against 0.4 mV, thd_mismatch -63.7 dBc
-       (the whole run of 9df6b25).
+       (the whole run of 538f9fe).
    * - R19
      - The rsil RB moves 2.08:1 over the corners while gma moves 1.47:1 the other way, so the UGB
        rises 2.63 times from slow to fast and the margin at fast, 20 pF falls to 42.7 deg.
@@ -227,11 +227,11 @@ notes under ``notes/`` give each attempt.
      - gma bench (gma_rb_tracking row) at every corner and in ``make crossings``, ac at every
        corner
      - Fixed. gma1 RB1 and gma2 RB2 stay within 0.05 to 2.3 % of their typical values at the
-       four corners and within 4.6 % at every crossing (gma bench, ``make crossings``). In the whole run of 9df6b25
-       the gma bench read 99.99 % at slow_cold, because its operating point came from the
-       transient fallback with the servo off; the bench now sets a 1 TOhm node shunt and finds
-       the enabled point (notes: The fit lost its operating point at 2.65 V, for the same cure).
-       gma2's offset current stays 5.3 uA (1 sigma, ``make gma-mismatch``).
+       four corners (the whole run of 538f9fe) and within 4.6 % at every crossing (``make
+       crossings``). In the run before, of 9df6b25, the gma bench read 99.99 % at slow_cold,
+       because its operating point came from the transient fallback with the servo off; the
+       bench now sets a 1 TOhm node shunt and finds the enabled point. gma2's offset current
+       stays 5.3 uA (1 sigma, ``make gma-mismatch``).
    * - R20
      - At 20 pF the output pole p2 = gm3 Ceff/(C_X CL), with C_X four times Ceff, costs 37 to 43
        deg at the crossing.
@@ -241,7 +241,7 @@ notes under ``notes/`` give each attempt.
      - ac at every corner, 2 to 20 pF, three levels, extracted core
      - Fixed. With Cc 0.75 pF, CXN 7 pF and Ca1 1 pF (PMB carries part of Ceff), phase_margin
        is met at every corner, load and level: 57.3, 56.3, 55.1 and 55.5 deg at worst at typ,
-       slow, slow_cold and fast, all at 20 pF (the whole run of 9df6b25). The variants tried are in the note on the
+       slow, slow_cold and fast, all at 20 pF (the whole run of 538f9fe). The variants tried are in the note on the
        phase margin with gma RB held.
    * - R21
      - The plan's damping rule rejects a closed-loop pair near 175 MHz at fast, 2 pF (zeta 0.16)
@@ -263,7 +263,7 @@ notes under ``notes/`` give each attempt.
        as high as the margin allows and the limit is recorded.
      - ``notes/ugb/`` (three attempts, ``limit.md``, ``make ugb-limit``), the sizing search with
        gma RB held, the budget bench
-     - Recorded, ugb stays pending. The UGB at slow is 15.9 MHz (the whole run of 9df6b25). Three attempts reach
+     - Recorded, ugb stays pending. The UGB at slow is 15.9 MHz (the whole run of 538f9fe). Three attempts reach
        17.4 to 21.9 MHz at slow and lose the margin at 20 pF, the sizing search with gma RB held
        reaches 26.5 MHz at 51.5 deg, and 40 MHz would need about 6.2 mA more against 0.62 mA of
        headroom (``notes/ugb/limit.md``).
@@ -285,7 +285,7 @@ notes under ``notes/`` give each attempt.
      - offset_swing and thd_mismatch rows, the recorded run ``make gma-mismatch``
      - Open. The gma cell is reworked (R11): gma2's pair puts 5.3 uA (1 sigma) into the folding
        nodes and gma1's 1.0 uA (``make gma-mismatch``). offset_swing is 12.3 mV and thd_mismatch
-       -63.7 dBc (the whole run of 9df6b25).
+       -63.7 dBc (the whole run of 538f9fe).
    * - S2
      - The phase-margin row can pass on an amplifier that oscillates, because an .ac around an
        unstable point gives smooth curves.

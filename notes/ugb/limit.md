@@ -2,7 +2,7 @@
 
 With gma RB held by the tail servo and the network of today (Cc 0.75 pF, CXN 7 pF, CXP 6 pF,
 Ca1 1 pF, CB1 1 pF, Ca2 3.9 pF), phase_margin is met at every corner, load and level on the
-extracted core, at 55.1 deg at worst (slow_cold, 20 pF, the whole run of 9df6b25). The UGB at
+extracted core, at 55.1 deg at worst (slow_cold, 20 pF, the whole run of 538f9fe). The UGB at
 10 pF is 15.9 MHz at slow (2.65 V), against the row's 40 MHz. This note gives the analysis on the refitted model that
 keeps the ugb row in `signoff/pending` with that best figure. The figures it quotes are in
 `limit-figures.md`, which `make ugb-limit` writes from the committed fits (`model/fit/*.toml`)
