@@ -5,9 +5,11 @@
 .param lev=1.65
 * break the loop, closed again for the step
 .param lb=1G cb=1
-* size the load capacitor
+* size the load for the corner's capacitor case
+* cap_carea is the kit's area capacitance of that case (x0.9 at bcs, x1.1 at wcs); the 40 aF/um edge stays.
+.param carea_ff={cap_carea*1e15}
 .param cq_ff={cload*1e15/4}
-.param wload={(-0.16 + sqrt(0.0256 + 6*cq_ff))/3*1e-6}
+.param wload={(-0.16 + sqrt(0.0256 + 4*carea_ff*cq_ff))/(2*carea_ff)*1e-6}
 .include spice/pelad_core.spice
 .include spice/pelad_amp.spice
 
@@ -30,7 +32,8 @@ CB inn vt {cb}
 VT vt 0 dc 0 ac 1
 XCL out 0 cap_cmim w={wload} l={wload} m=4
 * The default pivot tolerance gave a wrong v(out) above 10 MHz on this badly scaled break.
-.option pivrel=0.1
+* Nine levels from scratch lost the operating point at some levels without the 1 TOhm node shunt.
+.option pivrel=0.1 rshunt=1e12 itl1=1000
 
 .control
 set num_threads=1
@@ -38,7 +41,8 @@ set wr_singlescale
 set wr_vecnames
 
 * run the open loop, then the step, at each level
-foreach l 0.65 1.65 2.65
+* The 0.25 V grid crosses the pair handover at every supply.
+foreach l 0.65 0.9 1.15 1.4 1.65 1.9 2.15 2.4 2.65
   alterparam lev=$l
   alterparam lb=1G
   alterparam cb=1

@@ -12,8 +12,16 @@ XMPT TP PB VDD VDD sg13_hv_pmos w=96u l=1u ng=12 m=1 ; tail 120 uA, 12 bias unit
 
 * high steering: the pMOS tail into the nMOS pair as TP nears VDD
 XMSP SDH VRH TP VDD sg13_hv_pmos w=288u l=1u ng=24 m=1 ; 5 uA a finger at full steer, near weak inversion, so it turns from a few uA to the whole tail within about 0.2 V of TP
-XMSH1 SDH SDH VSS VSS sg13_hv_nmos w=12u l=1u ng=3 m=1 ; mirror input
-XMSH2 TN SDH VSS VSS sg13_hv_nmos w=30.8u l=1u ng=7 m=1 ; 3:7.7, below 1:3 because the nMOS gm grows faster than the root of its current at fast; 4.4 um fingers hold gm1 within 15 % at slow and at fast
+XMSH1 SDH SDH SRH VSS sg13_hv_nmos w=12u l=1u ng=3 m=1 ; mirror input
+XRSH SRH VSS VSS rsil w=1u l=228.6u m=1 b=0 ; 1.6 kOhm under the input: the mirror expands from 1:1 early in the handover to about 1:2.4 at full steer, so gm1 no longer peaks where both pairs conduct
+XMSH2 TN SDH VSS VSS sg13_hv_nmos w=12u l=1u ng=3 m=1 ; 1:1 at small currents, 270 uA at full steer at typical
+
+* fold the steered current back into the top folding nodes
+* Two thirds of the nMOS pair's added current comes from here, so the top cascodes keep 0.27 mA at full steer at typical and their poles stay put.
+XMSF1 FD SDH VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1 ; one XMSH2 finger, a third of its current
+XMFD FD FD VDD VDD sg13_hv_pmos w=48u l=1u ng=6 m=1 ; 95 uA at full steer at typical
+XMFA FTM FD VDD VDD sg13_hv_pmos w=48u l=1u ng=6 m=1 ; 1:1 of XMFD into each side
+XMFB FTO FD VDD VDD sg13_hv_pmos w=48u l=1u ng=6 m=1 ; as XMFA
 
 * low steering: the nMOS tail into the pMOS pair as TN nears VSS
 XMSN SDL VRL TN VSS sg13_hv_nmos w=192u l=1u ng=24 m=1 ; 5 uA a finger at full steer, as XMSP
@@ -31,7 +39,7 @@ XMRL3 RLS VRL VSS VSS sg13_hv_nmos w=5.5u l=1u ng=1 m=1 ; in triode, RLS holds T
 XMRL2 VRL PB VDD VDD sg13_hv_pmos w=8u l=1u ng=1 m=1 ; one PB unit
 
 * top folding sources and cascodes
-XMP3 FTM PB VDD VDD sg13_hv_pmos w=280u l=1u ng=35 m=1 ; 350 uA less the steered nMOS pair (up to 200 uA a side) leaves the cascode 0.17 to 0.22 mA
+XMP3 FTM PB VDD VDD sg13_hv_pmos w=280u l=1u ng=35 m=1 ; 350 uA less the nMOS pair, which XMFA helps feed at full steer, leaves the cascode 0.27 to 0.38 mA at typical
 XMP4 FTO PB VDD VDD sg13_hv_pmos w=280u l=1u ng=35 m=1 ; as XMP3
 XMS3 FTM PS VDD VDD sg13_hv_pmos w=280u l=1u ng=35 m=1 ; gma2's side current from the servo, 35 PS units, so it moves with gma2's tail over the corners
 XMS4 FTO PS VDD VDD sg13_hv_pmos w=280u l=1u ng=35 m=1 ; as XMS3

@@ -38,7 +38,7 @@ notes under ``notes/`` give each attempt.
      - high
      - The tail of the pair that leaves its range is steered into the other pair, holding gm1
        within 15 % over 0.65 to 2.65 V.
-     - gmcm bench (gm1_flatness row), ac at three input levels, thd
+     - gmcm bench (gm1_flatness row), ac at nine input levels, thd
      - Met at the four corners, in part at the crossings. gm1 varies by 11.3 to 14.7 % over the
        corners (the whole run of 538f9fe), with the high steering mirror at 3:7.7 (notes: gm1 flatness lost at slow with
        the gma servo), and by 15.3 % at the ss, 105 C, bcs crossing (``make crossings``). THD is
@@ -238,7 +238,7 @@ notes under ``notes/`` give each attempt.
      - high
      - C_X no larger than the local loops need, part of Ceff carried by PMB, the folding nodes'
        parasitics cut.
-     - ac at every corner, 2 to 20 pF, three levels, extracted core
+     - ac at every corner, 2 to 20 pF, nine levels, extracted core
      - Fixed. With Cc 0.75 pF, CXN 7 pF and Ca1 1 pF (PMB carries part of Ceff), phase_margin
        is met at every corner, load and level: 57.3, 56.3, 55.1 and 55.5 deg at worst at typ,
        slow, slow_cold and fast, all at 20 pF (the whole run of 538f9fe). The variants tried are in the note on the

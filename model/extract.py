@@ -395,11 +395,13 @@ def _cross(x, y, level):
     return out
 
 
-def loop_margins(f, T, flat_db=0.1, max_jump_db=20.0):
+def loop_margins(f, T, flat_db=0.1, max_jump_db=20.0, jump_floor_db=-40.0):
     """A0, UGB, worst phase margin and gain margin of a loop gain T(f), positive at DC.
 
     A jump of more than max_jump_db between points raises, because the broken-loop .ac gave such
-    jumps with ngspice's default pivot tolerance.
+    jumps with ngspice's default pivot tolerance. A jump whose two points both lie below
+    jump_floor_db is let through: a zero close to the jw axis gives the buffer a notch there
+    (-69 dB at 172 MHz at slow, 1.9 V) that no sweep resolves, and it is far from any 0 dB crossing.
     """
     f, T = np.asarray(f, float), np.asarray(T, complex)
     if f.ndim != 1 or f.shape != T.shape or f.size < MIN_SAMPLES:
@@ -418,6 +420,7 @@ def loop_margins(f, T, flat_db=0.1, max_jump_db=20.0):
                            f"first two points ({f[0]:g}, {f[1]:g} Hz): the sweep starts above "
                            "the dominant pole and A0 can't be read")
     jump = np.abs(np.diff(mag))
+    jump[np.maximum(mag[:-1], mag[1:]) < jump_floor_db] = 0.0
     if jump.max() > max_jump_db:
         i = int(np.argmax(jump))
         raise ExtractError(f"loop_margins: |T| jumps {jump[i]:.1f} dB between {f[i]:g} and "

@@ -15,9 +15,10 @@ TOP = ["vdd", "0", "vddl", "src", "inn", "out", "ibias", "en", "en_n", "hold", "
 
 # Device roles (model/netlist.py ROLES) that the network's transconductances come from. MOS
 # roles read gm, gmb, gds, summed over their fingers; the rest read what their line says.
-MOS = ("in_n1", "in_n2", "in_p1", "in_p2", "src_tm", "src_to", "cas_tm", "cas_to", "mir_m",
-       "mir_o", "cas_bm", "cas_bo", "float_n", "float_p", "fvf2_f", "fvf2_s", "fvf2_b", "fvf1_f",
-       "fvf1_s", "fvf1_b", "out_n", "out_p", "gma2a", "gma2b", "gma1a", "gma1b")
+MOS = ("in_n1", "in_n2", "in_p1", "in_p2", "src_tm", "src_to", "fold_tm", "fold_to", "cas_tm",
+       "cas_to", "mir_m", "mir_o", "cas_bm", "cas_bo", "float_n", "float_p", "fvf2_f", "fvf2_s",
+       "fvf2_b", "fvf1_f", "fvf1_s", "fvf1_b", "out_n", "out_p", "gma2a", "gma2b", "gma1a",
+       "gma1b")
 PAIRS = ("in_n1", "in_n2", "in_p1", "in_p2", "gma2a", "gma2b", "gma1a", "gma1b")
 MOS_PARAMS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd", "cjs", "cdb",
               "csb", "ids")
@@ -318,7 +319,8 @@ def elements(op, devices, deck_net=None):
                    "C_XGN_F": ground["XGN"], "C_XGP_F": ground["XGP"]},
         "tails": {f"{key}_{node}_{unit}": value for node in ("TN", "TP", "T2", "T1")
                   for key, unit, value in (("g", "S", to_ground(node)), ("C", "F", ground[node]))},
-        "folding": {"g_stm_S": mos("src_tm", "gds"), "g_sto_S": mos("src_to", "gds"),
+        "folding": {"g_stm_S": mos("src_tm", "gds") + mos("fold_tm", "gds"),
+                    "g_sto_S": mos("src_to", "gds") + mos("fold_to", "gds"),
                     "g_ctm_S": g("cas_tm"), "gds_ctm_S": mos("cas_tm", "gds"),
                     "g_cto_S": g("cas_to"), "gds_cto_S": mos("cas_to", "gds"),
                     "g_cbm_S": g("cas_bm"), "gds_cbm_S": mos("cas_bm", "gds"),

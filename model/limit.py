@@ -1,6 +1,7 @@
 """UGB limit at slow"""
 
 import argparse
+import csv
 import math
 import re
 import sys
@@ -24,6 +25,15 @@ def figures(path, prefix):
             if line.startswith(prefix):
                 return {k: float(v) for k, v in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
     raise LogError(f"{path}: no line starting '{prefix}'")
+
+
+def row_value(path, row):
+    """The one value of a row in a signoff run's spec/values.csv."""
+    with open(path, newline="") as fh:
+        found = [float(rec["value"]) for rec in csv.DictReader(fh) if rec.get("row") == row]
+    if len(found) != 1:
+        raise LogError(f"{path}: {len(found)} values of row {row}, one expected")
+    return found[0]
 
 
 def need(values, key, path):
@@ -69,7 +79,7 @@ def main(argv=None):
                                              "that a UGB target at slow would take")
     ap.add_argument("fits", nargs="+", help="fit files, model/fit/CORNER.toml")
     ap.add_argument("--target", type=float, default=40.0, help="UGB at 10 pF aimed at, MHz")
-    ap.add_argument("--ac", required=True, help="log of the ac run at slow (signoff sim)")
+    ap.add_argument("--ac", required=True, help="spec/values.csv of the ac run at slow (signoff sim)")
     ap.add_argument("--budget", required=True, help="log of the budget run at typ")
     ap.add_argument("--gma", required=True, help="log of the gma run at typ")
     ap.add_argument("--outstage", required=True, help="log of the outstage run at typ")
@@ -80,7 +90,6 @@ def main(argv=None):
     try:
         for path in args.fits:
             sources.check_fit(path)
-        ac = figures(args.ac, "ac slow:")
         budget = figures(args.budget, "budget typ:")
         gma = figures(args.gma, "gma typ:")
         outstage = figures(args.outstage, "outstage typ:")
@@ -90,7 +99,7 @@ def main(argv=None):
         if not found:
             raise LogError(f"{args.iq}: no supply_current row over mismatch samples")
         worst, samples = float(found.group(1)), int(found.group(2))
-        ugb_now = need(ac, "ugb_mhz", args.ac)
+        ugb_now = row_value(args.ac, "ugb")
         i_b1 = need(budget, "i_b1_ma", args.budget)
         i_bias = need(budget, "i_bias_ma", args.budget)
         i_core = need(budget, "i_core_ma", args.budget)

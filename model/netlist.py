@@ -167,6 +167,8 @@ ROLES = {
     # top folding sources and cascodes
     "src_tm": ("sg13_hv_pmos", {"d": "xamp.ftm", "g": "xamp.pb", "s": "vdd"}),
     "src_to": ("sg13_hv_pmos", {"d": "xamp.fto", "g": "xamp.pb", "s": "vdd"}),
+    "fold_tm": ("sg13_hv_pmos", {"d": "xamp.ftm", "g": "xamp.xin.fd", "s": "vdd"}),
+    "fold_to": ("sg13_hv_pmos", {"d": "xamp.fto", "g": "xamp.xin.fd", "s": "vdd"}),
     "cas_tm": ("sg13_hv_pmos", {"d": "xamp.xin.mir", "g": "xamp.pc", "s": "xamp.ftm"}),
     "cas_to": ("sg13_hv_pmos", {"d": "xamp.xgn", "g": "xamp.pc", "s": "xamp.fto"}),
     # bottom mirror and cascodes

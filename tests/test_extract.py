@@ -218,6 +218,41 @@ def test_loop_margins_refuses_untrustworthy_sweeps():
         loop_margins(f, bad)
     with pytest.raises(ExtractError, match="never crosses"):
         loop_margins(f[:500], T[:500])
+    low = T.copy()
+    low[950] *= 1e-3                             # a jump at -60 dB, under the floor
+    high = T.copy()
+    high[800] *= 1e-3                            # a jump at 0 dB, above it
+    assert loop_margins(f, low)["pm_deg"] == pytest.approx(loop_margins(f, T)["pm_deg"])
+    with pytest.raises(ExtractError, match="jumps"):
+        loop_margins(f, high)
+
+
+def test_loop_margins_reads_through_a_deep_notch_far_below_0_db():
+    """A zero pair just off the jw axis at 170 MHz, where |T| is near -31 dB, as at slow, 1.9 V."""
+    wz = 2 * np.pi * 170e6
+
+    def notched(f):
+        s = 2j * np.pi * f
+        two_pole = 2e4 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 40e6)))
+        return two_pole * (s ** 2 / wz ** 2 + s / (500 * wz) + 1) / (s ** 2 / wz ** 2 + s / wz + 1)
+
+    # the margin on a fine grid
+    fine = np.logspace(6, 9, 300001)
+    mag = np.abs(notched(fine))
+    i = int(np.flatnonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0])
+    fc = brentq(lambda x: abs(notched(x)) - 1, fine[i], fine[i + 1], xtol=1e-3)
+    pm = 180 + np.degrees(np.angle(notched(fc)))
+
+    # the bench's sweep
+    f = np.logspace(-2, 10, 1201)
+    T = notched(f)
+    m = loop_margins(f, T)
+    db = 20 * np.log10(np.abs(T))
+    print(f"notch: deepest point {db.min():.1f} dB, PM {m['pm_deg']:.2f} deg against {pm:.2f}")
+    assert np.abs(np.diff(db)).max() > 20                      # the sweep sees a jump
+    assert db.min() < -60
+    assert m["ugb_hz"] == pytest.approx(fc, rel=1e-3)
+    assert m["pm_deg"] == pytest.approx(pm, abs=0.1)
 
 
 # THD

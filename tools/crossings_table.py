@@ -53,7 +53,11 @@ def main(argv=None):
     args = ap.parse_args(argv)
     out = ["# Crossings", "",
            "Each block's shortest bench at the specification's four corners and at the crossings "
-           "of its ranges (tools/crossings.toml), schematic netlists, made by `make crossings`.", ""]
+           "of its ranges (tools/crossings.toml), with the input stage and the bias block as "
+           "schematics and the core extracted, made by `make crossings`. The ac section holds the "
+           "ac bench at three more crossings of the supply and temperature ranges "
+           "(tools/crossings_ac.toml), where the phase margin at 20 pF was once short inside the "
+           "pair handover.", ""]
     for item in args.runs:
         bench, folder = item.split("=", 1)
         print(f"crossings_table: {bench} from {folder}", file=sys.stderr)

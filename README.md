@@ -39,6 +39,9 @@ B1 `pelad_input`, B2 `pelad_fvf`, B3 `pelad_out`, B4 `pelad_gma` (both transcond
 cell: each a simple differential pair whose drains fold into B1's folding nodes like a third
 input pair), B5 `pelad_bias`. `spice/pelad_core.spice` joins B2, B3, B4 and the compensation
 network; this core is drawn (`layout/pelad_core.tcl`). `spice/pelad_amp.spice` adds B1 and B5.
+In B1 the high steering mirror expands from 1:1 to about 1:2.4 as it takes over the pMOS tail, and
+folds two thirds of the nMOS pair's added current back into the top folding nodes, so that neither gm1
+nor the folding nodes' poles move much where the pairs hand over.
 The summing nodes carry damping capacitors CXN and CXP beside Cc, and VMID sits near mid-rail,
 driven by a diamond follower with 40 pF of cap_cmim. RB1 and RB2 are rsil resistors, and a
 constant-gm loop in B5 (a replica of gma2's device against an rsil of RB's kind) sets both gma

@@ -8,11 +8,11 @@ unstable in a transient.
 
 | removed | what it does | UGB (MHz) | PM (deg) | 0 dB crossings | A0 (dB) |
 |---|---|---|---|---|---|
-| nothing | the circuit as it is | 24.97 | 72.44 | 1 | 86.07 |
-| Cc | current buffer GN -> CCS: loads XGP with about Cc (part 1) | 25.52 | 73.26 | 1 | 86.07 |
-| Rm-Cm | damps FVF1's output resonance with the PMOS gate (part 2) | 24.97 | 72.42 | 1 | 86.07 |
-| Ca1 | PMB with gma1 into the bottom folding nodes (part 3) | 29.53 | 60.85 | 1 | 86.07 |
-| CB1 | the designed capacitor at FB1, sets z3 (part 3) | 24.38 | 71.66 | 1 | 86.07 |
-| Ca2 | PMP with gma2 into the top folding nodes: most of the Miller-like effect (part 4) | 45.22 | 17.81 | 1 | 86.07 |
-| CXN | damping capacitance of XGN (second review, case 4) | 27.37 | 84.58 | 1 | 86.07 |
-| CXP | damping capacitance of XGP beside Cc | 24.83 | -106.1 | 3 | 86.07 |
+| nothing | the circuit as it is | 24.97 | 72.45 | 1 | 86.06 |
+| Cc | current buffer GN -> CCS: loads XGP with about Cc (part 1) | 25.52 | 73.27 | 1 | 86.06 |
+| Rm-Cm | damps FVF1's output resonance with the PMOS gate (part 2) | 24.97 | 72.43 | 1 | 86.06 |
+| Ca1 | PMB with gma1 into the bottom folding nodes (part 3) | 29.54 | 60.85 | 1 | 86.06 |
+| CB1 | the designed capacitor at FB1, sets z3 (part 3) | 24.38 | 71.66 | 1 | 86.06 |
+| Ca2 | PMP with gma2 into the top folding nodes: most of the Miller-like effect (part 4) | 45.22 | 17.76 | 1 | 86.06 |
+| CXN | damping capacitance of XGN (second review, case 4) | 27.37 | 84.59 | 1 | 86.06 |
+| CXP | damping capacitance of XGP beside Cc | 24.84 | -106.7 | 3 | 86.06 |

@@ -60,7 +60,7 @@ role with no device, an ngspice error or a failed measure fails the run.
 
 | bench | measures | how | figures | rows |
 |---|---|---|---|---|
-| ac | open-loop gain and phase, and a closed-loop small step | loop broken at INN, `.ac` from 0.01 Hz to 10 GHz at 100 points a decade, then a 10 mV step as a buffer, at input 0.65, 1.65 and 2.65 V | `a0_db`, `ugb_mhz`, `pm_deg`, `gm_db` (each also per level, such as `pm_deg_1p65`), `ringing_<level>` | ugb, phase_margin, dc_gain |
+| ac | open-loop gain and phase, and a closed-loop small step | loop broken at INN, `.ac` from 0.01 Hz to 10 GHz at 100 points a decade, then a 10 mV step as a buffer, at input 0.65 to 2.65 V in 0.25 V steps | `a0_db`, `ugb_mhz`, `pm_deg`, `gm_db` (each also per level, such as `pm_deg_1p65`), `ringing_<level>` | ugb, phase_margin, dc_gain |
 | settle | 0.1 % settling of 1 V steps | six 1 V edges from 50 Ohm with 1 ns edges and 200 ns holds, one transient | `t_settle_ns` (worst edge), `t_settle_<r or f>_<level>_ns`, `overshoot_pct` | settling, settling_mismatch |
 | thd | harmonic distortion | 100 kHz, 2 Vpp sine around 1.65 V from 50 Ohm, 45 us transient, coherent DFT | `thd_dbc`, `hd2_dbc`, `hd3_dbc` | thd, thd_mismatch |
 | wake | wake-up time with the sequencer in co-simulation | PD released at 205 ns with a 50 MHz clock, input at 2.65 V, OUT held at VSS until the release | `t_wake_ns`, `t_en_ns`, `t_ready_ns` | wake |
@@ -87,9 +87,17 @@ capacitor feeds the ac source VT into INN, so the loop gain is `T = -v(out)/v(in
 loop of the core still closed. For the step, `alterparam` turns the inductor into a short and the
 capacitor into an open, and the same circuit runs as a buffer with a 10 mV step at 100 ns.
 
-Two settings are unusual. `.option pivrel=0.1` is needed because with the default pivot tolerance
-the sparse solver lost the small entries of this badly scaled matrix and v(out) came out wrong
-above about 10 MHz. The sweep has 100 points a decade because at fast, 2 pF, a pole pair near
+Both run at nine input levels, 0.65 to 2.65 V in 0.25 V steps, because the phase margin at 20 pF
+dips where the steered tails hand gm1 from one input pair to the other, and that handover moves
+with the supply (near 1.9 V at 3.0 V, 2.15 V at 3.3 V and 2.4 V at 3.6 V). The load is sized from
+the kit's area capacitance of the corner's capacitor case (`cap_carea`), so that it is `cload` at
+every corner, and not 0.9 or 1.1 times it at the bcs and wcs cases.
+
+Three settings are unusual. `.option pivrel=0.1` is needed because with the default pivot
+tolerance the sparse solver lost the small entries of this badly scaled matrix and v(out) came out
+wrong above about 10 MHz. `rshunt=1e12` (1 TOhm on every node, as in the fit, wake, gma and vmid
+decks) is set because each level starts its operating point from scratch, and without it some
+levels of some trial circuits found none. The sweep has 100 points a decade because at fast, 2 pF, a pole pair near
 200 MHz moved |T| by 21.5 dB between two points of a 20-a-decade sweep.
 
 `benches/post_ac.py` reads `ac_<level>.txt` and `step_<level>.txt` for each level and computes:
@@ -104,8 +112,10 @@ above about 10 MHz. The sweep has 100 points a decade because at fast, 2 pF, a p
 
 The figures without a level are the least over the levels. A level whose step rings counts
 `pm_deg = 0`, because an `.ac` around an unstable operating point gives smooth curves and only the
-step shows the oscillation. The script fails when |T| jumps by more than 20 dB between two points,
-when a level has no step file, or when a level named by `--levels` is missing.
+step shows the oscillation. The script fails when |T| jumps by more than 20 dB between two points
+of which one lies above -40 dB, when a level has no step file, or when a level named by
+`--levels` is missing. Below -40 dB a jump is let through, because a zero close to the jw axis
+gives the buffer a real notch there (-69 dB near 170 MHz at slow, 1.9 V) that no sweep resolves.
 
 ## settle
 

@@ -50,9 +50,14 @@ resets the sequencer, and the sequence starts again when PD falls.
 ## Using the buffer
 
 Connect INN to OUT and drive INP from a source of 50 Ohm or less. The benches drive it through
-50 Ohm with 1 ns edges. The input levels that the rows name are 0.65, 1.65 and 2.65 V. The load
-is the converter's sampling capacitance, 2 to 20 pF, and the rows are stated at 10 pF unless they
-say otherwise. Feed IBIAS with 10 uA from a current source on the 3.3 V rail. The source must
+50 Ohm with 1 ns edges. The rows hold for inputs from 0.65 to 2.65 V. The benches read them at
+these levels: ac (ugb, phase_margin, dc_gain) at every 0.25 V from 0.65 to 2.65 V, which crosses
+both handovers between the input pairs at every supply; gmcm every 20 mV over the same span; thd
+over its 2 Vpp sine around 1.65 V; settle on 1 V edges between 0.65, 1.15, 1.65, 2.15 and
+2.65 V; offset and localloop at 0.65, 1.65 and 2.65 V; outstage at 1.65 V and on steps between
+1.15 and 2.15 V; wake at 2.65 V; iq and noise at 1.65 V. The load is the
+converter's sampling capacitance, 2 to 20 pF, and the rows are stated at 10 pF unless they say
+otherwise. Feed IBIAS with 10 uA from a current source on the 3.3 V rail. The source must
 tolerate being opened in power-down.
 
 The input offset is reported untrimmed and gates nothing. The input noise comes from ngspice's

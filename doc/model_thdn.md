@@ -19,9 +19,9 @@ unshaped.
 | figure | value |
 |---|---|
 | THD+N, 0 to 2.5 MHz | -70.9 dB |
-| THD, harmonics and spurs of the model alone | -71.7 dBc |
+| THD, harmonics and spurs of the model alone | -71.6 dBc |
 | input noise integrated to 2.5 MHz | 83.1 uV rms |
 | SNR of the noise alone | 78.6 dB |
-| model record | 628 s |
+| model record | 398 s |
 
 The thd row is judged on the transistors by the thd bench, which this page does not run.
