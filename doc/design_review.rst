@@ -39,10 +39,10 @@ notes under ``notes/`` give each attempt.
      - The tail of the pair that leaves its range is steered into the other pair, holding gm1
        within 15 % over 0.65 to 2.65 V.
      - gmcm bench (gm1_flatness row), ac at nine input levels, thd
-     - Met at the four corners, in part at the crossings. gm1 varies by 11.3 to 14.7 % over the
-       corners (the whole run of 538f9fe), with the high steering mirror at 3:7.7 (notes: gm1 flatness lost at slow with
-       the gma servo), and by 15.3 % at the ss, 105 C, bcs crossing (``make crossings``). THD is
-       -71.6 dBc at typ and -66.5 dBc at slow.
+     - Met at the four corners and at every crossing. gm1 varies by 8.4 to 10.1 % over the
+       corners (the whole run of b574fa4), with the high steering mirror expanding from 1:1 to
+       about 1:2.4, and by 14.7 % at worst at the ss, 105 C, bcs crossing (``make crossings``).
+       THD is -70.6 dBc at typ and -67.1 dBc at slow.
    * - R2
      - At fast (3.6 V, -40 C) the floating pair leaves saturation and Iq follows VDD, and at
        slow_cold XGP is too low for the NMOS cascodes.
@@ -50,10 +50,10 @@ notes under ``notes/`` give each attempt.
      - Node levels are held as inequalities at 3.0 and 3.6 V, with FVF inputs near 0.4 V
        overdrive and a 2.5 mA peak each way. A minimum selector is the fallback.
      - outstage bench over VDD 3.0 to 3.6 V at every corner
-     - Met at the four corners. Iq stays within 1.21 to 1.83 mA, the peak current is at least
-       7.3 mA each way, and float_sat is +0.055 V at fast (the whole run of 538f9fe). At the ff, 105 C, 3.0 V crossing
+     - Met at the four corners. Iq stays within 1.28 to 1.83 mA, the peak current is at least
+       7.1 mA each way, and float_sat is +0.055 V at fast (the whole run of b574fa4). At the ff, 105 C, 3.0 V crossing
        the floating pair leaves saturation (-0.125 V), and the outstage bench does not converge at
-       the fs, -40 C, 3.6 V crossing (``make crossings``). The minimum selector is not built.
+       the ff, -40 C, 3.6 V, wcs crossing (``make crossings``). The minimum selector is not built.
    * - R3
      - With gma1 into GP the PMB loop gain is about 0.1 at 10 pF, so there is no pole splitting
        and Rm-Cm across the 300 Ohm follower does almost nothing.
@@ -71,7 +71,7 @@ notes under ``notes/`` give each attempt.
      - Sizing is done on the nodal model first (no right-half-plane open-loop pole at 2, 10 and
        20 pF, damping at least 0.4 below 1 GHz). A margin counts only on a stable open loop.
      - localloop bench (local_loop_pm row), ac closed-loop step, settle overshoot
-     - Fixed. The local margin is 62.2 deg at worst (fast, 2 pF; row 45, the whole run of 538f9fe). The ac bench's
+     - Fixed. The local margin is 61.0 deg at worst (fast, 2 pF; row 45, the whole run of b574fa4). The ac bench's
        closed-loop 10 mV step does not ring at any corner and load from 2 to 20 pF.
    * - R5
      - At typ a 3 mV difference between the pairs' offsets gives a three-level error locked to
@@ -80,8 +80,8 @@ notes under ``notes/`` give each attempt.
      - Large input devices and long folding sources hold the offset difference to 0.5 mV
        (1 sigma). The model carries Vos(vcm).
      - offset bench under mismatch, thd_mismatch row
-     - Open. The offset is -19.6 to 28.4 mV (mean and 3 sigma), set by gma2's pair over gm1
-       (S1). thd_mismatch is -63.7 dBc at worst of 5 samples (the whole run of 538f9fe).
+     - Open. The offset is -22.9 to 27.7 mV (mean and 3 sigma), set by gma2's pair over gm1
+       (S1). thd_mismatch is -62.3 dBc at worst of 5 samples (the whole run of b574fa4).
    * - R6
      - In off mode at fast, 105 C, a bias source off the 3.3 V rail hid the 10 uA that a
        product draws, five times the 2 uA limit.
@@ -89,9 +89,9 @@ notes under ``notes/`` give each attempt.
      - A series switch opens IBIAS in off, and the bench's 10 uA comes from VDD through a
        PMOS mirror that cuts off.
      - pd bench (fast, 105 C, clock stopped), wake bench with the bias from zero
-     - Met. Power-down current is 0.061 uA at fast, 105 C, VMID and the servo off included. Wake
-       takes 899.8 to 933.5 ns over the corners, with the bias and VMID starting from zero
-       (the whole run of 538f9fe).
+     - Met. Power-down current is 0.059 uA at fast, 105 C, VMID and the servo off included. Wake
+       takes 906.5 to 933.5 ns over the corners, with the bias and VMID starting from zero
+       (the whole run of b574fa4).
    * - R7
      - At slow the gma paths and the folding sources bring the input noise at 1 MHz to about
        14 nV/rtHz, over the 12 nV/rtHz stretch row.
@@ -108,10 +108,10 @@ notes under ``notes/`` give each attempt.
      - The model is the nodal network in time, with tail-limited currents, gm1(vcm), Vos(vcm)
        and the class-AB law, integrated with solve_ivp.
      - model bench (settle_error_pct), extractor tests on synthetic waveforms
-     - Open. model_settling is 29.4 % at typ (the whole run of 538f9fe; row 15 %). Before the steering rework
-       it was 5.9 %. The transistors' slow tail after the rising edge, which the model misses
-       (notes: The model's rising edge lost its match with the transistors' tail), is the
-       subject of the next issue.
+     - Open. model_settling is 30.0 % at typ (the whole run of b574fa4; row 15 %): the model
+       settles about 10 ns later than the transistors on both edges. Before the steering rework
+       it was 5.9 % (notes: The model's rising edge lost its match with the transistors' tail).
+       It is the subject of the next issue.
    * - R9
      - At fast with 2 and 5 pF the closed-loop step rings on, and at slow the UGB is
        24.5 MHz, because gm1 spreads 2.1:1 and FB2 carries six gate loads.
@@ -121,8 +121,8 @@ notes under ``notes/`` give each attempt.
      - model against ngspice ac at typ, ugb, phase_margin and settling at every corner
      - Partly fixed. The fits of the four corners are of today's circuit, and the model agrees
        with ngspice ac within 5 deg and 10 % in all 12 cases at typ (``make model-vs-ac``). The
-       step does not ring at any corner and load, and phase_margin is met at every corner (55.1
-       deg at worst, slow_cold, 20 pF, the whole run of 538f9fe), but the UGB is 15.9 MHz at slow (R22).
+       step does not ring at any corner and load, and phase_margin is met at every corner (57.4
+       deg at worst, typ, 20 pF, the whole run of b574fa4), but the UGB is 16.1 MHz at slow (R22).
    * - R10
      - At slow_cold, input 1.15 to 1.9 V, both steering switches conduct and regenerate with a
        loop gain of 9.
@@ -162,7 +162,7 @@ notes under ``notes/`` give each attempt.
      - Fixed. During the hold two follower amplifiers in pelad_bias, 0.4 mA each in the hold
        only, hold XGN and XGP on copies of their quiescent levels (notes: wake missed at slow:
        the summing nodes started the release from the bottom rail). The output no longer runs to a rail at the release, and
-       ready_margin is 72.0 ns at worst (slow, the whole run of 538f9fe).
+       ready_margin is 71.9 ns at worst (slow, the whole run of b574fa4).
    * - R14
      - The output pair's peak current was read behind stage 1's slew (1.69 and 1.35 mA), and
        the floating pair had 74 mV across it at fast.
@@ -185,7 +185,7 @@ notes under ``notes/`` give each attempt.
      - Partly fixed. VMID comes from a diamond follower with no loop of its own (a
        follower with one rang with the Ca load), its output pair at 0.66 mA with its gates held
        by 0.5 pF each, and 40 pF on VMID. The vmid bench gives 30.9 to 36.6 Ohm at 100 MHz, and
-       VMID settles within 197 ns of EN (the whole run of 538f9fe). Below a few MHz the impedance is 56 to 86 Ohm (notes:
+       VMID settles within 197 ns of EN (the whole run of b574fa4). Below a few MHz the impedance is 56 to 86 Ohm (notes:
        VMID's diamond follower lost its output gates near 100 MHz).
    * - R16
      - At fast, 2 pF, the FB2 pole stays near 220 MHz with one pair per gma, and a starved
@@ -197,7 +197,7 @@ notes under ``notes/`` give each attempt.
      - Open in the model, met on the transistors. On today's fit at fast every folding pole and
        z1 lie more than three times above the PMP loop's crossing at 2 pF, but z3 (128 MHz,
        placed near the crossover on purpose) does not (``python -m model.smallsignal
-       model/fit/fast.toml``). The localloop bench gives 62.2 deg at fast, 2 pF (the whole run of 538f9fe).
+       model/fit/fast.toml``). The localloop bench gives 61.0 deg at fast, 2 pF (the whole run of b574fa4).
    * - R17
      - RB = 1/gma adds 7.0 and 2.9 nV/rtHz at typ, so the input noise is 13 to 14 nV/rtHz at
        typ and 17 to 18 at slow.
@@ -207,7 +207,7 @@ notes under ``notes/`` give each attempt.
      - noise bench, each share at every corner
      - Open. The noise bench lists RB1 and RB2 as a group of their own, and the servo beside
        the bias block. gma2 RB2 is 0.75 and gma1 RB1 0.88, and the input noise is 44.0 nV/rtHz
-       at typ (the whole run of 538f9fe).
+       at typ (the whole run of b574fa4).
    * - R18
      - The pairs' 0.5 mV allocation alone is 1.5 mV at 3 sigma, above the 0.4 mV offset_swing
        row, before each gma adds 1.0 to 2.3 mV.
@@ -215,8 +215,8 @@ notes under ``notes/`` give each attempt.
      - The budget is a root sum, and thd_mismatch is the figure it serves. The offset_swing row
        is kept and is expected to need analysis and three recorded attempts.
      - offset bench, thd_mismatch row
-     - Open, as expected: offset_swing is 12.3 mV against 0.4 mV, thd_mismatch -63.7 dBc
-       (the whole run of 538f9fe).
+     - Open, as expected: offset_swing is 9.0 mV against 0.4 mV, thd_mismatch -62.3 dBc
+       (the whole run of b574fa4).
    * - R19
      - The rsil RB moves 2.08:1 over the corners while gma moves 1.47:1 the other way, so the UGB
        rises 2.63 times from slow to fast and the margin at fast, 20 pF falls to 42.7 deg.
@@ -227,7 +227,7 @@ notes under ``notes/`` give each attempt.
      - gma bench (gma_rb_tracking row) at every corner and in ``make crossings``, ac at every
        corner
      - Fixed. gma1 RB1 and gma2 RB2 stay within 0.05 to 2.3 % of their typical values at the
-       four corners (the whole run of 538f9fe) and within 4.6 % at every crossing (``make
+       four corners (the whole run of b574fa4) and within 4.6 % at every crossing (``make
        crossings``). In the run before, of 9df6b25, the gma bench read 99.99 % at slow_cold,
        because its operating point came from the transient fallback with the servo off; the
        bench now sets a 1 TOhm node shunt and finds the enabled point. gma2's offset current
@@ -240,8 +240,8 @@ notes under ``notes/`` give each attempt.
        parasitics cut.
      - ac at every corner, 2 to 20 pF, nine levels, extracted core
      - Fixed. With Cc 0.75 pF, CXN 7 pF and Ca1 1 pF (PMB carries part of Ceff), phase_margin
-       is met at every corner, load and level: 57.3, 56.3, 55.1 and 55.5 deg at worst at typ,
-       slow, slow_cold and fast, all at 20 pF (the whole run of 538f9fe). The variants tried are in the note on the
+       is met at every corner, load and level: 57.4, 58.9, 57.4 and 57.4 deg at worst at typ,
+       slow, slow_cold and fast, all at 20 pF (the whole run of b574fa4). The variants tried are in the note on the
        phase margin with gma RB held.
    * - R21
      - The plan's damping rule rejects a closed-loop pair near 175 MHz at fast, 2 pF (zeta 0.16)
@@ -251,10 +251,10 @@ notes under ``notes/`` give each attempt.
        step's overshoot judge it on the transistors.
      - the model's residue table (``doc/model_vs_ac.md``), localloop at 2 pF at every corner, the
        ac bench's 10 mV step
-     - Judged on the transistors. The model marks a pair at 2 pF with zeta 0.23 to 0.26 and
-       a residue of 20 to 24 % (``doc/model_vs_ac.md``), which the transistors do not show: the
-       localloop bench gives 62.2 deg at worst and the ac bench's 10 mV step at 2 pF overshoots
-       by 0.6 % at most, at fast, 2.65 V (``signoff sim signoff/pelad.toml ac --corner fast``).
+     - Judged on the transistors. The model marks a pair at 2 pF with zeta 0.23 to 0.25 and
+       a residue of 20 to 21 % (``doc/model_vs_ac.md``), which the transistors do not show: the
+       localloop bench gives 61.0 deg at worst and the ac bench's 10 mV step at 2 pF rings at no
+       corner and level (the whole run of b574fa4).
    * - R22
      - UGB >= 40 MHz at slow does not fit in 6 mA with this architecture: the PMP trade needs the
        loop 2.35 to 2.6 times faster in every non-dominant block.
@@ -263,9 +263,9 @@ notes under ``notes/`` give each attempt.
        as high as the margin allows and the limit is recorded.
      - ``notes/ugb/`` (three attempts, ``limit.md``, ``make ugb-limit``), the sizing search with
        gma RB held, the budget bench
-     - Recorded, ugb stays pending. The UGB at slow is 15.9 MHz (the whole run of 538f9fe). Three attempts reach
+     - Recorded, ugb stays pending. The UGB at slow is 16.1 MHz (the whole run of b574fa4). Three attempts reach
        17.4 to 21.9 MHz at slow and lose the margin at 20 pF, the sizing search with gma RB held
-       reaches 26.5 MHz at 51.5 deg, and 40 MHz would need about 6.2 mA more against 0.62 mA of
+       reaches 26.5 MHz at 51.5 deg, and 40 MHz would need about 6.1 mA more against 0.58 mA of
        headroom (``notes/ugb/limit.md``).
    * - R23
      - The fitted model was older than the circuit by four changes, so it read 7 to 9 deg below the
@@ -276,6 +276,12 @@ notes under ``notes/`` give each attempt.
      - ``tests/test_sources.py``, ``make fits``, ``make model-vs-ac``
      - Fixed. The fits of the four corners and ``doc/model_vs_ac.md`` are of today's sources,
        and ``tests/test_sources.py`` fails on a stale fit.
+   * - R24
+     - At 20 pF the margin fell to 51.5 deg inside the pair handover, between ac levels.
+     - high
+     - Expanding steering mirror; steered current partly folded into FTM, FTO.
+     - ac at nine levels; ac crossings
+     - Fixed: 55.1 deg at worst (``make crossings``).
    * - S1
      - A gma cell's offset current is divided by gm1(vcm), so with gma2 near 5 gm1 it changes
        over the swing and gives HD2 near -62 dBc.
@@ -284,8 +290,8 @@ notes under ``notes/`` give each attempt.
        R11.
      - offset_swing and thd_mismatch rows, the recorded run ``make gma-mismatch``
      - Open. The gma cell is reworked (R11): gma2's pair puts 5.3 uA (1 sigma) into the folding
-       nodes and gma1's 1.0 uA (``make gma-mismatch``). offset_swing is 12.3 mV and thd_mismatch
-       -63.7 dBc (the whole run of 538f9fe).
+       nodes and gma1's 1.0 uA (``make gma-mismatch``). offset_swing is 9.0 mV and thd_mismatch
+       -62.3 dBc (the whole run of b574fa4).
    * - S2
      - The phase-margin row can pass on an amplifier that oscillates, because an .ac around an
        unstable point gives smooth curves.
@@ -300,7 +306,7 @@ notes under ``notes/`` give each attempt.
      - The settle bench steps 0.65/1.65, 1.15/2.15 and 1.65/2.65 V both ways and reports the
        worst edge.
      - settle bench
-     - Fixed in the bench. The worst edge at typ is the fall to 0.65 V from 1.65 V (42.5 ns).
+     - Fixed in the bench. The worst edge at typ is the rise from 1.65 V to 2.65 V (43.7 ns, the whole run of b574fa4).
    * - S4
      - The model merged XGN and XGP, which the floating pair joins with only about 1 mS.
      - medium

@@ -22,7 +22,7 @@ the whole sign-off. Each run leaves its deck, its log and the files it writes in
 | item | value | reason |
 |---|---|---|
 | supply | `VDD` at `{vdd}`, `VDDL` at `{vddl}` (default 1.2 V) | the corner sets both |
-| load | `cap_cmim`, four squares of `cload/4` each, `cload` 10 pF by default | the kit's capacitor (1.5 fF/um2 of area and 40 aF/um of edge) |
+| load | `cap_cmim`, four squares of `cload/4` each, `cload` 10 pF by default; in ac the squares are sized from the corner's `cap_carea`, elsewhere for the typical case | the kit's capacitor (1.5 fF/um2 of area at typical, x0.9 at bcs and x1.1 at wcs, and 40 aF/um of edge) |
 | bias | 10 uA into IBIAS from VDD through a 1:1 PMOS mirror (8u/4u), except in noise and gmcm | the whole 3.3 V current is seen, and the mirror cuts off when the bias block opens IBIAS |
 | mirror reference | its diode on a separate source `VREF` at `{vdd}` (on VDD in outstage, so that it follows the sweep) | the reference current is not counted as the amplifier's |
 | mode | EN and HOLD_N at `{vddl}`, EN_N and HOLD at 0 | run mode, unless the bench is about power-down or wake-up |

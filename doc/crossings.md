@@ -1,18 +1,18 @@
 # Crossings
 
-Each block's shortest bench at the specification's four corners and at the crossings of its ranges (tools/crossings.toml), schematic netlists, made by `make crossings`.
+Each block's shortest bench at the specification's four corners and at the crossings of its ranges (tools/crossings.toml), with the input stage and the bias block as schematics and the core extracted, made by `make crossings`. The ac section holds the ac bench at three more crossings of the supply and temperature ranges (tools/crossings_ac.toml), where the phase margin at 20 pF was once short inside the pair handover.
 
 ## gmcm
 
 | row | unit | typ | slow | slow_cold | fast | ss_cold_bcs | ss_hot_bcs | ff_hot_3v0 | ff_cold_wcs | sf_hot_3v0 | fs_cold_3v6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gm1_flatness | % | 11.28 | 14.69 | 11.97 | 14.28 | 12.79 | 15.33 | 9.354 | 14.83 | 12.47 | 14.14 |
+| gm1_flatness | % | 10.05 | 9.852 | 8.426 | 8.964 | 14.37 | 14.69 | 10.31 | 10.77 | 11.5 | 8.673 |
 
 Worst case of each row, as the run judged it:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the project's own (review R1): input-stage gm1 within +-15 % of its 1.65 V value over 0.65 to 2.65 V | at most 15 | 15.325 | % | ss_hot_bcs | 9.3544 | 15.325 | missed on the schematic |
+| the project's own (review R1): input-stage gm1 within +-15 % of its 1.65 V value over 0.65 to 2.65 V | at most 15 | 14.685 | % | ss_hot_bcs | 8.4262 | 14.685 | met on the schematic |
 
 ## outstage
 
@@ -44,13 +44,13 @@ Worst case of each row, as the run judged it:
 
 | row | unit | typ | slow | slow_cold | fast | ss_cold_bcs | ss_hot_bcs | ff_hot_3v0 | ff_cold_wcs | sf_hot_3v0 | fs_cold_3v6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| settling | ns | 43.5 | 54.56 | 45.36 | 36.23 | 39.15 | 42.54 | 58.59 | 46.55 | 56.52 | 36.96 |
+| settling | ns | 43.68 | 55.45 | 44.12 | 36.22 | 36.4 | 43.01 | 58.83 | 46.57 | 56.87 | 37 |
 
 Worst case of each row, as the run judged it:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.1% settling of a 1 V step into 10 pF, unity-gain buffer driven from 50 ohm with 1 ns edges | at most 60 | 58.591 | ns | ff_hot_3v0 cload=10p | 36.232 | 58.591 | met on the schematic |
+| 0.1% settling of a 1 V step into 10 pF, unity-gain buffer driven from 50 ohm with 1 ns edges | at most 60 | 58.828 | ns | ff_hot_3v0 cload=10p | 36.221 | 58.828 | met on the schematic |
 
 ## gma
 
@@ -68,11 +68,27 @@ Worst case of each row, as the run judged it:
 
 | row | unit | typ | slow | slow_cold | fast | ss_cold_bcs | ss_hot_bcs | ff_hot_3v0 | ff_cold_wcs | sf_hot_3v0 | fs_cold_3v6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| local_loop_pm | deg | 101.8 | 102.3 | 103.9 | 102.2 | 106.2 | 104.8 | 98.93 | 99.52 | 101 | 103.1 |
+| local_loop_pm | deg | 101.8 | 101.9 | 103.7 | 102.2 | 106 | 104.6 | 98.76 | 99.47 | 100.8 | 103 |
 
 Worst case of each row, as the run judged it:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the project's own (review R4): worst margin of the two local active loops, each broken at its Ca, main loop open | at least 45 | 62.202 | deg | fast cload=2p | 62.202 | 106.21 | met on the schematic |
+| the project's own (review R4): worst margin of the two local active loops, each broken at its Ca, main loop open | at least 45 | 60.977 | deg | fast cload=2p | 60.977 | 105.98 | met on the schematic |
+
+## ac
+
+| row | unit | ff_hot_3v0_bcs | ff_cold_3v3_bcs | tt_cold_3v0 |
+|---|---|---|---|---|
+| ugb | MHz | 19.78 | 29.02 | 24.89 |
+| phase_margin | deg | 55.14 | 55.59 | 55.82 |
+| dc_gain | dB | 74.78 | 80.42 | 77.32 |
+
+Worst case of each row, as the run judged it:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| unity-gain bandwidth of the open loop, 10 pF load, extracted core | at least 40 | 19.783 | MHz | ff_hot_3v0_bcs cload=10p | 19.783 | 29.021 | missed on the schematic |
+| phase margin of the open loop, loads from 2 pF to 20 pF, extracted core | at least 55 | 55.136 | deg | ff_hot_3v0_bcs cload=20p | 55.136 | 84.407 | met on the schematic |
+| open-loop DC gain | at least 110 | 74.775 | dB | ff_hot_3v0_bcs | 74.775 | 80.422 | missed on the schematic (stretch) |
 

@@ -50,5 +50,9 @@ mirrored once more and fed 1:1 into FTM and into FTO, which supplies two thirds 
 added current, so the top cascodes keep 0.27 mA at full steer at typical (operating point of the
 ac deck). The new branch draws nothing until the steering starts. On the signoff benches at typ,
 thd_mismatch (5 samples) and offset_swing (30 samples) come to -62.3 dBc and 9.0 mV against
--63.7 dBc and 12.3 mV before, and the local loop at fast, 2 pF, to 61.0 deg. The figures of the
-whole sign-off run are in the README.
+-63.7 dBc and 12.3 mV before, and the local loop at fast, 2 pF, to 61.0 deg. In the whole run
+of b574fa4 the other listed misses come to 16.1 MHz (ugb at slow, 15.9 before), -67.1 and
+-67.7 dBc (thd at slow and fast, -66.5 and -67.7 before) and 30.0 % (model_settling, 29.4
+before). None of them moves by more than a tenth of its figure; thd_mismatch moves by 1.4 dB,
+2 % of its figure in dBc but 18 % in harmonic amplitude, and the thd row at typ, still met,
+falls from -71.6 to -70.6 dBc.

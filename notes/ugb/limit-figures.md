@@ -6,30 +6,30 @@ PMP trade, (p2(20 pF)/UGB) 4 zeta(2 pF)^2 against (gma2/gm1)(Ca2/Ca2')(2 pF/20 p
 
 | fit | level (V) | gm1 (mS) | gma2/gm1 | Ca2/Ca2' | UGB 10 pF (MHz) | PM 20 pF (deg) | p2 20 pF (MHz) | zeta 2 pF | left | right |
 |---|---|---|---|---|---|---|---|---|---|---|
-| model/fit/typ.toml | 0.65 | 0.603 | 10.56 | 0.936 | 24.8 | 62.3 | 44.7 | 0.494 | 1.756 | 0.989 |
-| model/fit/typ.toml | 1.65 | 0.618 | 10.30 | 0.936 | 25.6 | 59.3 | 44.0 | 0.484 | 1.612 | 0.964 |
-| model/fit/typ.toml | 2.65 | 0.603 | 10.55 | 0.936 | 23.7 | 54.9 | 40.8 | 0.490 | 1.656 | 0.988 |
-| model/fit/slow.toml | 0.65 | 0.512 | 8.86 | 0.938 | 19.0 | 63.2 | 47.7 | 0.506 | 2.566 | 0.831 |
-| model/fit/slow.toml | 1.65 | 0.551 | 8.23 | 0.938 | 20.6 | 57.1 | 48.3 | 0.504 | 2.384 | 0.772 |
-| model/fit/slow.toml | 2.65 | 0.483 | 9.39 | 0.938 | 16.4 | 58.2 | 31.0 | 0.571 | 2.475 | 0.881 |
-| model/fit/slow_cold.toml | 0.65 | 0.661 | 10.42 | 0.944 | 24.8 | 62.0 | 43.2 | 0.496 | 1.713 | 0.983 |
-| model/fit/slow_cold.toml | 1.65 | 0.727 | 9.47 | 0.944 | 27.5 | 56.1 | 41.9 | 0.476 | 1.382 | 0.894 |
-| model/fit/slow_cold.toml | 2.65 | 0.661 | 10.42 | 0.944 | 23.3 | 55.8 | 39.5 | 0.485 | 1.595 | 0.983 |
-| model/fit/fast.toml | 0.65 | 0.697 | 13.17 | 0.935 | 32.0 | 61.6 | 59.4 | 0.491 | 1.794 | 1.231 |
-| model/fit/fast.toml | 1.65 | 0.724 | 12.68 | 0.935 | 33.5 | 58.5 | 58.9 | 0.483 | 1.643 | 1.185 |
-| model/fit/fast.toml | 2.65 | 0.801 | 11.44 | 0.935 | 35.7 | 51.5 | 55.8 | 0.475 | 1.411 | 1.069 |
+| model/fit/typ.toml | 0.65 | 0.603 | 10.56 | 0.936 | 24.8 | 62.3 | 44.7 | 0.495 | 1.764 | 0.989 |
+| model/fit/typ.toml | 1.65 | 0.618 | 10.30 | 0.936 | 25.6 | 59.3 | 44.0 | 0.485 | 1.619 | 0.964 |
+| model/fit/typ.toml | 2.65 | 0.589 | 10.79 | 0.936 | 23.5 | 58.7 | 43.3 | 0.496 | 1.808 | 1.011 |
+| model/fit/slow.toml | 0.65 | 0.512 | 8.86 | 0.938 | 19.1 | 63.2 | 47.7 | 0.507 | 2.574 | 0.831 |
+| model/fit/slow.toml | 1.65 | 0.527 | 8.60 | 0.938 | 19.7 | 59.1 | 48.0 | 0.508 | 2.510 | 0.807 |
+| model/fit/slow.toml | 2.65 | 0.488 | 9.29 | 0.938 | 16.5 | 61.8 | 48.1 | 0.533 | 3.313 | 0.872 |
+| model/fit/slow_cold.toml | 0.65 | 0.661 | 10.42 | 0.944 | 24.8 | 62.1 | 43.2 | 0.497 | 1.720 | 0.983 |
+| model/fit/slow_cold.toml | 1.65 | 0.691 | 9.97 | 0.944 | 26.2 | 58.1 | 42.6 | 0.483 | 1.519 | 0.941 |
+| model/fit/slow_cold.toml | 2.65 | 0.649 | 10.61 | 0.944 | 23.1 | 59.6 | 42.2 | 0.493 | 1.775 | 1.001 |
+| model/fit/fast.toml | 0.65 | 0.697 | 13.17 | 0.935 | 32.0 | 61.6 | 59.4 | 0.492 | 1.801 | 1.231 |
+| model/fit/fast.toml | 1.65 | 0.724 | 12.68 | 0.935 | 33.5 | 58.5 | 59.0 | 0.484 | 1.649 | 1.185 |
+| model/fit/fast.toml | 2.65 | 0.746 | 12.29 | 0.935 | 33.7 | 56.4 | 58.7 | 0.486 | 1.645 | 1.148 |
 
-Current by block at typ, 3.3 V (budget, gma and outstage runs), and at a loop 2.52 times faster (15.9 MHz at slow today, 40 MHz aimed at), every block of the signal path scaled at its own current density
+Current by block at typ, 3.3 V (budget, gma and outstage runs), and at a loop 2.48 times faster (16.1 MHz at slow today, 40 MHz aimed at), every block of the signal path scaled at its own current density
 
 | block | today (mA) | at the target (mA) |
 |---|---|---|
-| B1 input pairs, steering and folding | 0.907 | 2.284 |
-| B4 gma2 tail, drawn through B1's folding sources | 0.691 | 1.742 |
-| B4 gma1 tail | 0.100 | 0.251 |
-| B2 FVFs | 0.907 | 2.285 |
-| B3 output pair, quiescent | 1.491 | 3.758 |
+| B1 input pairs, steering and folding | 0.907 | 2.250 |
+| B4 gma2 tail, drawn through B1's folding sources | 0.691 | 1.715 |
+| B4 gma1 tail | 0.100 | 0.248 |
+| B2 FVFs | 0.907 | 2.251 |
+| B3 output pair, quiescent | 1.492 | 3.701 |
 | B5 bias, VMID, servo, level shifters | 1.060 | 1.060 |
-| total | 5.156 | 11.380 |
+| total | 5.156 | 11.224 |
 
-whole amplifier in the budget run: 5.166 mA; worst of 20 mismatch samples (iq run): 5.377 mA, headroom 0.623 mA under 6 mA
-the target needs 6.22 mA more; the headroom buys a loop 1.152 times faster, about 18.3 MHz at slow
+whole amplifier in the budget run: 5.166 mA; worst of 20 mismatch samples (iq run): 5.422 mA, headroom 0.578 mA under 6 mA
+the target needs 6.07 mA more; the headroom buys a loop 1.141 times faster, about 18.4 MHz at slow

@@ -2,8 +2,8 @@
 
 With gma RB held by the tail servo and the network of today (Cc 0.75 pF, CXN 7 pF, CXP 6 pF,
 Ca1 1 pF, CB1 1 pF, Ca2 3.9 pF), phase_margin is met at every corner, load and level on the
-extracted core, at 55.1 deg at worst (slow_cold, 20 pF, the whole run of 538f9fe). The UGB at
-10 pF is 15.9 MHz at slow (2.65 V), against the row's 40 MHz. This note gives the analysis on the refitted model that
+extracted core, at 57.4 deg at worst (typ, 20 pF, the whole run of b574fa4). The UGB at
+10 pF is 16.1 MHz at slow (2.65 V), against the row's 40 MHz. This note gives the analysis on the refitted model that
 keeps the ugb row in `signoff/pending` with that best figure. The figures it quotes are in
 `limit-figures.md`, which `make ugb-limit` writes from the committed fits (`model/fit/*.toml`)
 and the runs that it names.
@@ -54,26 +54,26 @@ not reach 40 MHz, and what it gains in UGB it pays in margin.
 
 ## The current that 40 MHz at slow would need
 
-Holding both sides of the trade while the loop runs 40/15.9 = 2.52 times faster means scaling
+Holding both sides of the trade while the loop runs 40/16.1 = 2.48 times faster means scaling
 gm1, gma2 and gma1 (so that gma2/gm1 and the PMB share stay), and gm3 with the FVFs that drive the
 output gates (so that p2/UGB stays with C_X held by the local loops), each at its own current
 density. With the currents of today at typ (budget, gma and outstage benches):
 
 | block | today (mA) | at 40 MHz (mA) |
 |---|---|---|
-| B1 input pairs, steering and folding | 0.91 | 2.28 |
-| B4 gma2 tail, drawn through B1's folding sources | 0.69 | 1.74 |
+| B1 input pairs, steering and folding | 0.91 | 2.25 |
+| B4 gma2 tail, drawn through B1's folding sources | 0.69 | 1.72 |
 | B4 gma1 tail | 0.10 | 0.25 |
-| B2 FVFs | 0.91 | 2.29 |
-| B3 output pair, quiescent | 1.49 | 3.76 |
+| B2 FVFs | 0.91 | 2.25 |
+| B3 output pair, quiescent | 1.49 | 3.70 |
 | B5 bias, VMID, servo, level shifters | 1.06 | 1.06 |
-| total | 5.16 | 11.38 |
+| total | 5.16 | 11.22 |
 
-The target needs about 6.2 mA more, against 0.62 mA of headroom under the 6 mA row at the worst
-of 20 mismatch samples (5.38 mA). The headroom buys a loop 1.15 times faster if every block
-grows together, about 18.3 MHz at slow, and attempt 2 shows that current put into one block alone
+The target needs about 6.1 mA more, against 0.58 mA of headroom under the 6 mA row at the worst
+of 20 mismatch samples (5.42 mA). The headroom buys a loop 1.14 times faster if every block
+grows together, about 18.4 MHz at slow, and attempt 2 shows that current put into one block alone
 buys less and costs margin. The review's estimate (about 4.3 mA more) counted only gma2, the
 cascodes and the FVFs.
 
-The ugb row keeps its limit and stays in `signoff/pending` with its best figure, 15.9 MHz at
+The ugb row keeps its limit and stays in `signoff/pending` with its best figure, 16.1 MHz at
 slow, 10 pF.
