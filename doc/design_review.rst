@@ -99,7 +99,7 @@ notes under ``notes/`` give each attempt.
      - The noise is budgeted over the whole amplifier. gma2 is only as large as R4 needs, and
        the folding sources run at large overdrive.
      - noise bench, with each block's share
-     - Open. 45.1 nV/rtHz at typ (36.3 at slow_cold, 52.0 at slow). The noise bench lists the
+     - Open. 44.0 nV/rtHz at typ (36.8 at slow_cold, 50.1 at slow, the whole run of b574fa4). The noise bench lists the
        input stage, gma1, gma2, RB1 and RB2, the FVFs and the bias block as groups of their own.
    * - R8
      - A linear model settles a 1 V step 40 to 50 % sooner than the transistors, which slew
@@ -133,7 +133,7 @@ notes under ``notes/`` give each attempt.
      - Partly fixed. Each steering switch is 24 fingers near weak inversion, and its reference
        is one switch finger (not a replica of the pair) on a triode self-cascode device. The
        windows are apart at typ, slow_cold and fast, and at slow they still meet at 1.43 V with
-       3.2 uA in each switch, under 3 % of the tail, without regenerating (gmcm bench). gm1 varies by 11.3 to 14.7 % over the corners (notes: Steering windows
+       3.2 uA in each switch, under 3 % of the tail, without regenerating (gmcm bench). gm1 varies by 8.4 to 10.1 % over the corners (the whole run of b574fa4; notes: Steering windows
        still overlapped at slow).
    * - R11
      - At typ, each gma unit puts 3.3 uA (1 sigma) into its summing node, so the offset moves
@@ -142,15 +142,15 @@ notes under ``notes/`` give each attempt.
      - RB from FB to VMID carries no DC current and the pair's other gate sits on VMID, so
        only the pair's own offset remains.
      - offset_swing and thd_mismatch rows, noise bench, supply_current
-     - Fixed in the cell (one pair per path, RB to VMID, no DC current). offset_swing stays
-       12.3 mV, now set by gma2's own pair (5.3 uA, 1 sigma, ``make gma-mismatch``) over gm1.
+     - Fixed in the cell (one pair per path, RB to VMID, no DC current). offset_swing is
+       9.0 mV (the whole run of b574fa4), set by gma2's own pair (5.3 uA, 1 sigma, ``make gma-mismatch``) over gm1.
    * - R12
      - Six gma2 outputs put 255 kOhm on XGN, so the DC gain is 70 to 76 dB at every corner.
      - medium
      - Each gma's current enters a folding node of B1, so that B1's cascodes alone set R1.
      - ac (a0_db), B1's output resistance with the gma cells connected
-     - Fixed. The gma currents enter the folding nodes. a0_db is 80.8 dB at typ and 67.0 dB at
-       slow; the cascodes, not the gma cell, now set R1.
+     - Fixed. The gma currents enter the folding nodes. a0_db is 80.8 dB at typ and 65.9 dB at
+       slow (the whole run of b574fa4); the cascodes, not the gma cell, now set R1.
    * - R13
      - At typ wake the parked output sits below VSS and runs to VDD for about 50 ns after the
        release, while READY is already high.
@@ -172,7 +172,7 @@ notes under ``notes/`` give each attempt.
      - outstage bench at every corner
      - Fixed at the four corners. The outstage bench drives the output gates from the summing nodes with stage 1
        at full drive: 9.2 mA sourced and 7.1 mA sunk at worst. With the FVF followers at
-       450 uA and the floating pair twice as wide, the pair keeps 0.057 V of margin at fast
+       450 uA and the floating pair twice as wide, the pair keeps 0.055 V of margin at fast (the whole run of b574fa4)
        (notes: The floating pair leaves saturation at fast, attempt 4). It still leaves
        saturation at the fast, 105 C, 3.0 V crossing (``make crossings``).
    * - R15
