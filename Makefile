@@ -249,18 +249,20 @@ ugb-limit: netlists seq layout core-netlist $(VENV)
 	  --iq $(UGB_RUNS)/iq.log; } > $(UGB_RUNS)/limit.md
 	mv $(UGB_RUNS)/limit.md notes/ugb/limit-figures.md
 
-# record each block's shortest bench at the crossings of the specification's ranges, and the ac
-# bench at the crossings where the phase margin at 20 pF was found short inside the pair handover
+# record each block's shortest bench at the crossings of the specification's ranges, the ac
+# bench at 20 pF at every crossing of the supply and temperature ranges and at the corners, and
+# the handover bench at the tt and ss crossings at 3.0 V (its row's own at: 3.0 V, -40 and 105 C)
 CROSS_BENCHES := gmcm outstage vmid settle gma localloop
-CROSS_AC_CORNERS := ff_hot_3v0_bcs,ff_cold_3v3_bcs,tt_cold_3v0
 crossings: netlists seq layout core-netlist $(VENV)
 	for bench in $(CROSS_BENCHES); do \
 	  $(SIGNOFF) sim tools/crossings.toml $$bench --samples 0 -j 2 > build/crossings.$$bench.log 2>&1 || true; \
 	done
-	$(SIGNOFF) sim tools/crossings_ac.toml ac --corner $(CROSS_AC_CORNERS) --samples 0 -j 4 \
+	$(SIGNOFF) sim tools/crossings_ac.toml ac --at cload=20p --samples 0 -j 4 \
 	  > build/crossings.ac.log 2>&1 || true
+	$(SIGNOFF) sim signoff/pelad.toml achand --corner typ,slow --samples 0 -j 4 \
+	  --out build/signoff/crossings.sim.achand > build/crossings.achand.log 2>&1 || true
 	$(PYTHON) tools/crossings_table.py $(foreach b,$(CROSS_BENCHES),$(b)=build/signoff/crossings.sim.$(b)) \
-	  ac=build/signoff/crossings_ac.sim.ac > doc/crossings.md
+	  ac=build/signoff/crossings_ac.sim.ac achand=build/signoff/crossings.sim.achand > doc/crossings.md
 
 # --- tests and sign-off --------------------------------------------------------------------------
 

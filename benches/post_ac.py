@@ -25,11 +25,13 @@ def _levels(folder, prefix):
 
 
 def level_figures(ac_path, step_path):
-    """Margins from an ac_ file and the ringing flag from its step_ file."""
+    """Margins from an ac_ file and the ringing flag from its step_ file (None: no step)."""
     f, out, inn = two_vectors(ac_path, "c", "v(out), v(inn)")
     if (inn == 0).any():
         raise ExtractError(f"{ac_path}: v(inn) is zero at some frequency")
     m = loop_margins(f, -out / inn)
+    if step_path is None:
+        return m, None
     t, src, vout = two_vectors(step_path, "r", "v(src), v(out)")
     edges = find_edges(t, src)
     if len(edges) != 1:
@@ -39,10 +41,14 @@ def level_figures(ac_path, step_path):
     return m, rings
 
 
-def ac_figures(folder, expect=None):
+def ac_figures(folder, expect=None, with_steps=True):
     acs, steps = _levels(folder, "ac"), _levels(folder, "step")
     if not acs:
         raise ExtractError(f"{folder}: no ac_<level>.txt")
+    if not with_steps:
+        if steps:
+            raise ExtractError(f"{folder}: step_ files in a run read without steps")
+        steps = dict.fromkeys(acs)
     if set(acs) != set(steps):
         odd = sorted(set(acs) ^ set(steps))
         raise ExtractError(f"{folder}: ac_ and step_ files differ at level(s) {', '.join(odd)}")
@@ -62,7 +68,8 @@ def ac_figures(folder, expect=None):
         else:
             figures.append((f"gm_db_{tag}", m["gm_db"]))
             rows["gm_db"].append(m["gm_db"])
-        figures.append((f"ringing_{tag}", 1 if rings else 0))
+        if with_steps:
+            figures.append((f"ringing_{tag}", 1 if rings else 0))
         if len(m["crossings_hz"]) > 1:
             figures.append(f"{tag}: 0 dB at " + ", ".join(
                 f"{fc / 1e6:.4g} MHz (PM {pm:.1f} deg)"
@@ -86,11 +93,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("folder", nargs="?", help="the run's folder (default: $SIGNOFF_DIR)")
     ap.add_argument("--levels", help="comma-separated levels that must all be there")
+    ap.add_argument("--no-step", action="store_true",
+                    help="the deck ran the open loop only: margins without the ringing flag")
     args = ap.parse_args(argv)
 
     def body():
         expect = [tag_level(x) for x in args.levels.split(",")] if args.levels else None
-        return ac_figures(run_dir(args.folder), expect)
+        return ac_figures(run_dir(args.folder), expect, with_steps=not args.no_step)
     run_post("post_ac", body)
 
 

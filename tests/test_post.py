@@ -161,6 +161,25 @@ def test_post_ac_forces_pm_to_zero_when_the_step_rings(rlc_dir, tmp_path):
     assert fig["pm_deg"] == 0
 
 
+def test_post_ac_without_steps(rlc_dir, tmp_path):
+    with_steps = figures(run_post("post_ac.py", rlc_dir))
+    for name in os.listdir(rlc_dir):
+        if name.startswith("ac_"):
+            shutil.copy(rlc_dir / name, tmp_path / name)
+    fig = figures(run_post("post_ac.py", env_dir=tmp_path, args=["--no-step"]))
+    assert not [k for k in fig if k.startswith("ringing")]
+    for key in ("pm_deg", "ugb_mhz", "a0_db", "pm_deg_1p65"):
+        assert fig[key] == with_steps[key]
+    # read as a deck with steps, the same folder is an error
+    r = run_post("post_ac.py", env_dir=tmp_path)
+    assert r.returncode != 0
+
+
+def test_post_ac_without_steps_refuses_step_files(rlc_dir):
+    r = run_post("post_ac.py", rlc_dir, ["--no-step"])
+    assert r.returncode != 0 and "step_ files" in r.stdout + r.stderr
+
+
 # THD
 
 def test_post_thd_synthetic(tmp_path):

@@ -25,6 +25,17 @@ def test_pivot_puts_each_corner_in_its_column(tmp_path):
     assert rows[("float_sat", "V")] == {"ss_cold_bcs": "0.1", "typ": "0.2"}
 
 
+def test_pivot_keeps_a_rows_own_temperature_and_supply_apart(tmp_path):
+    csv = tmp_path / "values.csv"
+    csv.write_text("row,where,value,unit,netlist\n"
+                   "pm,typ cload=20p temp=-40 vdd=3.0 vddl=1.08,55.5,deg,schematic\n"
+                   "pm,typ cload=20p temp=105 vdd=3.0 vddl=1.08,56.5,deg,schematic\n"
+                   "pm,tt_hot_3v6 cload=20p,58.0,deg,schematic\n")
+    rows, corners = crossings_table.pivot(csv)
+    assert corners == ["typ temp=-40 vdd=3.0", "typ temp=105 vdd=3.0", "tt_hot_3v6"]
+    assert rows[("pm", "deg")]["typ temp=105 vdd=3.0"] == "56.5"
+
+
 def test_pivot_refuses_a_garbled_file(tmp_path):
     bad = tmp_path / "values.csv"
     bad.write_text("name,corner\nx,typ\n")

@@ -6,8 +6,14 @@ import sys
 from pathlib import Path
 
 
+def column(where):
+    """A run's column: its corner and any temperature or supply that the row's own at sets."""
+    words = where.split()
+    return " ".join(words[:1] + [w for w in words[1:] if w.startswith(("temp=", "vdd="))])
+
+
 def pivot(values_csv):
-    """{row: {corner: value}} and the corners in first-seen order, from a run's values.csv."""
+    """{row: {column: value}} and the columns in first-seen order, from a run's values.csv."""
     rows, corners = {}, []
     with open(values_csv, newline="") as fh:
         reader = csv.DictReader(fh)
@@ -15,7 +21,7 @@ def pivot(values_csv):
         if not reader.fieldnames or not need <= set(reader.fieldnames):
             raise SystemExit(f"{values_csv}: columns {reader.fieldnames}, expected {sorted(need)}")
         for rec in reader:
-            corner = rec["where"].split()[0]
+            corner = column(rec["where"])
             if corner not in corners:
                 corners.append(corner)
             rows.setdefault((rec["row"], rec["unit"]), {})[corner] = rec["value"]
@@ -55,9 +61,12 @@ def main(argv=None):
            "Each block's shortest bench at the specification's four corners and at the crossings "
            "of its ranges (tools/crossings.toml), with the input stage and the bias block as "
            "schematics and the core extracted, made by `make crossings`. The ac section holds the "
-           "ac bench at three more crossings of the supply and temperature ranges "
-           "(tools/crossings_ac.toml), where the phase margin at 20 pF was once short inside the "
-           "pair handover.", ""]
+           "ac bench at 20 pF at the corners and at every crossing of 3.0 and 3.6 V with -40 and "
+           "105 C for tt, ss and ff devices, each with its corner's passives, and at ff, 3.3 V, "
+           "-40 C (tools/crossings_ac.toml). The achand section holds the handover bench (the ac "
+           "bench's open loop in 0.05 V steps across both pair handovers at 3.0 V, 20 pF) at "
+           "tt and ss, each at -40 and 105 C, as its row's own at sets them; the signoff run "
+           "holds it at ff.", ""]
     for item in args.runs:
         bench, folder = item.split("=", 1)
         print(f"crossings_table: {bench} from {folder}", file=sys.stderr)

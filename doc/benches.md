@@ -22,7 +22,7 @@ the whole sign-off. Each run leaves its deck, its log and the files it writes in
 | item | value | reason |
 |---|---|---|
 | supply | `VDD` at `{vdd}`, `VDDL` at `{vddl}` (default 1.2 V) | the corner sets both |
-| load | `cap_cmim`, four squares of `cload/4` each, `cload` 10 pF by default; in ac the squares are sized from the corner's `cap_carea`, elsewhere for the typical case | the kit's capacitor (1.5 fF/um2 of area at typical, x0.9 at bcs and x1.1 at wcs, and 40 aF/um of edge) |
+| load | `cap_cmim`, four squares of `cload/4` each, `cload` 10 pF by default; in ac and achand the squares are sized from the corner's `cap_carea`, elsewhere for the typical case | the kit's capacitor (1.5 fF/um2 of area at typical, x0.9 at bcs and x1.1 at wcs, and 40 aF/um of edge) |
 | bias | 10 uA into IBIAS from VDD through a 1:1 PMOS mirror (8u/4u), except in noise and gmcm | the whole 3.3 V current is seen, and the mirror cuts off when the bias block opens IBIAS |
 | mirror reference | its diode on a separate source `VREF` at `{vdd}` (on VDD in outstage, so that it follows the sweep) | the reference current is not counted as the amplifier's |
 | mode | EN and HOLD_N at `{vddl}`, EN_N and HOLD at 0 | run mode, unless the bench is about power-down or wake-up |
@@ -30,8 +30,8 @@ the whole sign-off. Each run leaves its deck, its log and the files it writes in
 | transient options | `method=gear reltol=1e-4` in settle, pd, wake and outstage | the pair that keeps SG13G2 transients from stopping on a small time step |
 
 A deck gives every parameter it uses a default, because a row without `at` leaves it unset and
-ngspice stops on an undefined parameter. In settle, thd, wake and outstage the input comes from an
-ideal source behind 50 Ohm, and every step has 1 ns edges.
+ngspice stops on an undefined parameter. In ac, achand, settle, thd, wake and outstage the input
+comes from an ideal source behind 50 Ohm, and every step has 1 ns edges.
 
 ## Devices named by role
 
@@ -61,6 +61,7 @@ role with no device, an ngspice error or a failed measure fails the run.
 | bench | measures | how | figures | rows |
 |---|---|---|---|---|
 | ac | open-loop gain and phase, and a closed-loop small step | loop broken at INN, `.ac` from 0.01 Hz to 10 GHz at 100 points a decade, then a 10 mV step as a buffer, at input 0.65 to 2.65 V in 0.25 V steps | `a0_db`, `ugb_mhz`, `pm_deg`, `gm_db` (each also per level, such as `pm_deg_1p65`), `ringing_<level>` | ugb, phase_margin, dc_gain |
+| achand | the open loop across both pair handovers at 3.0 V | the ac bench's open loop without its step, at 0.7 to 1.3 V and 1.6 to 2.3 V in 0.05 V steps, 20 pF | as ac, without `ringing_<level>` | phase_margin_ff_3v0 |
 | settle | 0.1 % settling of 1 V steps | six 1 V edges from 50 Ohm with 1 ns edges and 200 ns holds, one transient | `t_settle_ns` (worst edge), `t_settle_<r or f>_<level>_ns`, `overshoot_pct` | settling, settling_mismatch |
 | thd | harmonic distortion | 100 kHz, 2 Vpp sine around 1.65 V from 50 Ohm, 45 us transient, coherent DFT | `thd_dbc`, `hd2_dbc`, `hd3_dbc` | thd, thd_mismatch |
 | wake | wake-up time with the sequencer in co-simulation | PD released at 205 ns with a 50 MHz clock, input at 2.65 V, OUT held at VSS until the release | `t_wake_ns`, `t_en_ns`, `t_ready_ns` | wake |
@@ -116,6 +117,17 @@ step shows the oscillation. The script fails when |T| jumps by more than 20 dB b
 of which one lies above -40 dB, when a level has no step file, or when a level named by
 `--levels` is missing. Below -40 dB a jump is let through, because a zero close to the jw axis
 gives the buffer a real notch there (-69 dB near 170 MHz at slow, 1.9 V) that no sweep resolves.
+
+## achand
+
+The ac bench's open loop (`benches/ac_loop.spice`, which both decks include) in 0.05 V steps across
+both pair handovers at 3.0 V: 0.7 to 1.3 V, where the nMOS tail hands over to the pMOS pair, and
+1.6 to 2.3 V, where the pMOS tail hands over to the nMOS pair. The 0.25 V grid of the ac bench
+steps over the floor of these dips. It runs no step, to keep its 28 levels short in every sign-off
+run; the ac bench steps the closed loop at its nine levels.
+`benches/post_ac.py --no-step` reads it and refuses a folder that holds step files. Its row,
+phase_margin_ff_3v0, runs it at the fast corner's devices and passives at 3.0 V, -40 and 105 C,
+and `make crossings` at tt and ss at the same supply and temperatures.
 
 ## settle
 
