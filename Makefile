@@ -18,6 +18,12 @@ XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem runs started in the same second clash on their undo files unless undo is kept in memory.
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
+# OpenBLAS picks its kernels by the CPU, and the model's stiff integration of a small step
+# stalled or stopped with the SkylakeX and Prescott kernels (notes/openblas-kernel-transient.md);
+# one kernel and one thread keep the model's runs the same on every machine.
+export OPENBLAS_CORETYPE := Haswell
+export OPENBLAS_NUM_THREADS := 1
+
 CONFIG       := signoff/pelad.toml
 MAIN_BENCHES := settle ac iq
 SWEEPS       := typ slow slow_cold fast
