@@ -280,8 +280,8 @@ notes under ``notes/`` give each attempt.
      - At 20 pF the margin fell to 51.5 deg inside the pair handover, between ac levels.
      - high
      - Expanding steering mirror; steered current partly folded into FTM, FTO.
-     - ac at nine levels; ac crossings
-     - Fixed: 55.1 deg at worst (``make crossings``).
+     - ac, nine levels; achand; crossings
+     - Open: 54.05 deg, ff, 3.0 V (achand, 5bc5e08).
    * - S1
      - A gma cell's offset current is divided by gm1(vcm), so with gma2 near 5 gm1 it changes
        over the swing and gives HD2 near -62 dBc.

@@ -50,10 +50,13 @@ resets the sequencer, and the sequence starts again when PD falls.
 ## Using the buffer
 
 Connect INN to OUT and drive INP from a source of 50 Ohm or less. The benches drive it through
-50 Ohm with 1 ns edges. The rows hold for inputs from 0.65 to 2.65 V. The benches read them at
-these levels: ac (ugb, phase_margin, dc_gain) at every 0.25 V from 0.65 to 2.65 V, which crosses
-both handovers between the input pairs at every supply; gmcm every 20 mV over the same span; thd
-over its 2 Vpp sine around 1.65 V; settle on 1 V edges between 0.65, 1.15, 1.65, 2.15 and
+50 Ohm with 1 ns edges. The rows hold for inputs from 0.65 to 2.65 V, except phase_margin at ff
+and 3.0 V: at 20 pF it fails near INP 1.0 V and 1.95 V, where the input pairs hand over, with
+54.05 deg at worst (-40 C, 1.95 V; row phase_margin_ff_3v0, listed in `signoff/pending`;
+`signoff sim signoff/pelad.toml achand` on the sources of 5bc5e08). The benches read the rows at these levels: ac (ugb, phase_margin, dc_gain) at
+every 0.25 V from 0.65 to 2.65 V, which crosses both handovers between the input pairs at every
+supply; achand at every 0.05 V across both handovers at 3.0 V; gmcm every 20 mV from 0.65 to
+2.65 V; thd over its 2 Vpp sine around 1.65 V; settle on 1 V edges between 0.65, 1.15, 1.65, 2.15 and
 2.65 V; offset and localloop at 0.65, 1.65 and 2.65 V; outstage at 1.65 V and on steps between
 1.15 and 2.15 V; wake at 2.65 V; iq and noise at 1.65 V. The load is the
 converter's sampling capacitance, 2 to 20 pF, and the rows are stated at 10 pF unless they say
